@@ -1,0 +1,34 @@
+* listen-pair iip3: two tones at 1.50 and 1.52 GHz, -25 dBm each, code 8
+.include ../netlist/lna.spice
+.include ../netlist/lna_core.spice
+.include ../netlist/lna_bias.spice
+.include ../netlist/lna_dac.spice
+.include lna_choke.spice
+.include mixer_load.spice
+.param vdd=1.2 iref=50u
+
+VDD vdd 0 {vdd}
+IREF vdd ibias {iref}
+VEN en 0 {vdd}
+VC0 code0 0 0
+VC1 code1 0 0
+VC2 code2 0 0
+VC3 code3 0 {vdd}
+
+* TWO TONES IN SERIES, 35.56 MV PEAK OPEN CIRCUIT EACH
+VS1 src1 0 dc 0 sin(0 35.56m 1.50g)
+VS2 src src1 dc 0 sin(0 35.56m 1.52g)
+RS src rfin 50
+XCHOKE rfin 0 lna_choke
+XDUT rfin outp outn ibias en code0 code1 code2 code3 vdd 0 lna
+XMIX outp outn 0 mixer_load
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn)
+tran 2p 120n 20n 2p
+let vd = v(outp) - v(outn)
+wrdata iip3.txt vd
+.endc
+.end

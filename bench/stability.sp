@@ -1,0 +1,60 @@
+* listen-pair stability: mu from 0.1 to 10 GHz at each code and with en low
+.include ../netlist/lna.spice
+.include ../netlist/lna_core.spice
+.include ../netlist/lna_bias.spice
+.include ../netlist/lna_dac.spice
+.include lna_choke.spice
+.include mixer_load.spice
+.param vdd=1.2 iref=50u
+.param c0=0 c1=0 c2=0 c3=0 on=1 port1=1 port2=0
+
+VDD vdd 0 {vdd}
+IREF vdd ibias {iref}
+VEN en 0 {on*vdd}
+VC0 code0 0 {c0*vdd}
+VC1 code1 0 {c1*vdd}
+VC2 code2 0 {c2*vdd}
+VC3 code3 0 {c3*vdd}
+
+* TWO PORTS, OPEN, DRIVEN BY UNIT AC CURRENTS
+* Port 1 is rfin with the choke, port 2 is outp less outn with the mixer in place.
+XCHOKE rfin 0 lna_choke
+XDUT rfin outp outn ibias en code0 code1 code2 code3 vdd 0 lna
+XMIX outp outn 0 mixer_load
+I1 0 rfin dc 0 ac {port1}
+I2 outn outp dc 0 ac {port2}
+
+.control
+set wr_singlescale
+set wr_vecnames
+let case = 0
+while case < 17
+  let b0 = case - 2*floor(case/2)
+  let b1 = floor(case/2) - 2*floor(case/4)
+  let b2 = floor(case/4) - 2*floor(case/8)
+  let b3 = floor(case/8) - 2*floor(case/16)
+  let enable = 1 - floor(case/16)
+  alterparam c0 = $&b0
+  alterparam c1 = $&b1
+  alterparam c2 = $&b2
+  alterparam c3 = $&b3
+  alterparam on = $&enable
+  set label = $&case
+
+  alterparam port1 = 1
+  alterparam port2 = 0
+  reset
+  ac dec 20 0.1g 10g
+  let vd = v(outp) - v(outn)
+  wrdata stab_{$label}_1.txt v(rfin) vd
+
+  alterparam port1 = 0
+  alterparam port2 = 1
+  reset
+  ac dec 20 0.1g 10g
+  let vd = v(outp) - v(outn)
+  wrdata stab_{$label}_2.txt v(rfin) vd
+  let case = case + 1
+end
+.endc
+.end

@@ -1,0 +1,32 @@
+* listen-pair startup: supply and reference ramp, then en rises at 2 us
+.include ../netlist/lna.spice
+.include ../netlist/lna_core.spice
+.include ../netlist/lna_bias.spice
+.include ../netlist/lna_dac.spice
+.include lna_choke.spice
+.include mixer_load.spice
+.param vdd=1.2 iref=50u
+
+* SUPPLY AND REFERENCE RAMP IN 1 US, CODE 8
+VDD vdd 0 pwl(0 0 1u {vdd})
+IREF vdd ibias pwl(0 0 1u {iref})
+VEN en 0 pwl(0 0 2u 0 2.0001u {vdd})
+VC0 code0 0 0
+VC1 code1 0 0
+VC2 code2 0 0
+VC3 code3 0 pwl(0 0 1u {vdd})
+
+VS src 0 0
+RS src rfin 50
+XCHOKE rfin 0 lna_choke
+XDUT rfin outp outn ibias en code0 code1 code2 code3 vdd 0 lna
+XMIX outp outn 0 mixer_load
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn) v(xdut.vbcg) v(xdut.vbcs) v(xdut.vba1) v(xdut.vba2) v(xdut.xcore.g2) v(xdut.xcore.g3) v(xdut.xcore.g4)
+tran 1n 6u
+wrdata startup.txt v(outp) v(outn) v(xdut.vbcg) v(xdut.vbcs) v(xdut.vba1) v(xdut.vba2) v(xdut.xcore.g2) v(xdut.xcore.g3) v(xdut.xcore.g4)
+.endc
+.end

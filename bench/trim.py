@@ -1,0 +1,147 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from listen_pair import measure, trim  # noqa: E402
+
+CODES = range(16)
+TONE_HZ = 1e9
+SOURCE_PEAK = 6.325e-3        # -40 dBm available from 50 ohm
+EXPECTED_GAIN_DB = 8.0        # single-ended, well under the least corner's
+BAND = (0.7e9, 2.5e9)
+POINTS = 19
+
+# The tester trims each part once, at its own condition, and the part keeps that code.
+TESTER = {"temp": 27.0, "vdd": 1.2, "iref": 50e-6}
+
+
+def circuit(header, netlist):
+    return f"""* listen-pair trim
+.include {header}
+.include {netlist}
+.include {ROOT}/netlist/lna.spice
+.include {ROOT}/bench/lna_choke.spice
+.include {ROOT}/bench/mixer_load.spice
+.param c0=0 c1=0 c2=0 c3=0
+
+VDD vdd 0 {{vdd}}
+IREF vdd ibias {{iref}}
+VEN en 0 {{vdd}}
+VC0 code0 0 {{c0*vdd}}
+VC1 code1 0 {{c1*vdd}}
+VC2 code2 0 {{c2*vdd}}
+VC3 code3 0 {{c3*vdd}}
+
+VS src 0 dc 0 ac 1 sin(0 {SOURCE_PEAK} {TONE_HZ})
+RS src rfin 50 noisy=0
+XCHOKE rfin 0 lna_choke
+XDUT rfin outp outn ibias en code0 code1 code2 code3 vdd 0 lna
+XMIX outp outn 0 mixer_load
+"""
+
+
+def set_code(code):
+    bits = " ".join(f"c{bit}={(code >> bit) & 1}" for bit in range(4))
+    return f"alterparam {bits}\nreset\n"
+
+
+def tone_control():
+    lines = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for code in CODES:
+        lines += [set_code(code), "tran 5p 12n 2n", f"wrdata tone_{code}.txt v(outp) v(outn) v(rfin)"]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def corner_control():
+    lines = [".control", "set wr_singlescale", "set wr_vecnames"]
+    sweep = f"lin {POINTS} {BAND[0]:g} {BAND[1]:g}"
+    for code in CODES:
+        lines += [set_code(code), f"ac {sweep}", f"wrdata ac_{code}.txt v(src) v(rfin) v(outp) v(outn)",
+                  f"noise v(outp,outn) vs {sweep}", f"setplot noise{2 * code + 1}",
+                  f"wrdata noise_{code}.txt inoise_spectrum"]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def at_tester(header):
+    """The corner's models and mismatch sample, at the tester's temperature, supply and bias."""
+    text = re.sub(r"(?m)^\.temp .*$", f".temp {TESTER['temp']:g}", header)
+    text = re.sub(r"(?m)^\.param vdd=.*$", f".param vdd={TESTER['vdd']:g}", text)
+    return re.sub(r"(?m)^\.param iref=.*$", f".param iref={TESTER['iref']:g}", text)
+
+
+def simulate(folder, name, deck):
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines() if re.search(r"(?i)^\s*error|timestep too small|simulation\(s\) aborted", line)]
+    if done.returncode or bad:
+        sys.exit(f"trim: ngspice failed in {name} ({done.returncode}): {bad[:2]}; see {log}")
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header_path = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    header = header_path.read_text()
+
+    # TONE SWEEP AT THE TESTER
+    tester_header = folder / "header_tester.spice"
+    tester_header.write_text(at_tester(header))
+    simulate(folder, "tone", circuit(tester_header, netlist) + tone_control())
+    pairs, tones = [], []
+    for code in CODES:
+        data = measure.read_wrdata(folder / f"tone_{code}.txt", ["v(outp)", "v(outn)", "v(rfin)"])
+        pairs.append([measure.tone_amplitude(data["time"], data[node], TONE_HZ) for node in ("v(outp)", "v(outn)")])
+        tones.append(measure.tone_amplitude(data["time"], data["v(rfin)"], TONE_HZ))
+    try:
+        picked = trim.pick_code(pairs, float(np.median(tones)), EXPECTED_GAIN_DB)
+    except trim.TrimError as error:
+        sys.exit(f"trim refused the sweep: {error}")
+
+    # EVERY CODE AT THE CORNER
+    simulate(folder, "corner", circuit(header_path, netlist) + corner_control())
+    worst_nf, curves = [], {}
+    for code in CODES:
+        ac = measure.read_wrdata(folder / f"ac_{code}.txt", ["v(src)", "v(rfin)", "v(outp)", "v(outn)"])
+        noise = measure.read_wrdata(folder / f"noise_{code}.txt", ["inoise_spectrum"])
+        freqs = ac["frequency"]
+        nf = measure.noise_figure_db(noise["inoise_spectrum"])
+        zin = ac["v(rfin)"] / ((ac["v(src)"] - ac["v(rfin)"]) / 50.0)
+        curves[code] = (freqs, nf, measure.gain_db(ac["v(outp)"], ac["v(outn)"], ac["v(rfin)"]),
+                        measure.return_loss_db(measure.s11_from_zin(zin)))
+        worst_nf.append(measure.worst(noise["frequency"], nf, lowest=False, band=BAND)[0])
+
+    # FIGURES
+    freqs, nf, gain, rl = curves[picked.code]
+    best = int(np.argmin(worst_nf))
+    gain_db, gain_hz = measure.worst(freqs, gain, band=BAND)
+    nf_db, nf_hz = measure.worst(freqs, nf, lowest=False, band=BAND)
+    rl_db, rl_hz = measure.worst(freqs, rl, band=BAND)
+    print(f"code = {picked.code}")
+    print(f"imbalance_db = {picked.imbalance_db:.4f}")
+    print(f"gain_db = {gain_db:.4f}")
+    print(f"gain_ghz = {gain_hz / 1e9:.3f}")
+    print(f"nf_db = {nf_db:.4f}")
+    print(f"nf_ghz = {nf_hz / 1e9:.3f}")
+    print(f"rl_db = {rl_db:.4f}")
+    print(f"rl_ghz = {rl_hz / 1e9:.3f}")
+    print(f"best_code = {best}")
+    print(f"penalty_db = {worst_nf[picked.code] - worst_nf[best]:.4f}")
+    middle = int(np.argmin(abs(freqs - 1.5e9)))
+    print(f"nf_1500mhz_db = {nf[middle]:.4f}")
+    for code in CODES:
+        print(f"nf_code{code}_db = {worst_nf[code]:.4f}")
+
+
+if __name__ == "__main__":
+    main()

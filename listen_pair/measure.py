@@ -1,0 +1,338 @@
+import math
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+T_REFERENCE = 290.0
+
+
+# INPUT CHECKS
+
+def _array(value, name, complex_ok=False):
+    if value is None:
+        raise ValueError(f"{name} is missing")
+    try:
+        array = np.asarray(value)
+    except Exception as error:
+        raise ValueError(f"{name} is not a numeric array: {error}") from None
+    if array.dtype.kind not in "biufc" or (array.dtype.kind == "c" and not complex_ok):
+        kind = "complex" if array.dtype.kind == "c" else str(array.dtype)
+        raise ValueError(f"{name} must be {'numeric' if complex_ok else 'real'}, got {kind}")
+    if array.ndim > 1:
+        raise ValueError(f"{name} must be a scalar or a 1-D array, got shape {array.shape}")
+    if array.size == 0:
+        raise ValueError(f"{name} is empty")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds NaN or infinite values")
+    return array.astype(complex if array.dtype.kind == "c" else float)
+
+
+def _same_shape(**arrays):
+    shapes = {name: array.shape for name, array in arrays.items()}
+    if len(set(shapes.values())) > 1:
+        listed = ", ".join(f"{name} {shape}" for name, shape in shapes.items())
+        raise ValueError(f"inputs differ in shape: {listed}")
+
+
+def _positive(value, name):
+    if value is None or not np.isscalar(value) or isinstance(value, (bool, str)):
+        raise ValueError(f"{name} must be a number, got {value!r}")
+    if not math.isfinite(value) or value <= 0:
+        raise ValueError(f"{name} must be finite and positive, got {value!r}")
+    return float(value)
+
+
+def _scalar_or_array(array):
+    return array.item() if array.ndim == 0 else array
+
+
+# NOISE, MATCH AND GAIN
+
+def noise_figure_db(inoise, rs=50.0):
+    """Noise figure in dB from ngspice inoise_spectrum (V/sqrt(Hz)) with a noiseless source resistor."""
+    density = _array(inoise, "inoise")
+    rs = _positive(rs, "rs")
+    if np.any(density < 0):
+        raise ValueError("inoise holds negative values, expected a spectral density magnitude")
+    factor = 1.0 + density**2 / (4.0 * BOLTZMANN * T_REFERENCE * rs)
+    return _scalar_or_array(10.0 * np.log10(factor))
+
+
+def s11_from_zin(zin, z0=50.0):
+    zin = _array(zin, "zin", complex_ok=True)
+    z0 = _positive(z0, "z0")
+    if np.any(zin == -z0):
+        raise ValueError("zin equals -z0, reflection is unbounded")
+    return _scalar_or_array((zin - z0) / (zin + z0))
+
+
+def return_loss_db(s11):
+    s11 = _array(s11, "s11", complex_ok=True)
+
+    # A perfect match reads as infinite return loss rather than an error.
+    with np.errstate(divide="ignore"):
+        return _scalar_or_array(-20.0 * np.log10(np.abs(s11)))
+
+
+def gain_db(v_outp, v_outn, v_in):
+    """Differential voltage gain in dB from AC phasors."""
+    outp = _array(v_outp, "v_outp", complex_ok=True)
+    outn = _array(v_outn, "v_outn", complex_ok=True)
+    source = _array(v_in, "v_in", complex_ok=True)
+    _same_shape(v_outp=outp, v_outn=outn)
+    if source.ndim:
+        _same_shape(v_outp=outp, v_in=source)
+    if np.any(source == 0):
+        raise ValueError("v_in is zero, gain is undefined")
+    with np.errstate(divide="ignore"):
+        return _scalar_or_array(20.0 * np.log10(np.abs((outp - outn) / source)))
+
+
+def worst(freqs, values, lowest=True, band=None):
+    """(value, frequency) of the least (or greatest) value, optionally within band = (fmin, fmax)."""
+    freqs = _array(freqs, "freqs")
+    values = _array(values, "values")
+    if freqs.ndim != 1:
+        raise ValueError("freqs must be a 1-D array")
+    _same_shape(freqs=freqs, values=values)
+
+    inside = np.ones(freqs.shape, dtype=bool)
+    if band is not None:
+        fmin, fmax = band
+        if not fmin <= fmax:
+            raise ValueError(f"band {band} has fmin above fmax")
+
+        # Sweep points land a few ulps off round numbers, so the edges get a small relative slack.
+        slack = 1e-9 * max(abs(fmin), abs(fmax))
+        inside = (freqs >= fmin - slack) & (freqs <= fmax + slack)
+        if not np.any(inside):
+            raise ValueError(f"no frequency lies within band {band}")
+
+    index = np.flatnonzero(inside)
+    pick = index[np.argmin(values[index]) if lowest else np.argmax(values[index])]
+    return float(values[pick]), float(freqs[pick])
+
+
+# STABILITY
+
+def s_from_z(z11, z12, z21, z22, z0=50.0):
+    """S-parameters (s11, s12, s21, s22) from open-circuit Z-parameters, z0 on both ports."""
+    z11 = _array(z11, "z11", complex_ok=True)
+    z12 = _array(z12, "z12", complex_ok=True)
+    z21 = _array(z21, "z21", complex_ok=True)
+    z22 = _array(z22, "z22", complex_ok=True)
+    _same_shape(z11=z11, z12=z12, z21=z21, z22=z22)
+    z0 = _positive(z0, "z0")
+
+    denominator = (z11 + z0) * (z22 + z0) - z12 * z21
+    if np.any(denominator == 0):
+        raise ValueError("Z-parameters give a singular conversion to S-parameters")
+    s11 = ((z11 - z0) * (z22 + z0) - z12 * z21) / denominator
+    s12 = 2.0 * z0 * z12 / denominator
+    s21 = 2.0 * z0 * z21 / denominator
+    s22 = ((z11 + z0) * (z22 - z0) - z12 * z21) / denominator
+    return tuple(_scalar_or_array(s) for s in (s11, s12, s21, s22))
+
+
+def mu(s11, s12, s21, s22):
+    """Edwards-Sinsky stability factor, seen from the load; above 1 means unconditionally stable."""
+    s11 = _array(s11, "s11", complex_ok=True)
+    s12 = _array(s12, "s12", complex_ok=True)
+    s21 = _array(s21, "s21", complex_ok=True)
+    s22 = _array(s22, "s22", complex_ok=True)
+    _same_shape(s11=s11, s12=s12, s21=s21, s22=s22)
+
+    delta = s11 * s22 - s12 * s21
+    denominator = np.abs(s22 - np.conj(s11) * delta) + np.abs(s12 * s21)
+    if np.any(denominator == 0):
+        raise ValueError("mu is undefined: S22 and S12*S21 are both zero")
+    return _scalar_or_array((1.0 - np.abs(s11) ** 2) / denominator)
+
+
+# TRANSIENT TONES
+
+def _window(t, v, period, min_periods):
+    t = _array(t, "t")
+    v = _array(v, "v")
+    if t.ndim != 1:
+        raise ValueError("t must be a 1-D array")
+    _same_shape(t=t, v=v)
+    if np.any(np.diff(t) < 0):
+        raise ValueError("t is not sorted in time")
+    periods = math.floor((t[-1] - t[0]) / period * (1 + 1e-9))
+    if periods < min_periods:
+        raise ValueError(
+            f"record spans {(t[-1] - t[0]) / period:.6g} periods of {period:.4g} s, "
+            f"at least {min_periods} are needed")
+
+    # The window ends at the end of the record, the part furthest from start-up.
+    span = periods * period
+    start = t[-1] - span
+    inside = np.count_nonzero(t >= start)
+    return t, v, start, span, inside
+
+
+def _dft(t, v, start, span, points, freqs):
+    grid = start + span * np.arange(points) / points
+    samples = np.interp(grid, t, v)
+    return [float(2.0 * abs(np.mean(samples * np.exp(-2j * np.pi * f * (grid - start)))))
+            for f in freqs]
+
+
+def tone_amplitude(t, v, f):
+    """Peak amplitude of the tone at f in a transient record, over whole periods at its end."""
+    f = _positive(f, "f")
+    t, v, start, span, inside = _window(t, v, 1.0 / f, 2)
+    points = max(64 * round(span * f), 2 * inside)
+    return _dft(t, v, start, span, points, [f])[0]
+
+
+class TwoTone(NamedTuple):
+    fund_low: float   # at f1
+    fund_high: float  # at f2
+    im3_low: float    # at 2 f1 - f2
+    im3_high: float   # at 2 f2 - f1
+
+
+def two_tone(t, v, f1, f2):
+    """Amplitudes at f1, f2, 2f1-f2 and 2f2-f1 over whole periods of the spacing f2-f1."""
+    f1 = _positive(f1, "f1")
+    f2 = _positive(f2, "f2")
+    if f2 <= f1:
+        raise ValueError(f"f2 ({f2:g}) must lie above f1 ({f1:g})")
+    spacing = f2 - f1
+    if 2 * f1 - f2 <= 0:
+        raise ValueError("the lower third-order product 2 f1 - f2 falls at or below zero")
+
+    # Every tone must be a whole multiple of the spacing or it leaks across the window.
+    multiple = f1 / spacing
+    if abs(multiple - round(multiple)) > 1e-6 * multiple:
+        raise ValueError(f"f1 ({f1:g}) is not a whole multiple of the spacing ({spacing:g})")
+
+    t, v, start, span, inside = _window(t, v, 1.0 / spacing, 1)
+    points = max(64 * round(span * (2 * f2 - f1)), 2 * inside)
+    return TwoTone(*_dft(t, v, start, span, points, [f1, f2, 2 * f1 - f2, 2 * f2 - f1]))
+
+
+def available_power_dbm(v_source_peak, rs=50.0):
+    """Available power of a source with open-circuit peak amplitude v_source_peak."""
+    volts = _positive(v_source_peak, "v_source_peak")
+    rs = _positive(rs, "rs")
+    return 10.0 * math.log10(volts**2 / (8.0 * rs) / 1e-3)
+
+
+def iip3_dbm(p_in_dbm, a_fund, a_im3):
+    """Input third-order intercept from the available power per tone and output amplitudes."""
+    if not isinstance(p_in_dbm, (int, float, np.number)) or not math.isfinite(p_in_dbm):
+        raise ValueError(f"p_in_dbm must be a finite number, got {p_in_dbm!r}")
+    a_fund = _positive(a_fund, "a_fund")
+    a_im3 = _positive(a_im3, "a_im3")
+    return p_in_dbm + 20.0 * math.log10(a_fund / a_im3) / 2.0
+
+
+# SETTLING
+
+def settle_time(t, v, start, tolerance=0.01):
+    """Time from start until v stays within tolerance of its final value (the last sample)."""
+    t = _array(t, "t")
+    v = _array(v, "v")
+    _same_shape(t=t, v=v)
+    if t.size < 2 or np.any(np.diff(t) < 0):
+        raise ValueError("t must hold two or more samples in time order")
+    if not t[0] <= start < t[-1]:
+        raise ValueError(f"start {start!r} lies outside the record ({t[0]!r} to {t[-1]!r})")
+    final = v[-1]
+    if final == 0:
+        raise ValueError("the final value is 0, so a relative band is undefined")
+    outside = np.flatnonzero((t >= start) & (np.abs(v - final) > tolerance * abs(final)))
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    edge = final + math.copysign(tolerance * abs(final), v[last] - final)
+    fraction = (v[last] - edge) / (v[last] - v[last + 1]) if last + 1 < t.size else 0.0
+    settled = t[last] + fraction * (t[min(last + 1, t.size - 1)] - t[last])
+
+    # The last sample stands for the final value only if the record stays in band a while.
+    if settled > start + 0.8 * (t[-1] - start):
+        raise ValueError("the record ends before the signal settles: run it longer")
+    return float(settled - start)
+
+
+# NGSPICE WRDATA
+
+def read_wrdata(path, names):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns a dict with the scale under its own name and every vector in names. A complex
+    vector occupies two columns (real, imaginary) under a repeated name.
+    """
+    path = Path(path)
+    if isinstance(names, str):
+        names = [names]
+    if not names:
+        raise ValueError(f"{path}: no vector names asked for")
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise ValueError(f"{path}: cannot read file ({error.strerror})") from None
+
+    numbered = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
+    if not numbered:
+        raise ValueError(f"{path}: file is empty")
+
+    # HEADER
+    header_line, header = numbered[0]
+    try:
+        float(header[0])
+    except ValueError:
+        pass
+    else:
+        raise ValueError(f"{path}:{header_line}: no header of vector names (set wr_vecnames)")
+    fields = []  # (name, first column, is complex)
+    column = 0
+    while column < len(header):
+        is_complex = column + 1 < len(header) and header[column + 1] == header[column]
+        fields.append((header[column], column, is_complex))
+        column += 2 if is_complex else 1
+
+    lookup = {}
+    for field in fields:
+        lookup.setdefault(field[0].lower(), field)
+    wanted = {}
+    for name in names:
+        key = name.lower()
+
+        # wrdata names a node as written in the command, so v(x) and x are the same vector.
+        alias = key[2:-1] if key.startswith("v(") and key.endswith(")") else f"v({key})"
+        field = lookup.get(key) or lookup.get(alias)
+        if field is None:
+            raise ValueError(
+                f"{path}:{header_line}: vector {name!r} not in header ({' '.join(header)})")
+        wanted[name] = field
+
+    # DATA
+    rows = []
+    for number, words in numbered[1:]:
+        if len(words) != len(header):
+            raise ValueError(
+                f"{path}:{number}: {len(words)} columns, header has {len(header)}")
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            row = [math.nan]
+        if not all(math.isfinite(value) for value in row):
+            raise ValueError(f"{path}:{number}: not a number in {' '.join(words)!r}")
+        rows.append(row)
+    if len(rows) < 2:
+        raise ValueError(f"{path}: {len(rows)} data rows, at least 2 are needed")
+    table = np.array(rows)
+
+    result = {fields[0][0]: table[:, 0]}
+    for name, (_, column, is_complex) in wanted.items():
+        if is_complex:
+            result[name] = table[:, column] + 1j * table[:, column + 1]
+        else:
+            result[name] = table[:, column]
+    return result

@@ -1,0 +1,23 @@
+# lna_dac: linear steps cannot meet range and step together
+
+## Symptom
+
+With a fixed leg of 11 units (code 8 at 19 units, 95 uA) the code sweep at tt, 1.2 V and 27 C misses two limits by a small amount. The gain ratio at code 15 is 1.179 against the required 1.19, and the first step is 5.02 % against 5 %. Moving the fixed leg by one unit only trades one failure for another.
+
+| Fixed leg (units) | Ratio at code 0 | Ratio at code 15 | Largest step | M4 at code 8 |
+|---|---|---|---|---|
+| 10 | 0.721 | 1.190 | 5.52 % | 2.56 mA |
+| 11 | 0.738 | 1.179 | 5.02 % | 2.67 mA |
+| 12 | 0.754 | 1.170 | 4.60 % | 2.79 mA |
+
+## Cause
+
+The DAC adds equal 5 uA steps, so the gain steps shrink as the code rises and the first step sets the smallest usable fixed leg. Near gm/Id = 8.5 the kit's M4 follows gm ~ I^0.56 at code 0 but only I^0.51 at code 15. Two further effects compress the top of the range. The drop across R4 lowers the drain voltage of M4 at high current, and the replica drain (which is vba2 itself) rises with the code. As a result the M4 to replica ratio falls from 31 at code 0 to 27 at code 15. With an ideal current source in place of the DAC we swept the fixed leg in quarter units and found no value that works. Code 15 needs a fixed leg of 10.1 units or less, and the first step needs 11.1 units or more. Lowering the unit current to 3.5 uA only brings the margin to zero.
+
+## Fix
+
+No change to the fixed leg alone can meet all three limits, so the first cut keeps 11 units. That choice keeps code 8 at 95 uA and leaves the largest shortfall at 0.9 % of range. One of the following is needed:
+
+- Relax both limits slightly, the code 15 ratio to 1.175 and the step to 5.1 %. The present 11 units meet these at tt, at ss (1.08 V, -40 C) and at ff (1.32 V, -40 C).
+- Measure each step against the code 8 gain rather than the lower code. Under that definition a fixed leg of 10 units meets every limit (largest step about 4 %).
+- Make the steps grow with the code, for example with a replica drain resistor of about 3.7 kohm. With that resistor and 13 units the ideal-source sweep meets every limit with 0.4 % margin, but M4 then carries about 3.5 mA at code 8.
