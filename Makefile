@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(CONFIGS))
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: run test pytest choke signoff clean
+.PHONY: run test pytest choke signoff noise branches clean
 
 # Trimmed and measured at typical
 run:
@@ -28,6 +28,14 @@ signoff:
 		echo "== signoff run $$config"; \
 		signoff run $$config -j $(JOBS) || exit 1; \
 	done
+
+# Noise contributors against the budget, at tt and ss_hot
+noise:
+	signoff sim signoff/listen_pair.toml noise --corner tt,ss_hot -j $(JOBS) --out build/noise
+
+# Branch currents and power at every corner; the power row binds at tt alone, so a miss elsewhere only informs
+branches:
+	-signoff sim signoff/listen_pair.toml op --corner tt,ss_hot,ss_cold,ff_cold -j $(JOBS) --out build/branches
 
 clean:
 	rm -rf build

@@ -32,7 +32,7 @@ XM2 d2m g2 0 0 sg13_lv_nmos w=320u l=0.13u ng=80
 XRg3 vba1 g3 0 rppd w=1u l=38.5u b=0
 Ed3 d3 0 vba1 0 1
 Vm3 d3 d3m 0
-XM3 d3m g3 0 0 sg13_lv_nmos w=100u l=0.13u ng=25
+XM3 d3m g3 0 0 sg13_lv_nmos w=80u l=0.13u ng=20
 
 .control
 set num_threads=1

@@ -1,55 +1,23 @@
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from bench.deck import circuit, set_code, simulate  # noqa: E402
 from listen_pair import measure, trim  # noqa: E402
 
 CODES = range(16)
 TONE_HZ = 1e9
-SOURCE_PEAK = 6.325e-3        # -40 dBm available from 50 ohm
 EXPECTED_GAIN_DB = 8.0        # single-ended, well under the least corner's
 BAND = (0.7e9, 2.5e9)
 POINTS = 19
 
 # The tester trims each part once, at its own condition, and the part keeps that code.
 TESTER = {"temp": 27.0, "vdd": 1.2, "iref": 50e-6}
-
-
-def circuit(header, netlist):
-    return f"""* listen-pair trim
-.include {header}
-.include {netlist}
-.include {ROOT}/netlist/lna.spice
-.include {ROOT}/bench/lna_choke.spice
-.include {ROOT}/bench/mixer_load.spice
-.param c0=0 c1=0 c2=0 c3=0
-
-VDD vdd 0 {{vdd}}
-IREF vdd ibias {{iref}}
-VEN en 0 {{vdd}}
-VC0 code0 0 {{c0*vdd}}
-VC1 code1 0 {{c1*vdd}}
-VC2 code2 0 {{c2*vdd}}
-VC3 code3 0 {{c3*vdd}}
-
-VS src 0 dc 0 ac 1 sin(0 {SOURCE_PEAK} {TONE_HZ})
-RS src rfin 50 noisy=0
-XCHOKE rfin 0 lna_choke
-XDUT rfin outp outn ibias en code0 code1 code2 code3 vdd 0 lna
-XMIX outp outn 0 mixer_load
-"""
-
-
-def set_code(code):
-    bits = " ".join(f"c{bit}={(code >> bit) & 1}" for bit in range(4))
-    return f"alterparam {bits}\nreset\n"
 
 
 def tone_control():
@@ -76,18 +44,6 @@ def at_tester(header):
     return re.sub(r"(?m)^\.param iref=.*$", f".param iref={TESTER['iref']:g}", text)
 
 
-def simulate(folder, name, deck):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines() if re.search(r"(?i)^\s*error|timestep too small|simulation\(s\) aborted", line)]
-    if done.returncode or bad:
-        sys.exit(f"trim: ngspice failed in {name} ({done.returncode}): {bad[:2]}; see {log}")
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header_path = Path(os.environ["SIGNOFF_HEADER"])
@@ -97,7 +53,7 @@ def main():
     # TONE SWEEP AT THE TESTER
     tester_header = folder / "header_tester.spice"
     tester_header.write_text(at_tester(header))
-    simulate(folder, "tone", circuit(tester_header, netlist) + tone_control())
+    simulate(folder, "tone", circuit(tester_header, netlist, TONE_HZ) + tone_control())
     pairs, tones = [], []
     for code in CODES:
         data = measure.read_wrdata(folder / f"tone_{code}.txt", ["v(outp)", "v(outn)", "v(rfin)"])
@@ -109,7 +65,7 @@ def main():
         sys.exit(f"trim refused the sweep: {error}")
 
     # EVERY CODE AT THE CORNER
-    simulate(folder, "corner", circuit(header_path, netlist) + corner_control())
+    simulate(folder, "corner", circuit(header_path, netlist, TONE_HZ) + corner_control())
     worst_nf, curves = [], {}
     for code in CODES:
         ac = measure.read_wrdata(folder / f"ac_{code}.txt", ["v(src)", "v(rfin)", "v(outp)", "v(outn)"])

@@ -336,3 +336,39 @@ def read_wrdata(path, names):
         else:
             result[name] = table[:, column]
     return result
+
+
+def read_raw(path):
+    """Read an ngspice ASCII raw file (set filetype=ascii, write): a dict of real vectors by name."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise ValueError(f"{path}: cannot read file ({error.strerror})") from None
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise ValueError(f"{path}: not an ngspice ASCII raw file") from None
+    if any(line.startswith("Flags:") and "complex" in line for line in lines[:values]):
+        raise ValueError(f"{path}: complex raw files are not read here")
+    names = [line.split("\t")[2] if line.count("\t") >= 2 else "" for line in lines[start:start + count]]
+    if len(names) != count or not all(names):
+        raise ValueError(f"{path}: garbled list of variables")
+
+    # one block a point: the index and first value, then one value a line
+    words = " ".join(lines[values:]).split()
+    if len(words) != points * (count + 1) or points < 1:
+        raise ValueError(f"{path}: {len(words)} numbers, expected {points * (count + 1)}")
+    try:
+        table = np.array([float(word) for word in words]).reshape(points, count + 1)
+    except ValueError:
+        raise ValueError(f"{path}: not a number in the values") from None
+    if not np.array_equal(table[:, 0], np.arange(points)):
+        raise ValueError(f"{path}: point indices out of order")
+    found = {}
+    for column, name in enumerate(names, 1):
+        found.setdefault(name, table[:, column])
+    return found

@@ -18,7 +18,7 @@ XMlega1 vba1 vbdac vdd vdd sg13_lv_pmos w=40u l=1u ng=20   $ 20 units for 100 uA
 XMrepcg vbcg vbcg cgs vss sg13_lv_nmos w=4u l=0.13u ng=1   $ one M1 finger at the M1 finger current
 XRrepcg cgs vss vss rppd w=4u l=1.63u b=0                  $ 123 ohm, 20 times the 6.17 ohm input choke
 XMrepcs vbcs vbcs vss vss sg13_lv_nmos w=16u l=0.13u ng=4  $ four M2 fingers, 1/20 of M2
-XMrepa1 vba1 vba1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1   $ one M3 finger, 1/25 of M3
+XMrepa1 vba1 vba1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1   $ one M3 finger, 1/20 of M3
 
 * DISABLE SWITCHES
 * The reference clamp carries the bench current while the block is off.

@@ -10,15 +10,15 @@ XCG vbcg vss cap_cmim w=36u l=36u                      ; 2 pF gate decap, holds 
 XCDC rfin g2 cap_cmim w=63u l=63u                      ; 6 pF, corner near 55 MHz against Zin,cs, settles 1 us with Rbg
 XM2 d2 g2 vss vss sg13_lv_nmos w=320u l=0.13u ng=80    ; 8 mA, gm2 near 78 mS
 XR2 vdd d2 vss rppd w=12u l=3.1u b=0                   ; about 70 ohm at 8 mA, d2 near 0.64 V
-XRBG vbcs g2 vss rppd w=0.5u l=38u b=0                 ; 20 kohm, keeps its noise off the input
+XRBG vbcs g2 vss rppd w=0.5u l=11.5u b=0               ; 6 kohm, Rs/Rbg under 0.01 of F - 1, g2 settles in 1 us
 XCS vbcs vss cap_cmim w=36u l=36u                      ; 2 pF decap on the replica's gate voltage
-XCF d2 fb cap_cmim w=45u l=45u                         ; 3 pF, blocks DC so Rf sets only the AC feedback
+XCF d2 fb cap_cmim w=32u l=32u                         ; 1.5 pF, blocks DC so Rf sets only the AC feedback; small, its Miller step slows g2
 XRF fb g2 vss rppd w=1u l=11.4u b=0                    ; 3 kohm, Zin,cs near 480 ohm, Rin near 42 ohm
 
 * AMPLITUDE-ADJUSTING AMPLIFIERS
 XCC1 d1 g3 cap_cmim w=45u l=45u                        ; 3 pF coupling, under 1 dB loss against M3's gate
 XRB1 vba1 g3 vss rppd w=0.5u l=19u b=0                 ; 10 kohm bias feed
-XM3 outn g3 vss vss sg13_lv_nmos w=100u l=0.13u ng=25  ; A1, 25 times a one-finger replica at 100 uA
+XM3 outn g3 vss vss sg13_lv_nmos w=80u l=0.13u ng=20   ; A1, 2 mA, 20 times a one-finger replica, balances A2 near code 8
 XR3 vdd outn vss rppd w=6u l=3.8u b=0                  ; about 170 ohm, outn near 0.73 V
 XCC2 d2 g4 cap_cmim w=45u l=45u                        ; 3 pF coupling
 XRB2 vba2 g4 vss rppd w=0.5u l=19u b=0                 ; 10 kohm bias feed
@@ -38,7 +38,7 @@ XCWOUTN outn vss cparasitic c=10f
 
 * CAP_CMIM BOTTOM PLATES (ESTIMATES)
 XCBDC g2 vss cparasitic c=35f
-XCBF fb vss cparasitic c=20f
+XCBF fb vss cparasitic c=12f
 XCBC1 g3 vss cparasitic c=20f
 XCBC2 g4 vss cparasitic c=20f
 .ends lna_core

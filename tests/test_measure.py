@@ -321,3 +321,22 @@ def test_settle_time_refuses(case):
             settle_time(None, v, 0)
         else:
             settle_time(t, v, 0)
+
+
+# NGSPICE RAW
+
+def test_read_raw_divider_noise():
+    # 50 ohm noiseless source into 1 kohm over 100 ohm, at 27 C
+    data = measure.read_raw(CASES / "raw_noise.raw")
+    four_kt = 4 * 1.380649e-23 * 300.15
+    assert data["frequency"] == pytest.approx([1e6, 2e6])
+    assert data["onoise_r1"] == pytest.approx([math.sqrt(four_kt * 1000) * 100 / 1150] * 2, rel=1e-3)
+    assert data["onoise_r2"] == pytest.approx([math.sqrt(four_kt * 100) * 1050 / 1150] * 2, rel=1e-3)
+    total = np.hypot(data["onoise_r1"], data["onoise_r2"])
+    assert data["onoise_spectrum"] == pytest.approx(total, rel=1e-6)
+
+
+@pytest.mark.parametrize("name", ["raw_truncated.raw", "absent.raw", "sweep_mid.txt"])
+def test_read_raw_refuses(name):
+    with pytest.raises(ValueError):
+        measure.read_raw(CASES / name)

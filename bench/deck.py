@@ -1,0 +1,51 @@
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+SOURCE_PEAK = 6.325e-3        # -40 dBm available from 50 ohm
+
+
+def circuit(header, netlist, tone_hz):
+    """The amplifier on its bench: 50 ohm port with a noiseless source resistor, choke, mixer load."""
+    return f"""* listen-pair command bench
+.include {header}
+.include {netlist}
+.include {ROOT}/netlist/lna.spice
+.include {ROOT}/bench/lna_choke.spice
+.include {ROOT}/bench/mixer_load.spice
+.param c0=0 c1=0 c2=0 c3=0
+
+VDD vdd 0 {{vdd}}
+IREF vdd ibias {{iref}}
+VEN en 0 {{vdd}}
+VC0 code0 0 {{c0*vdd}}
+VC1 code1 0 {{c1*vdd}}
+VC2 code2 0 {{c2*vdd}}
+VC3 code3 0 {{c3*vdd}}
+
+VS src 0 dc 0 ac 1 sin(0 {SOURCE_PEAK} {tone_hz})
+RS src rfin 50 noisy=0
+XCHOKE rfin 0 lna_choke
+XDUT rfin outp outn ibias en code0 code1 code2 code3 vdd 0 lna
+XMIX outp outn 0 mixer_load
+"""
+
+
+def set_code(code):
+    # alterparam takes one parameter a line
+    return "".join(f"alterparam c{bit}={(code >> bit) & 1}\n" for bit in range(4)) + "reset\n"
+
+
+def simulate(folder, name, deck):
+    """Run one deck in the folder; stop the bench on any ngspice error."""
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines() if re.search(r"(?i)^\s*error|timestep too small|simulation\(s\) aborted", line)]
+    if done.returncode or bad:
+        sys.exit(f"ngspice failed in {name} ({done.returncode}): {bad[:2]}; see {log}")
