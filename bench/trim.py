@@ -91,6 +91,10 @@ def main():
     print(f"nf_ghz = {nf_hz / 1e9:.3f}")
     print(f"rl_db = {rl_db:.4f}")
     print(f"rl_ghz = {rl_hz / 1e9:.3f}")
+    for edge in BAND:
+        index = int(np.argmin(abs(freqs - edge)))
+        print(f"gain_{edge / 1e6:.0f}mhz_db = {gain[index]:.4f}")
+        print(f"rl_{edge / 1e6:.0f}mhz_db = {rl[index]:.4f}")
     print(f"best_code = {best}")
     print(f"penalty_db = {worst_nf[picked.code] - worst_nf[best]:.4f}")
     middle = int(np.argmin(abs(freqs - 1.5e9)))

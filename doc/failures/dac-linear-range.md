@@ -18,4 +18,4 @@ The DAC adds equal 5 uA steps, so the gain steps shrink as the code rises and th
 
 No change to the fixed leg alone meets all three figures, so we kept 11 units, which holds code 8 at 95 uA. Two further options were left aside: a drain resistor in the replica, so the steps grow with the code (it passes the ideal-source sweep by 0.4% with 13 units, but puts M4 near 3.5 mA at code 8), and judging each step against code 8 rather than the code below.
 
-What the trim needs is a range that covers the spread of the balance, with steps fine enough for the trim_penalty row. In the whole amplifier (M4 at 28 fingers of 4 um over 170 ohm, A1 at 20 fingers) the 1 GHz imbalance runs from -1.8 dB at code 0 to +0.9 dB at code 15, with the balance near code 8 at tt. At the tester's condition the process and passive corners (ss with wcs, ff with bcs, and the crossed pairs) moved the balance by no more than 0.25 dB, and the mismatch samples spread it by about 0.3 dB (one sigma). The trim and trim_mismatch rows judge the result.
+What the trim needs is a range that covers the spread of the balance, with steps fine enough for the trim_penalty row. In the whole amplifier (M4 at 28 fingers of 4 um over 170 ohm, A1 at 20 fingers) the 1 GHz imbalance runs from -1.8 dB at code 0 to +0.9 dB at code 15, with the balance near code 8 at tt. At the tester's condition the process and passive corners (ss with wcs, ff with bcs, and the crossed pairs) moved the balance by no more than 0.25 dB in a tone-only scratch run. In the first whole signoff run on the schematic the trim picked codes 6 to 9 at the four corners and 4 to 12 over the ten mismatch samples at tt, never 0 or 15, and the trim penalty stayed under 0.11 dB.
