@@ -1,10 +1,5 @@
 * listen-pair iip3: two tones at 1.50 and 1.52 GHz, -25 dBm each, code 8
-.include ../netlist/lna.spice
-.include ../netlist/lna_core.spice
-.include ../netlist/lna_bias.spice
-.include ../netlist/lna_dac.spice
-.include lna_choke.spice
-.include mixer_load.spice
+.include lna_parts.spice
 .param vdd=1.2 iref=50u
 
 VDD vdd 0 {vdd}

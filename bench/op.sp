@@ -1,10 +1,5 @@
 * listen-pair op: supply power at code 15 from a transient, and the current of each RF branch
-.include ../netlist/lna.spice
-.include ../netlist/lna_core.spice
-.include ../netlist/lna_bias.spice
-.include ../netlist/lna_dac.spice
-.include lna_choke.spice
-.include mixer_load.spice
+.include lna_parts.spice
 .param vdd=1.2 iref=50u
 
 * SUPPLY, BIAS, CODE 15

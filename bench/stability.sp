@@ -1,10 +1,5 @@
 * listen-pair stability: mu from 0.1 to 10 GHz at each code and with en low
-.include ../netlist/lna.spice
-.include ../netlist/lna_core.spice
-.include ../netlist/lna_bias.spice
-.include ../netlist/lna_dac.spice
-.include lna_choke.spice
-.include mixer_load.spice
+.include lna_parts.spice
 .param vdd=1.2 iref=50u
 .param c0=0 c1=0 c2=0 c3=0 on=1 port1=1 port2=0
 

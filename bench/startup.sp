@@ -1,10 +1,5 @@
 * listen-pair startup: supply and reference ramp, then en rises at 2 us
-.include ../netlist/lna.spice
-.include ../netlist/lna_core.spice
-.include ../netlist/lna_bias.spice
-.include ../netlist/lna_dac.spice
-.include lna_choke.spice
-.include mixer_load.spice
+.include lna_parts.spice
 .param vdd=1.2 iref=50u
 
 * SUPPLY AND REFERENCE RAMP IN 1 US, CODE 8

@@ -1,10 +1,5 @@
 * listen-pair tone: -40 dBm at 1.5 GHz through 50 ohm, code 8
-.include ../netlist/lna.spice
-.include ../netlist/lna_core.spice
-.include ../netlist/lna_bias.spice
-.include ../netlist/lna_dac.spice
-.include lna_choke.spice
-.include mixer_load.spice
+.include lna_parts.spice
 .param vdd=1.2 iref=50u
 
 * SUPPLY, BIAS, CODE 8
