@@ -10,6 +10,8 @@ from listen_pair.measure import (
     return_loss_db, s11_from_zin, s_from_z, settle_time, tone_amplitude, two_tone, worst)
 
 CASES = Path(__file__).parent / "cases"
+
+from simulated import simulated  # noqa: E402
 KT0 = 1.380649e-23 * 290.0
 
 
@@ -24,7 +26,7 @@ def test_noise_figure_known_answers():
 
 def test_noise_figure_from_ngspice():
     # A noisy 50 ohm in series with the noiseless source, simulated at 290 K
-    data = read_wrdata(CASES / "noise_series50.txt", ["inoise_spectrum"])
+    data = read_wrdata(simulated("noise_series50.txt"), ["inoise_spectrum"])
     assert noise_figure_db(data["inoise_spectrum"]) == pytest.approx([3.0103] * 3, abs=1e-3)
 
 
@@ -66,7 +68,7 @@ def test_gain_differential():
 
 
 def test_gain_from_ngspice_rc():
-    data = read_wrdata(CASES / "ac_rc.txt", ["v(out)", "in"])
+    data = read_wrdata(simulated("ac_rc.txt"), ["v(out)", "in"])
     pole = 1 / (2 * math.pi * 50 * 1e-12)
     expected = -10 * np.log10(1 + (data["frequency"] / pole) ** 2)
     assert gain_db(data["v(out)"], 0 * data["v(out)"], data["in"]) == pytest.approx(expected, abs=1e-4)
@@ -188,7 +190,7 @@ def test_tone_amplitude_known_sine():
 
 
 def test_tone_amplitude_from_ngspice():
-    data = read_wrdata(CASES / "tran_tone.txt", ["v(in)"])
+    data = read_wrdata(simulated("tran_tone.txt"), ["v(in)"])
     assert tone_amplitude(data["time"], data["v(in)"], 1e9) == pytest.approx(0.3, rel=5e-3)
     assert tone_amplitude(data["time"], data["v(in)"], 3e9) == pytest.approx(0.1, rel=2e-2)
 
@@ -256,7 +258,7 @@ def test_two_tone_refuses():
 # NGSPICE WRDATA
 
 def test_read_wrdata_complex_and_real():
-    data = read_wrdata(CASES / "ac_rc.txt", ["v(out)", "i(v1)", "v(in)"])
+    data = read_wrdata(simulated("ac_rc.txt"), ["v(out)", "i(v1)", "v(in)"])
     assert set(data) == {"frequency", "v(out)", "i(v1)", "v(in)"}
     assert data["frequency"] == pytest.approx([0.7e9, 1.6e9, 2.5e9])
     assert np.iscomplexobj(data["v(out)"])
@@ -267,7 +269,7 @@ def test_read_wrdata_complex_and_real():
     assert data["i(v1)"] == pytest.approx(-omega_c * data["v(out)"], rel=1e-6)
     assert data["v(in)"] == pytest.approx([1, 1, 1])
 
-    noise = read_wrdata(CASES / "noise_series50.txt", ["onoise_spectrum"])
+    noise = read_wrdata(simulated("noise_series50.txt"), ["onoise_spectrum"])
     assert not np.iscomplexobj(noise["onoise_spectrum"])
 
 
@@ -287,7 +289,7 @@ def test_read_wrdata_refuses(name, fault):
 
 def test_read_wrdata_missing_vector():
     with pytest.raises(ValueError, match=r"ac_rc.txt:1: vector 'v\(outp\)' not in header"):
-        read_wrdata(CASES / "ac_rc.txt", ["v(out)", "v(outp)"])
+        read_wrdata(simulated("ac_rc.txt"), ["v(out)", "v(outp)"])
 
 
 # SETTLING
@@ -327,7 +329,7 @@ def test_settle_time_refuses(case):
 
 def test_read_raw_divider_noise():
     # 50 ohm noiseless source into 1 kohm over 100 ohm, at 27 C
-    data = measure.read_raw(CASES / "raw_noise.raw")
+    data = measure.read_raw(simulated("raw_noise.raw"))
     four_kt = 4 * 1.380649e-23 * 300.15
     assert data["frequency"] == pytest.approx([1e6, 2e6])
     assert data["onoise_r1"] == pytest.approx([math.sqrt(four_kt * 1000) * 100 / 1150] * 2, rel=1e-3)
@@ -336,7 +338,11 @@ def test_read_raw_divider_noise():
     assert data["onoise_spectrum"] == pytest.approx(total, rel=1e-6)
 
 
-@pytest.mark.parametrize("name", ["raw_truncated.raw", "absent.raw", "sweep_mid.txt"])
-def test_read_raw_refuses(name):
+@pytest.mark.parametrize("name", ["truncated", "absent.raw", "sweep_mid.txt"])
+def test_read_raw_refuses(name, tmp_path):
+    path = CASES / name
+    if name == "truncated":
+        path = tmp_path / "truncated.raw"
+        path.write_text("\n".join(simulated("raw_noise.raw").read_text().splitlines()[:20]))
     with pytest.raises(ValueError):
-        measure.read_raw(CASES / name)
+        measure.read_raw(path)
