@@ -39,9 +39,12 @@ def corner_control():
 
 def at_tester(header):
     """The corner's models and mismatch sample, at the tester's temperature, supply and bias."""
-    text = re.sub(r"(?m)^\.temp .*$", f".temp {TESTER['temp']:g}", header)
-    text = re.sub(r"(?m)^\.param vdd=.*$", f".param vdd={TESTER['vdd']:g}", text)
-    return re.sub(r"(?m)^\.param iref=.*$", f".param iref={TESTER['iref']:g}", text)
+    text = header
+    for card, value in ((".temp ", TESTER["temp"]), (".param vdd=", TESTER["vdd"]), (".param iref=", TESTER["iref"])):
+        text, found = re.subn(rf"(?m)^{re.escape(card)}.*$", f"{card}{value:g}", text)
+        if found != 1:
+            sys.exit(f"trim: the header has {found} lines starting {card!r}, expected one")
+    return text
 
 
 def main():
