@@ -1,3 +1,4 @@
+import atexit
 import functools
 import shutil
 import subprocess
@@ -6,6 +7,7 @@ from pathlib import Path
 
 CASES = Path(__file__).parent / "cases"
 FOLDER = Path(tempfile.mkdtemp(prefix="listen_pair_cases_"))
+atexit.register(shutil.rmtree, FOLDER, ignore_errors=True)
 
 # ngspice output a test reads, by the deck in tests/cases that writes it
 DECKS = {"ac_rc.txt": "ac_rc.sp", "noise_series50.txt": "noise_series50.sp",

@@ -1,5 +1,4 @@
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -8,10 +7,8 @@ from listen_pair import measure
 from listen_pair.measure import (
     available_power_dbm, gain_db, iip3_dbm, mu, noise_figure_db, read_wrdata,
     return_loss_db, s11_from_zin, s_from_z, settle_time, tone_amplitude, two_tone, worst)
+from simulated import CASES, simulated
 
-CASES = Path(__file__).parent / "cases"
-
-from simulated import simulated  # noqa: E402
 KT0 = 1.380649e-23 * 290.0
 
 
