@@ -8,7 +8,8 @@ SOURCE_PEAK = 6.325e-3        # -40 dBm available from 50 ohm
 
 
 def circuit(header, netlist, tone_hz):
-    """The amplifier on its bench: 50 ohm port with a noiseless source resistor, choke, mixer load."""
+    """The amplifier on its bench: 50 ohm port with a noiseless source resistor, choke, mixer load.
+    VIN senses the current into the amplifier alone, net of the choke."""
     return f"""* listen-pair command bench
 .include {header}
 .include {netlist}
@@ -28,7 +29,8 @@ VC3 code3 0 {{c3*vdd}}
 VS src 0 dc 0 ac 1 sin(0 {SOURCE_PEAK} {tone_hz})
 RS src rfin 50 noisy=0
 XCHOKE rfin 0 lna_choke
-XDUT rfin outp outn ibias en code0 code1 code2 code3 vdd 0 lna
+VIN rfin pin 0
+XDUT pin outp outn ibias en code0 code1 code2 code3 vdd 0 lna
 XMIX outp outn 0 mixer_load
 """
 

@@ -31,7 +31,7 @@ def corner_control():
     lines = [".control", "set wr_singlescale", "set wr_vecnames"]
     sweep = f"lin {POINTS} {BAND[0]:g} {BAND[1]:g}"
     for code in CODES:
-        lines += [set_code(code), f"ac {sweep}", f"wrdata ac_{code}.txt v(src) v(rfin) v(outp) v(outn)",
+        lines += [set_code(code), f"ac {sweep}", f"wrdata ac_{code}.txt v(src) v(rfin) v(outp) v(outn) i(vin)",
                   f"noise v(outp,outn) vs {sweep}", f"setplot noise{2 * code + 1}",
                   f"wrdata noise_{code}.txt inoise_spectrum"]
     return "\n".join(lines + [".endc", ".end", ""])
@@ -71,17 +71,18 @@ def main():
     simulate(folder, "corner", circuit(header_path, netlist, TONE_HZ) + corner_control())
     worst_nf, curves = [], {}
     for code in CODES:
-        ac = measure.read_wrdata(folder / f"ac_{code}.txt", ["v(src)", "v(rfin)", "v(outp)", "v(outn)"])
+        ac = measure.read_wrdata(folder / f"ac_{code}.txt", ["v(src)", "v(rfin)", "v(outp)", "v(outn)", "i(vin)"])
         noise = measure.read_wrdata(folder / f"noise_{code}.txt", ["inoise_spectrum"])
         freqs = ac["frequency"]
         nf = measure.noise_figure_db(noise["inoise_spectrum"])
         zin = ac["v(rfin)"] / ((ac["v(src)"] - ac["v(rfin)"]) / 50.0)
         curves[code] = (freqs, nf, measure.gain_db(ac["v(outp)"], ac["v(outn)"], ac["v(rfin)"]),
-                        measure.return_loss_db(measure.s11_from_zin(zin)))
+                        measure.return_loss_db(measure.s11_from_zin(zin)),
+                        measure.input_rc(freqs, ac["v(rfin)"], ac["i(vin)"]))
         worst_nf.append(measure.worst(noise["frequency"], nf, lowest=False, band=BAND)[0])
 
     # FIGURES
-    freqs, nf, gain, rl = curves[picked.code]
+    freqs, nf, gain, rl, (rin, cin) = curves[picked.code]
     best = int(np.argmin(worst_nf))
     gain_db, gain_hz = measure.worst(freqs, gain, band=BAND)
     nf_db, nf_hz = measure.worst(freqs, nf, lowest=False, band=BAND)
@@ -98,6 +99,8 @@ def main():
         index = int(np.argmin(abs(freqs - edge)))
         print(f"gain_{edge / 1e6:.0f}mhz_db = {gain[index]:.4f}")
         print(f"rl_{edge / 1e6:.0f}mhz_db = {rl[index]:.4f}")
+        print(f"rin_{edge / 1e6:.0f}mhz_ohm = {rin[index]:.2f}")
+        print(f"cin_{edge / 1e6:.0f}mhz_pf = {cin[index] * 1e12:.4f}")
     print(f"best_code = {best}")
     print(f"penalty_db = {worst_nf[picked.code] - worst_nf[best]:.4f}")
     middle = int(np.argmin(abs(freqs - 1.5e9)))

@@ -90,6 +90,22 @@ def gain_db(v_outp, v_outn, v_in):
         return _scalar_or_array(20.0 * np.log10(np.abs((outp - outn) / source)))
 
 
+def input_rc(freqs, v_in, i_in):
+    """Parallel resistance (ohm) and capacitance (F) of an input from its AC voltage and the current into it."""
+    freqs = _array(freqs, "freqs")
+    volts = _array(v_in, "v_in", complex_ok=True)
+    amps = _array(i_in, "i_in", complex_ok=True)
+    _same_shape(freqs=freqs, v_in=volts, i_in=amps)
+    if np.any(freqs <= 0):
+        raise ValueError("freqs must be positive")
+    if np.any(volts == 0):
+        raise ValueError("v_in is zero, admittance is undefined")
+    admittance = amps / volts
+    if np.any(admittance.real <= 0):
+        raise ValueError("the input's conductance is not positive")
+    return _scalar_or_array(1.0 / admittance.real), _scalar_or_array(admittance.imag / (2.0 * np.pi * freqs))
+
+
 def worst(freqs, values, lowest=True, band=None):
     """(value, frequency) of the least (or greatest) value, optionally within band = (fmin, fmax)."""
     freqs = _array(freqs, "freqs")

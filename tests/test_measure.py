@@ -5,7 +5,7 @@ import pytest
 
 from listen_pair import measure
 from listen_pair.measure import (
-    available_power_dbm, gain_db, iip3_dbm, mu, noise_figure_db, read_wrdata,
+    available_power_dbm, gain_db, iip3_dbm, input_rc, mu, noise_figure_db, read_wrdata,
     return_loss_db, s11_from_zin, s_from_z, settle_time, tone_amplitude, two_tone, worst)
 from simulated import CASES, simulated
 
@@ -72,6 +72,38 @@ def test_gain_from_ngspice_rc():
 
 
 # WORST OVER FREQUENCY
+
+def test_input_rc_parallel_network():
+    freqs = np.array([0.7e9, 2.5e9])
+    volts = np.array([0.3 + 0.1j, -0.2j])
+    amps = volts * (1 / 36.0 + 2j * np.pi * freqs * 0.8e-12)
+    resistance, capacitance = input_rc(freqs, volts, amps)
+    assert resistance == pytest.approx([36.0, 36.0])
+    assert capacitance == pytest.approx([0.8e-12, 0.8e-12])
+
+    # current drawn the wrong way reads as a negative conductance
+    with pytest.raises(ValueError, match="conductance"):
+        input_rc(freqs, volts, -amps)
+
+
+def test_input_rc_inductive_reads_negative():
+    resistance, capacitance = input_rc(1e9, 1.0, 1 / 50.0 + 1 / (2j * np.pi * 1e9 * 20e-9))
+    assert resistance == pytest.approx(50.0)
+    assert capacitance == pytest.approx(-1 / ((2 * np.pi * 1e9) ** 2 * 20e-9))
+
+
+@pytest.mark.parametrize("case", ["short", "zero", "frequency"])
+def test_input_rc_refuses(case):
+    freqs, volts, amps = np.array([1e9, 2e9]), np.array([1.0, 1.0]), np.array([0.02, 0.02])
+    if case == "short":
+        amps = amps[:1]
+    elif case == "zero":
+        volts = np.array([1.0, 0.0])
+    else:
+        freqs = np.array([0.0, 1e9])
+    with pytest.raises(ValueError):
+        input_rc(freqs, volts, amps)
+
 
 def test_worst_both_orders():
     freqs = np.array([0.5e9, 0.7e9, 1.5e9, 2.5e9, 3e9])
