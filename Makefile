@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(CONFIGS))
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: run test pytest choke signoff noise branches blocks clean
+.PHONY: run test pytest choke signoff noise branches blocks crossings clean
 
 # Trimmed and measured at typical
 run:
@@ -37,17 +37,112 @@ noise:
 branches:
 	-signoff sim signoff/listen_pair.toml op --corner tt,ss_hot,ss_cold,ff_cold -j $(JOBS) --out build/branches
 
+# Block benches of the bias and the DAC in folder $(1), at the corner header $(2)
+define block_benches
+mkdir -p $(1)/bench
+cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(1)/bench/
+echo 'set num_threads=1' >> $(1)/bench/.spiceinit
+ln -sfn $(CURDIR)/netlist $(1)/netlist
+cp bench/bias_op.sp bench/dac_sweep.sp $(1)/bench/
+cp $(2) $(1)/bench/corner.spice
+cd $(1)/bench && for deck in bias_op dac_sweep; do \
+	PDK=ihp-sg13g2 ngspice -b $$deck.sp > $$deck.log 2>&1 || exit 1; \
+done
+
+endef
+
 # Block benches of the bias and the DAC at tt, by hand outside signoff
 blocks:
-	mkdir -p build/blocks/bench
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/blocks/bench/
-	echo 'set num_threads=1' >> build/blocks/bench/.spiceinit
-	ln -sfn ../../netlist build/blocks/netlist
-	cp bench/bias_op.sp bench/dac_sweep.sp build/blocks/bench/
-	cd build/blocks/bench && for deck in bias_op dac_sweep; do \
-		PDK=ihp-sg13g2 ngspice -b $$deck.sp > $$deck.log 2>&1 || exit 1; \
-		grep -E '^[a-z_0-9]+ = ' $$deck.log; \
-	done
+	mkdir -p build/blocks
+	printf '%s\n' '* tt' '.lib cornerMOSlv.lib mos_tt' '.lib cornerRES.lib res_typ' '.lib cornerCAP.lib cap_typ' \
+		'.temp 27' '.param vdd=1.2' '.param iref=50u' > build/blocks/tt.spice
+	$(call block_benches,build/blocks,build/blocks/tt.spice)
+	grep -hE '^[a-z_0-9]+ = ' build/blocks/bench/bias_op.log build/blocks/bench/dac_sweep.log
+
+# CROSSINGS OF THE RANGES
+# Run once outside CI: the amplifier's short benches and the block benches at each corner of
+# bench/crossings.toml, then one table. The block decks take the header that signoff wrote for
+# the same crossing's trim run, so the crossings are set in that configuration alone.
+CROSSINGS := xss_cold_rbcs xff_hot_low xff_hot xff_cold_rbcs xtt_rbcs_cbcs xtt_rwcs_cwcs xtt_rbcs_cwcs xtt_rwcs_cbcs
+CROSSING_JOBS ?= 4
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+# Table of the crossings from the run folders. A figure that a run did not print shows as -
+define CROSSING_TABLE
+function read(bench, path,   line, field) {
+	while ((getline line < path) > 0) {
+		split(line, field, " ")
+		if (field[2] == "=")
+			value[bench "." field[1]] = field[3]
+		else if (line ~ /^\.param iref=/)
+			value["iref"] = substr(line, 13)
+	}
+	close(path)
+}
+function show(key, format) {
+	return (key in value) ? sprintf(format, value[key]) : sprintf("%" length(sprintf(format, 0)) "s", "-")
+}
+BEGIN {
+	split("outp outn vbcg vbcs vba1 vba2 g2 g3 g4", node, " ")
+	print "AMPLIFIER (gain, NF and return loss are the band's worst at the picked code; mu over codes 0 to 15 and en low)"
+	printf "%-14s %4s %4s  %-13s  %-13s  %-13s  %7s  %-20s  %-13s  %6s  %-13s  %6s\n", "crossing", "code", "best", \
+		"gain dB @ GHz", "NF dB @ GHz", "RL dB @ GHz", "penalty", "mu @ GHz, case", "startup ns", "tone", "M1 mA, error", "power"
+	for (i = 1; i < ARGC; i++) {
+		crossing = ARGV[i]
+		split("", value)
+		amplifier = "build/crossings/amp/spec"
+		read("trim", amplifier "/trim/" crossing "/command.log")
+		read("stability", amplifier "/stability/" crossing "/post.log")
+		read("startup", amplifier "/startup/" crossing "/post.log")
+		read("tone", amplifier "/tone/" crossing "/run.log")
+		read("op", "build/crossings/op/spec/op/" crossing "/run.log")
+		read("header", amplifier "/trim/" crossing "/header.spice")
+		case_name = ("stability.mu_code" in value) ? (value["stability.mu_code"] == 16 ? "en low" : "code " value["stability.mu_code"]) : "-"
+		slowest = ("startup.settle_slowest_node" in value) ? node[value["startup.settle_slowest_node"] + 1] : "-"
+		m1_error = ("op.i_m1_ma" in value && "iref" in value) ? sprintf("%+5.1f%%", 100 * (value["op.i_m1_ma"] / (40e3 * value["iref"]) - 1)) : "-"
+		printf "%-14s %4s %4s  %6s @ %4s  %6s @ %4s  %6s @ %4s  %7s  %5s @ %5s %-6s  %7s %-5s  %6s  %6s %6s  %6s\n", crossing, \
+			show("trim.code", "%d"), show("trim.best_code", "%d"), show("trim.gain_db", "%.2f"), show("trim.gain_ghz", "%.2f"), \
+			show("trim.nf_db", "%.2f"), show("trim.nf_ghz", "%.2f"), show("trim.rl_db", "%.2f"), show("trim.rl_ghz", "%.2f"), \
+			show("trim.penalty_db", "%.3f"), show("stability.mu_min", "%.3f"), show("stability.mu_ghz", "%.2f"), case_name, \
+			show("startup.settle_ns", "%.0f"), slowest, show("tone.gain_db", "%.2f"), show("op.i_m1_ma", "%.3f"), m1_error, show("op.power_mw", "%.2f")
+	}
+	print ""
+	print "BLOCKS (replicas and saturation margins at the crossing's supply; DAC figures are gm4 against code 8)"
+	printf "%-14s %-23s  %-27s  %9s  %7s  %-13s  %-15s  %10s  %8s\n", "crossing", "replica uA M1 M2 M3", \
+		"margin mV cg cs a1 mirror", "cg 1.08 V", "settle", "ratio 0, 15", "step % max, min", "src margin", "switch"
+	for (i = 1; i < ARGC; i++) {
+		crossing = ARGV[i]
+		split("", value)
+		blocks = "build/crossings/blocks/" crossing "/bench"
+		read("bias", blocks "/bias_op.log")
+		read("dac", blocks "/dac_sweep.log")
+		printf "%-14s %7s %7s %7s  %6s %6s %6s %6s  %9s  %7s  %6s %6s  %7s %7s  %10s  %8s\n", crossing, \
+			show("bias.i_m1rep_ua", "%.1f"), show("bias.i_m2rep_ua", "%.1f"), show("bias.i_m3rep_ua", "%.1f"), \
+			show("bias.sat_cg_mv", "%.0f"), show("bias.sat_cs_mv", "%.0f"), show("bias.sat_a1_mv", "%.0f"), \
+			show("bias.sat_mirror_mv", "%.0f"), show("bias.sat_cg_mv_1v08", "%.0f"), show("bias.settle_ns", "%.1f"), \
+			show("dac.gain_ratio_code0", "%.3f"), show("dac.gain_ratio_code15", "%.3f"), show("dac.max_step_pct", "%.2f"), \
+			show("dac.min_step_pct", "%.2f"), show("dac.src_margin_min_mv", "%.0f"), show("dac.sw_vds_max_mv", "%.1f")
+	}
+}
+endef
+export CROSSING_TABLE
+
+# The power row binds at tt alone, so the op run only informs here, as in make branches
+crossings:
+	rm -rf build/crossings/amp build/crossings/op build/crossings/blocks
+	mkdir -p build/crossings
+	signoff sim bench/crossings.toml trim stability startup tone --corner $(subst $(space),$(comma),$(CROSSINGS)) \
+		--samples 0 -j $(CROSSING_JOBS) --out build/crossings/amp > build/crossings/amp.log 2>&1; \
+		echo $$? > build/crossings/amp.status
+	-signoff sim bench/crossings.toml op --corner $(subst $(space),$(comma),$(CROSSINGS)) \
+		--samples 0 -j $(CROSSING_JOBS) --out build/crossings/op > build/crossings/op.log 2>&1
+	$(foreach crossing,$(CROSSINGS),$(call block_benches,build/crossings/blocks/$(crossing),build/crossings/amp/spec/trim/$(crossing)/header.spice))
+	awk "$$CROSSING_TABLE" $(CROSSINGS) > build/crossings/summary.txt
+	grep '^row ' build/crossings/amp.log >> build/crossings/summary.txt || true
+	cat build/crossings/summary.txt
+	test "$$(cat build/crossings/amp.status)" = 0
 
 clean:
 	rm -rf build

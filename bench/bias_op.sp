@@ -1,17 +1,14 @@
 lna_bias operating point, supply sweep, disable and start-up
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
+* The run folder's corner.spice holds the models, .temp and the parameters vdd and iref.
+.include corner.spice
 .include ../netlist/lna_bias.spice
-
-.param iref=50u vsupply=1.2
-.temp 27
 .options method=gear reltol=1e-4 noinit
 
 * SUPPLY AND REFERENCE
-Vdd vdd 0 {vsupply}
+Vdd vdd 0 {vdd}
 Vblock vdd vdd_block 0
 Iref vdd ibias {iref}
-Ven en 0 dc 1.2 pulse(0 1.2 10n 100p 100p 10u 20u)
+Ven en 0 dc {vdd} pulse(0 {vdd} 10n 100p 100p 10u 20u)
 
 Xbias ibias en vbcg vbcs vba1 vbdac vdd_block 0 lna_bias
 

@@ -1,25 +1,21 @@
 lna_dac code sweep with the A2 stage as load
 
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
+* The run folder's corner.spice holds the models, .temp and the parameters vdd and iref.
+.include corner.spice
 .include ../netlist/lna_dac.spice
-
-.param vsup=1.2
-.csparam vsup={vsup}
-.temp 27
+.csparam vsup={vdd}
 
 * SUPPLIES
 * The DAC has its own supply so that its current can be read from Vdac.
-Vdd vdd 0 {vsup}
-Vdac vdd_dac 0 {vsup}
+Vdd vdd 0 {vdd}
+Vdac vdd_dac 0 {vdd}
 
 * BIAS DIODE
 XMbias vbdac vbdac vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=10
-Ibias vbdac 0 50u
+Ibias vbdac 0 {iref}
 
 * CONTROLS
-Ven en 0 {vsup}
+Ven en 0 {vdd}
 Vc0 code0 0 0
 Vc1 code1 0 0
 Vc2 code2 0 0
