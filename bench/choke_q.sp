@@ -1,7 +1,7 @@
 * listen-pair choke: Q of the bench-side input coil at 0.7, 1.5 and 2.5 GHz
 .include lna_choke.spice
 I1 0 a dc 0 ac 1
-XCHOKE a 0 lna_choke lc=18n
+XCHOKE a 0 lna_choke
 
 .control
 set num_threads=1
