@@ -5,16 +5,28 @@ CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(CONFIGS))
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: run test pytest choke signoff noise branches blocks crossings clean
+.PHONY: run test pytest choke layout signoff noise branches blocks crossings clean
 
-# Trimmed and measured at typical
-run:
+# Trimmed and measured at typical, with the core extracted
+run: layout
 	signoff sim signoff/listen_pair.toml trim op tone --corner tt --samples 0 -j $(JOBS) --out build/run
 
-test: pytest choke signoff
+test: pytest choke layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# The core's layout from its Magic script. Magic leaves EXTBlock out of rppd, so extblock.py adds it.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/lna_core.gds
+
+build/layout/lna_core.gds: layout/lna_core.tcl layout/extblock.py netlist/lna_core.spice
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lna_core.tcl < /dev/null > magic.log 2>&1
+	test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+	$(PYTHON) layout/extblock.py $@
 
 # Q of the bench-side coil
 choke:
@@ -29,12 +41,13 @@ signoff:
 		signoff run $$config -j $(JOBS) || exit 1; \
 	done
 
-# Noise contributors against the budget, at tt and ss_hot
+# Noise contributors against the budget, at tt and ss_hot. The extracted core has no device
+# names to group by, so this runs on the schematic.
 noise:
-	signoff sim signoff/listen_pair.toml noise --corner tt,ss_hot -j $(JOBS) --out build/noise
+	signoff sim signoff/listen_pair.toml noise --corner tt,ss_hot --schematic -j $(JOBS) --out build/noise
 
 # Branch currents and power at every corner; the power row binds at tt alone, so a miss elsewhere only informs
-branches:
+branches: layout
 	-signoff sim signoff/listen_pair.toml op --corner tt,ss_hot,ss_cold,ff_cold -j $(JOBS) --out build/branches
 
 # Block benches of the bias and the DAC in folder $(1), at the corner header $(2)
@@ -130,7 +143,7 @@ endef
 export CROSSING_TABLE
 
 # The power row binds at tt alone, so the op run only informs here, as in make branches
-crossings:
+crossings: layout
 	rm -rf build/crossings/amp build/crossings/op build/crossings/blocks
 	mkdir -p build/crossings
 	signoff sim bench/crossings.toml trim stability startup tone --corner $(subst $(space),$(comma),$(CROSSINGS)) \
