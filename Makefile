@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(CONFIGS))
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: run test pytest choke layout signoff noise branches blocks crossings clean
+.PHONY: run test pytest choke layout picture signoff noise branches blocks crossings clean
 
 # Trimmed and measured at typical, with the core extracted
 run: layout
@@ -27,6 +27,10 @@ build/layout/lna_core.gds: layout/lna_core.tcl layout/extblock.py netlist/lna_co
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lna_core.tcl < /dev/null > magic.log 2>&1
 	test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
 	$(PYTHON) layout/extblock.py $@
+
+# Picture of the drawn core for the README
+picture: layout
+	$(PYTHON) layout/picture.py build/layout/lna_core.gds doc/lna_core_layout.png
 
 # Q of the bench-side coil
 choke:

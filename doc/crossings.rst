@@ -9,7 +9,7 @@ The four locked corners pair process, supply, temperature and the passives in th
 - the op bench for M1's current and the supply power,
 - the block benches of ``lna_bias`` (``bench/bias_op.sp``) and ``lna_dac`` (``bench/dac_sweep.sp``), each fed the header that signoff wrote for the same crossing.
 
-Every figure below comes from ``make crossings`` on the schematic, with the estimated wire loads of ``lna_core`` and ``lna``, no mismatch sample and seed 1. The core's layout is being drawn. Once the core is extracted, ``make crossings`` is run again and this note takes its figures from that run.
+Every figure below comes from ``make crossings`` with ``lna_core`` extracted from its drawn layout in the same run, ``lna_bias`` and ``lna_dac`` on the schematic with the estimated wire loads of ``lna``, the 18 nH choke, no mismatch sample and seed 1. ``make crossings`` builds the layout first.
 
 Crossings
 ---------
@@ -121,101 +121,101 @@ As in every trim run, the code is picked at the tester's condition and held at t
      - at least 14
      - within 10% (aim)
    * - xss_cold_rbcs
-     - 6 (15)
-     - 24.34 (2.5)
-     - 2.21 (0.7)
-     - 10.59 (2.5)
-     - 0.041
-     - 1.343 (10, en low)
-     - 571 (outp)
-     - 26.16
-     - 1.865 (-11.2%)
+     - 7 (15)
+     - 23.38 (2.5)
+     - 2.32 (0.7)
+     - 10.08 (2.5)
+     - 0.037
+     - 1.331 (10, en low)
+     - 563 (outp)
+     - 25.50
+     - 1.898 (-9.6%)
    * - xff_hot_low
-     - 9 (15)
-     - 23.36 (2.5)
-     - 3.36 (0.7)
-     - 10.32 (2.5)
-     - 0.042
-     - 1.286 (10, en low)
-     - 570 (outp)
-     - 24.93
-     - 1.849 (-2.7%)
+     - 10 (15)
+     - 22.17 (2.5)
+     - 3.53 (0.7)
+     - 9.94 (2.5)
+     - 0.032
+     - 1.276 (10, en low)
+     - 565 (outp)
+     - 24.14
+     - 1.875 (-1.3%)
    * - xff_hot
-     - 9 (15)
-     - 24.83 (2.5)
-     - 3.21 (0.7)
-     - 10.42 (2.5)
-     - 0.038
-     - 1.287 (10, en low)
-     - 579 (outp)
-     - 26.44
-     - 2.083 (+9.6%)
+     - 10 (15)
+     - 23.58 (2.5)
+     - 3.38 (0.7)
+     - 9.98 (2.5)
+     - 0.030
+     - 1.277 (10, en low)
+     - 573 (outp)
+     - 25.59
+     - 2.115 (+11.3%)
    * - xff_cold_rbcs
-     - 8 (15)
-     - 26.29 (2.5)
-     - 2.13 (0.7)
-     - 10.03 (2.5)
-     - 0.019
-     - 1.362 (10, en low)
-     - 484 (outp)
-     - 27.73
-     - 2.241 (+6.7%)
+     - 9 (15)
+     - 25.23 (2.5)
+     - 2.25 (0.7)
+     - 9.58 (2.5)
+     - 0.017
+     - 1.349 (10, en low)
+     - 479 (outp)
+     - 27.00
+     - 2.285 (+8.8%)
    * - xtt_rbcs_cbcs
      - 8 (15)
-     - 24.13 (2.5)
-     - 2.83 (0.7)
-     - 10.85 (2.5)
-     - 0.046
-     - 1.359 (10, en low)
-     - 458 (outp)
-     - 25.50
-     - 2.002 (+0.1%)
+     - 22.96 (2.5)
+     - 2.99 (0.7)
+     - 10.23 (2.5)
+     - 0.050
+     - 1.346 (10, en low)
+     - 454 (outp)
+     - 24.77
+     - 2.037 (+1.8%)
    * - xtt_rwcs_cwcs
      - 7 (15)
-     - 25.23 (2.5)
-     - 2.54 (0.7)
-     - 10.18 (2.5)
-     - 0.039
-     - 1.277 (10, en low)
-     - 720 (outp)
-     - 27.23
-     - 1.952 (-2.4%)
+     - 24.02 (2.5)
+     - 2.68 (0.7)
+     - 9.77 (2.5)
+     - 0.041
+     - 1.267 (10, en low)
+     - 710 (outp)
+     - 26.46
+     - 1.983 (-0.8%)
    * - xtt_rbcs_cwcs
      - 7 (15)
-     - 23.97 (2.5)
-     - 2.75 (0.7)
-     - 10.67 (2.5)
-     - 0.047
-     - 1.342 (10, en low)
-     - 551 (outp)
-     - 25.63
-     - 2.002 (+0.1%)
+     - 22.91 (2.5)
+     - 2.89 (0.7)
+     - 10.12 (2.5)
+     - 0.051
+     - 1.330 (10, en low)
+     - 543 (outp)
+     - 24.98
+     - 2.037 (+1.8%)
    * - xtt_rwcs_cbcs
      - 9 (15)
-     - 25.50 (2.5)
-     - 2.61 (0.7)
-     - 10.34 (2.5)
-     - 0.031
-     - 1.290 (10, en low)
-     - 598 (outp)
-     - 27.13
-     - 1.952 (-2.4%)
+     - 24.19 (2.5)
+     - 2.77 (0.7)
+     - 9.88 (2.5)
+     - 0.032
+     - 1.279 (10, en low)
+     - 593 (outp)
+     - 26.27
+     - 1.983 (-0.8%)
 
 Every row of the specification holds at every crossing. The crossings come closest to the limits with these figures:
 
-- gain 23.36 dB and NF 3.36 dB at xff_hot_low, at 2.5 and 0.7 GHz,
-- return loss 10.03 dB at xff_cold_rbcs (2.5 GHz),
-- mu 1.277 at xtt_rwcs_cwcs (10 GHz, en low),
-- penalty 0.047 dB at xtt_rbcs_cwcs,
-- start-up 720 ns at xtt_rwcs_cwcs (outp).
+- gain 22.17 dB and NF 3.53 dB at xff_hot_low, at 2.5 and 0.7 GHz,
+- return loss 9.58 dB at xff_cold_rbcs (2.5 GHz),
+- mu 1.267 at xtt_rwcs_cwcs (10 GHz, en low),
+- penalty 0.051 dB at xtt_rbcs_cwcs,
+- start-up 710 ns at xtt_rwcs_cwcs (outp).
 
-None of these is worse than the locked corners' worst in the README's table (gain 21.3 dB, NF 3.68 dB, return loss 9.61 dB, penalty 0.10 dB, start-up 749 ns), and mu equals their least (1.28 at ss_cold) to two places. The crossing with the least Rin, xff_cold_rbcs, keeps 10.03 dB of return loss, so ff_cold with res wcs stays the corner that bounds that row.
+None of these is worse than the worst of the locked corners in ``signoff run signoff/listen_pair.toml`` on the same extracted core (gain 20.31 dB and NF 3.84 dB at ss_hot, return loss 9.28 dB at ff_cold, penalty 0.090 dB, start-up 739 ns), and mu matches their least (1.268 at ss_cold) to 0.001. The crossing with the least Rin, xff_cold_rbcs, keeps 9.58 dB of return loss, so ff_cold with res wcs stays the corner that bounds that row. The tt-only stretch row nf_typical, which ``signoff sim`` also prints at each crossing, reads 3.53 dB at xff_hot_low, and it binds at tt alone.
 
-The trim picks codes 6 to 9, inside the aim of 1 to 14. At every crossing code 15 gives the least NF, and the picked code costs at most 0.047 dB against it.
+The trim picks codes 7 to 10, inside the aim of 1 to 14. At every crossing code 15 gives the least NF, and the picked code costs at most 0.051 dB against it.
 
-M1's current misses the 10% aim at xss_cold_rbcs (-11.2%), as at ss_cold (-13%), for the reasons given under R7 in ``doc/design_review.rst``. At the other end xff_hot reads +9.6%, so the crossings widen M1's spread over the corners to -13% and +9.6%.
+M1's current ranges from -9.6% (xss_cold_rbcs) to +11.3% (xff_hot) of 40 times iref, so xff_hot misses the 10% aim on the high side, as ss_cold (-11.5% in ``make branches``) misses it on the low side. Both come from the drain voltage of M1 against that of its replica, as given under R7 in ``doc/design_review.rst``.
 
-The supply power at code 15 ranges from 16.75 mW (xff_hot_low) to 25.09 mW (xff_cold_rbcs), and from 19.61 to 20.34 mW at the typical crossings. The power row binds at tt alone, so the figure over 24 mW at xff_cold_rbcs only informs.
+The supply power at code 15 ranges from 16.78 mW (xff_hot_low) to 25.15 mW (xff_cold_rbcs), and from 19.64 to 20.38 mW at the typical crossings. The power row binds at tt alone, so the figure over 24 mW at xff_cold_rbcs only informs.
 
 Bias and DAC
 ------------
@@ -316,4 +316,4 @@ Bias and DAC
      - 317
      - 60.4
 
-The replicas carry their share of iref to within -4.9% (xss_cold_rbcs, 99.9 uA against 105 uA) and +4.5% (xff_cold_rbcs, 109.7 uA against 105 uA). The least saturation margins are 147 mV for a DAC unit source and 169 mV for the NMOS mirror, both at xss_cold_rbcs. The bias settles within 55 ns. The DAC spans 0.746 to 0.766 of code 8's gm4 at code 0 and 1.154 to 1.172 at code 15, with steps from 1.68% to 4.93%, so the trim range and its resolution hold at every crossing.
+The block benches hold neither the core nor the choke, and their figures are the same as in the first run of ``make crossings`` on the schematic. The replicas carry their share of iref to within -4.9% (xss_cold_rbcs, 99.9 uA against 105 uA) and +4.5% (xff_cold_rbcs, 109.7 uA against 105 uA). The least saturation margins are 147 mV for a DAC unit source and 169 mV for the NMOS mirror, both at xss_cold_rbcs. The bias settles within 55 ns. The DAC spans 0.746 to 0.766 of code 8's gm4 at code 0 and 1.154 to 1.172 at code 15, with steps from 1.68% to 4.93%, so the trim range and its resolution hold at every crossing.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before any design work, by reviewers who saw only the requirements and the plan. Each finding below is a failing case they worked through by hand, with the fix taken into the plan and the test or run that now covers it. The state column says what the schematic shows today. Every figure in it comes from ``signoff run signoff/listen_pair.toml`` on the schematic (all four corners, ten mismatch samples at tt), unless the line names another run.
+The plan was reviewed before any design work, by reviewers who saw only the requirements and the plan, and its layout, model and logic sections were reviewed again once the whole amplifier met its rows on the schematic. Each finding below is a failing case worked through by hand, with the fix taken into the plan and the test or run that now covers it. R1 to R7 come from the first review, R8 to R12 and the cases C1 and C2 from the second. The state column says what the design shows today. Unless a line names another run, every figure in it comes from ``signoff run signoff/listen_pair.toml`` with ``lna_core`` extracted from its drawn layout in the same run, ``lna_bias`` and ``lna_dac`` on the schematic, the 18 nH choke, all four corners and ten mismatch samples at tt.
 
 Findings
 --------
@@ -21,25 +21,25 @@ Findings
      - high
      - A1 and A2 with larger loads, M2 at 8 mA, Rin near 40 ohm, the budget referred through v(X)/v(s) and taken at 378 K.
      - nf row at every corner; the noise contributors below (``make noise``).
-     - Met on the schematic: worst NF 3.68 dB at ss_hot (0.7 GHz). Extraction is not done yet.
+     - Met on the extracted core: worst NF 3.84 dB at ss_hot (0.7 GHz). Extraction moved it by 0.02 dB or less at every corner (see below).
    * - R2
      - Substrate and cold corners pulled Rin to 20 to 24 ohm at ff_cold, with about 1 pF at the input: 7.5 dB return loss.
      - high
      - M1 sized on gm1 + gmb1, Zin,cs raised (Rf now 3 kohm), the input capacitance resonated by the choke.
      - return_loss row at every corner, reading both band edges; the crossing ff, 1.32 V, -40 C with res bcs.
-     - Met on the schematic: least 9.61 dB at ff_cold (2.5 GHz). The crossing is not run yet (pending).
+     - Met on the extracted core: least 9.28 dB at ff_cold (2.5 GHz). The crossing xff_cold_rbcs reads 9.58 dB (``make crossings``, ``doc/crossings.rst``).
    * - R3
      - At ss_hot each gm R stage lost 2.5 to 3.3 dB and the d1 pole 2.2 dB at 2.5 GHz, leaving 12.5 to 15 dB against 14 dB.
      - high
      - Gain referred to v(rfin), 26 dB at tt mid-band, allowances of 6.5 dB over corners, 2.5 dB at the band edges and 1 dB from extraction.
      - gain row at every corner (both band edges printed); function row at every corner.
-     - Met on the schematic: least gain 21.3 dB at ss_hot (2.5 GHz); tone gain 23.0 to 29.3 dB.
+     - Met on the extracted core: least gain 20.31 dB at ss_hot (2.5 GHz); tone gain 22.36 to 28.45 dB. Extraction took 1.12 to 1.32 dB, over its 1 dB allowance (see below).
    * - R4
      - Equal binary steps could not span the trim range, and a self-biased M2 pinned the trim at code 15 at ss_cold.
      - medium
      - M2 biased from its replica at M1's current density (one 4 um finger, 1 : 4); a fixed leg of 11 units plus 1-2-4-8.
      - The trim bench prints the picked code at every corner and sample; trim_penalty and trim_mismatch rows.
-     - Met: picks 6 to 9 at the corners and 4 to 12 over the samples, never 0 or 15; penalty at most 0.10 dB. The DAC's own range is in ``doc/failures/dac-linear-range.md``.
+     - Met: picks 7 to 10 at the corners, 7 to 10 at the crossings and 4 to 13 over the samples, never 0 or 15; penalty at most 0.090 dB. The DAC's own range is in ``doc/failures/dac-linear-range.md``.
    * - R5
      - The recombination equations lost their signs, so a model written to them predicts almost no gain.
      - medium
@@ -57,12 +57,54 @@ Findings
      - medium
      - Series r and parallel Rp for Q = 10 at both edges; M1's replica carries 20 times the coil's DC resistance in its source.
      - ``make choke`` prints Q; the op bench prints each branch current (``make branches`` at every corner).
-     - Q is 10.0, 12.0 and 10.0 at 0.7, 1.5 and 2.5 GHz. M1's current is open, see below.
+     - Q is 10.0, 12.0 and 10.0 at 0.7, 1.5 and 2.5 GHz with the 18 nH choke (``make choke``). M1's current misses the 10% aim at ss_cold and at the crossing xff_hot, see below.
+   * - R8
+     - At ff_cold the schematic read 9.61 dB of return loss. Wiring on rfin, 20% more gate capacitance in the drawn devices and g2-to-d2 coupling seen through the Miller effect would take it to 7.9 to 8.3 dB. The benches used a 22 nH choke while the Q deck and M1's replica assumed 18 nH.
+     - high
+     - Input capacitance printed by the trim bench at both band edges, with a budget of 1.0 pF after extraction; the choke re-centred on the extracted capacitance; one choke value everywhere; gate buses on the other side of the row from the drain buses; ff_cold's return loss run on the first extracted core.
+     - return_loss row at every corner on the extracted core; ``rin_*`` and ``cin_*`` printed by the trim bench; ``make choke`` at the benches' value.
+     - Return loss met: least 9.28 dB at ff_cold. One choke value, 18 nH, in ``bench/lna_choke.spice``, read by every bench and the Q deck, and M1's replica resistor is 20 times its 6.17 ohm. The capacitance misses its budget: 1.21 to 1.63 pF at 0.7 GHz and 1.01 to 1.22 pF at 2.5 GHz, already 1.05 to 1.45 pF at 0.7 GHz on the schematic, so it stays on the pending list (``r8_input_capacitance``). Re-centring at 1.32 GHz would take 12 nH and cost 0.6 dB of NF at ss_hot, so we kept 18 nH (``doc/failures/choke-recentring.md``).
+   * - R9
+     - A two-finger dummy with gate and sources on vss leaves its shared drain floating, so LVS of a clean layout shows two extra devices and a planted layout fault proves nothing.
+     - medium
+     - Every terminal of a dummy on vss; no dummies in the schematic.
+     - LVS match in ``signoff/lna_core.toml``; the layout fault ``tests/faults/core_drain_on_d1.patch`` fails it.
+     - Met: both dummies extract with every terminal on vss and LVS drops them. The fault (one M2 unit's drain on d1) fails LVS in the faults check.
+   * - R10
+     - Magic's generator draws no cap_cmim over 30 um, and an array's merged perimeter differs from one large square by 42 to 123%, which LVS refuses.
+     - medium
+     - Every large capacitor written in the netlist as repeated units of 30 um or less, exactly as the layout script draws them, from one list.
+     - LVS match; the extracted runs at every corner.
+     - Met: Cdc, CG, CS, CC1 and CC2 are units of 25.6 um and Cf two units of 22.1 um in ``netlist/lna_core.spice``, and ``layout/lna_core.tcl`` reads its sizes from that file. LVS matches.
+   * - R11
+     - A slip in M1 or its replica moves node voltages and path gains, which the model reads from the same amplifier, so model_nf cannot fail. A replica at 1/10 fails no row.
+     - medium
+     - Plant a slip in a number the model takes from the design as fixed (M1's finger count, in the schematic and the layout), or one gross enough to fail a row; one run confirms the row.
+     - The common-gate fault's entry in CI, naming the row it fails.
+     - Not built yet: the model is on the pending list, and so is ``fault_cg_width``.
+   * - R12
+     - Rf carries no DC current and cannot be probed by name after extraction, and its value spans 2.74 to 3.26 kohm over the corners. Rbg, Rb1, Rb2 and the noise of M3 and M4 at each code have the same gap.
+     - medium
+     - The model bench runs lone rppd resistors of each geometry, and unit fingers of M3 and M4 at each code's bias, at the corner.
+     - A model test on a lone resistor's figures; the model_nf row.
+     - Not built yet. The op bench already reads branch currents on the extracted core this way, from lone copies of R2, R3 and R4.
+   * - C1
+     - The trim bench picked a fresh code at each corner's temperature and supply, which a production part never does.
+     - medium
+     - Pick the code at the tester's condition (27 C, 1.2 V, 50 uA) with the corner's process, passives and mismatch sample, hold it, and measure every trim row at the corner's own condition.
+     - ``bench/trim.py``, every trim row; the bench refuses a header whose temperature, supply or bias line it cannot set.
+     - Met: fixed in ``bench/trim.py`` before the extracted runs.
+   * - C2
+     - Nothing put the extracted core into the benches that judge the specification.
+     - medium
+     - Once the core is drawn, every analog bench of ``listen_pair.toml`` includes the core extracted in the same run and fails without it, and the core's estimates go only then.
+     - The layout key of ``lna_core`` in ``signoff/listen_pair.toml``.
+     - Met: every bench there simulates ``lna_core`` as Magic extracts it from ``build/layout/lna_core.gds`` in the same run, and a missing layout voids every row. The core's wire-load and bottom-plate estimates went in the same commit.
 
 M1's current over the corners (R7)
 ----------------------------------
 
-From ``make branches`` (op bench, code 15, schematic). The target scales with iref, at 40 times the bench current.
+From ``make branches`` (op bench, code 15, extracted core). The extracted core has no device names, so the op bench takes M1's current from rfin's two DC paths, the choke and the port, and the target scales with iref at 40 times the bench current.
 
 .. list-table::
    :header-rows: 1
@@ -74,31 +116,37 @@ From ``make branches`` (op bench, code 15, schematic). The target scales with ir
      - Error
    * - tt
      - 50
-     - 1.98
+     - 2.01
      - 2.00
-     - -1%
+     - +0.5%
    * - ss_hot
      - 47.5
-     - 1.78
+     - 1.80
      - 1.90
-     - -6.5%
+     - -5.1%
    * - ss_cold
      - 52.5
-     - 1.83
+     - 1.86
      - 2.10
-     - -13%
+     - -11.5%
    * - ff_cold
      - 52.5
-     - 2.19
+     - 2.23
      - 2.10
-     - +4.4%
+     - +6.3%
 
-The choke's DC drop is taken up by the replica's source resistor. What remains at ss_cold is channel-length modulation of the 0.13 um finger. The replica sits at Vds = Vgs (0.74 V) while M1's drain falls to about 0.48 V at 1.08 V, and the finger loses about 4.6% per 100 mV. M2 reads 13% low at the same corner for the same reason. Every row still holds at ss_cold, but the 10% aim of R7 is missed there, and it stands on the pending list.
+The crossings widen the spread to +11.3% at xff_hot (``make crossings``). The choke's DC drop is taken up by the replica's source resistor, and what remains has two parts, read at the operating point of each branch. At ss_cold the PMOS leg of the CG replica delivers 4.9% less than twice iref, because it sits at Vsd = 0.38 V against the diode's 0.64 V. M1 then carries 8.5% less than 20 replicas, because its Vds is 0.47 V against the replica's 0.69 V. At xff_hot the same two effects add +4.0% and +5.4%.
+
+We keep the circuit and list the aim as missed (``r7_m1_current``):
+
+- A resistor in the replica's drain cannot serve both ends. The replica's Vgs less M1's Vds runs from +0.22 V at ss_cold to -0.10 V at xff_hot, while a resistor at a nearly fixed current drops a fixed voltage. A scratch sweep gave -10.4% at ss_cold and +13.9% at xff_hot with 1 kohm, and -7.6% and +18.8% with 2 kohm.
+- A replica whose drain is held at M1's own Vds would meet the aim. A scratch run with ideal sources put M1 within -6.7% and +4.8% at all twelve corners and crossings, and every row held. At 1.08 V that needs an error amplifier around a copy of M1's branch, with its own bias, compensation against the 2 pF on vbcg, start-up and noise, and M2's replica needs the same for gm1/gm2 to keep tracking.
+- Every row holds with margin at ss_cold and xff_hot, so the aim does not justify a servo loop in the bias.
 
 Noise contributors against the budget (R1)
 ------------------------------------------
 
-F - 1 of each group at code 8, from ``make noise`` (noise bench, schematic). Each share is the group's output noise referred through the source's own gain, so the shares add to the total.
+F - 1 of each group at code 8, from ``make noise`` (noise bench, 18 nH choke). The bench groups sources by device name, which the extracted core does not keep, so it runs on the schematic, now without the core's wire-load estimates. Each share is the group's output noise referred through the source's own gain, so the shares add to the total.
 
 .. list-table::
    :header-rows: 1
@@ -111,69 +159,104 @@ F - 1 of each group at code 8, from ``make noise`` (noise bench, schematic). Eac
      - ss_hot 2.5 GHz
    * - M2
      - 0.30
-     - 0.217
-     - 0.238
-     - 0.297
-     - 0.320
+     - 0.210
+     - 0.222
+     - 0.290
+     - 0.299
    * - M1, after cancellation
      - 0.03
-     - 0.017
-     - 0.007
-     - 0.036
-     - 0.025
+     - 0.020
+     - 0.009
+     - 0.041
+     - 0.029
    * - R1
      - 0.12
-     - 0.214
-     - 0.202
-     - 0.331
-     - 0.316
+     - 0.218
+     - 0.207
+     - 0.336
+     - 0.324
    * - Rf, R2, Rbg
      - 0.12
-     - 0.081
-     - 0.086
+     - 0.079
+     - 0.082
+     - 0.125
      - 0.128
-     - 0.135
    * - A1, A2, R3, R4
      - 0.20
-     - 0.134
-     - 0.181
-     - 0.281
-     - 0.365
+     - 0.125
+     - 0.158
+     - 0.262
+     - 0.318
    * - mixer load
      - 0.05
      - 0.002
      - 0.003
      - 0.005
-     - 0.007
+     - 0.006
    * - choke
      - 0.03
-     - 0.021
-     - 0.015
-     - 0.026
-     - 0.019
+     - 0.025
+     - 0.018
+     - 0.032
+     - 0.023
    * - bias, DAC, Rb1, Rb2
      - 0.05
-     - 0.011
+     - 0.012
      - 0.008
      - 0.016
      - 0.013
    * - other
      - 
-     - 0.001
-     - 0.001
-     - 0.001
-     - 0.001
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
    * - total
      - 0.90 (2.8 dB)
-     - 0.698 (2.30 dB)
-     - 0.740 (2.41 dB)
-     - 1.122 (3.27 dB)
-     - 1.200 (3.42 dB)
+     - 0.690 (2.28 dB)
+     - 0.707 (2.32 dB)
+     - 1.107 (3.24 dB)
+     - 1.141 (3.31 dB)
 
-R1 is the one group over its budget (0.21 against 0.12 at tt). M2, the stages after the paths and the mixer load come in under theirs, so the total stays below the budget. We have not yet broken R1's excess down. In every trim run the worst noise figure over the band lies at 0.7 GHz, which this code-8 table at 1.5 and 2.5 GHz does not show.
+R1 is the one group over its budget (0.22 against 0.12 at tt). M2, the stages after the paths and the mixer load come in under theirs, so the total stays below the budget. We have not yet broken R1's excess down. In every trim run the worst noise figure over the band lies at 0.7 GHz, which this code-8 table at 1.5 and 2.5 GHz does not show.
 
-Cases from the second review
-----------------------------
+Extraction against its budget (R3, R8)
+--------------------------------------
 
-1. The trim bench picked a fresh code at each corner's temperature and supply, which a production part never does. We now pick the code at the tester's condition (27 C, 1.2 V, 50 uA) with the corner's process, passives and mismatch sample, hold it, and measure every trim row at the corner's own condition (``bench/trim.py``). Fixed.
-2. Nothing put the extracted core into the benches that judge the specification. The rule is recorded on the pending list: once the core is drawn, every analog bench of ``listen_pair.toml`` includes the core extracted in the same run and fails without it, and the core's wire-load estimates go only then. Not built yet.
+Each corner before and after extraction, at the code that the trim picks. Before is ``signoff sim signoff/listen_pair.toml trim --schematic`` on the core's schematic as it stood before the layout, with its single large capacitors and its wire-load and bottom-plate estimates, and the 18 nH choke. After is the sign-off run above. Gain and return loss are the least and NF the most from 0.7 to 2.5 GHz, and every one of them lies at a band edge (gain and return loss at 2.5 GHz, NF at 0.7 GHz). The input capacitance is net of the choke, at 0.7 and 2.5 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain (dB)
+     - NF (dB)
+     - Return loss (dB)
+     - Input capacitance (pF)
+   * - Budget
+     - 1 dB lost
+     - 0.4 dB added at ss_hot
+     - at least 8
+     - at most 1.0
+   * - tt
+     - 24.86 to 23.63 (-1.23)
+     - 2.82 to 2.81
+     - 10.86 to 9.99
+     - 1.24, 1.02 to 1.41, 1.12
+   * - ss_hot
+     - 21.42 to 20.30 (-1.12)
+     - 3.84 to 3.84
+     - 11.71 to 10.57
+     - 1.05, 0.90 to 1.21, 1.01
+   * - ss_cold
+     - 25.75 to 24.50 (-1.25)
+     - 2.16 to 2.14
+     - 10.47 to 9.75
+     - 1.35, 1.06 to 1.52, 1.15
+   * - ff_cold
+     - 27.70 to 26.38 (-1.32)
+     - 2.12 to 2.10
+     - 9.87 to 9.28
+     - 1.45, 1.13 to 1.63, 1.22
+
+Noise figure and return loss stay inside their budgets. The gain loses 0.12 to 0.32 dB more than its 1 dB allowance, and the gain row still holds with 6.3 dB to spare at ss_hot. The extracted netlist puts 120 fF from d2 to vss, 19 fF from d1 to vss and 12 fF between d1 and d2, which load the two path outputs at 2.5 GHz. We have not yet broken these down by layer. The input capacitance was over its budget before the layout, as ``doc/failures/core-input-capacitance.md`` explains. Both misses stay on the pending list as aims of this review (``r8_extraction_gain``, ``r8_input_capacitance``).
