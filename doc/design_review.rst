@@ -63,7 +63,7 @@ Findings
      - high
      - Input capacitance printed by the trim bench at both band edges, with a budget of 1.0 pF after extraction; the choke re-centred on the extracted capacitance; one choke value everywhere; gate buses on the other side of the row from the drain buses; ff_cold's return loss run on the first extracted core.
      - return_loss row at every corner on the extracted core; ``rin_*`` and ``cin_*`` printed by the trim bench; ``make choke`` at the benches' value.
-     - Return loss met: least 9.28 dB at ff_cold. One choke value, 18 nH, in ``bench/lna_choke.spice``, read by every bench and the Q deck, and M1's replica resistor is 20 times its 6.17 ohm. The capacitance misses its budget: 1.21 to 1.63 pF at 0.7 GHz and 1.01 to 1.22 pF at 2.5 GHz, already 1.05 to 1.45 pF at 0.7 GHz on the schematic, so it stays on the pending list (``r8_input_capacitance``). Re-centring at 1.32 GHz would take 12 nH and cost 0.6 dB of NF at ss_hot, so we kept 18 nH (``doc/failures/choke-recentring.md``).
+     - Return loss met: least 9.28 dB at ff_cold. The first extracted core read 9.04 dB there with the 22 nH choke (``signoff sim signoff/listen_pair.toml trim --corner ff_cold``), before the choke was chosen. One choke value, 18 nH, in ``bench/lna_choke.spice``, read by every bench and the Q deck, and M1's replica resistor is 20 times its 6.17 ohm. The capacitance misses its budget: 1.21 to 1.63 pF at 0.7 GHz and 1.01 to 1.22 pF at 2.5 GHz, already 1.05 to 1.45 pF at 0.7 GHz on the schematic, so it stays on the pending list (``r8_input_capacitance``). Re-centring at 1.32 GHz would take 12 nH and cost 0.6 dB of NF at ss_hot, so we kept 18 nH (``doc/failures/choke-recentring.md``).
    * - R9
      - A two-finger dummy with gate and sources on vss leaves its shared drain floating, so LVS of a clean layout shows two extra devices and a planted layout fault proves nothing.
      - medium
