@@ -252,9 +252,7 @@ rect m7 [expr {-$edge_x}] [lindex $vss_high 0] $edge_x [lindex $vss_high 1]
 # Metal4 down or up to a TopMetal2 strap, landing at y1..y2
 proc to_strap {x y_from y1 y2} {
     rect m4 [expr {$x - 1.1}] [expr {min($y_from, $y1)}] [expr {$x + 1.1}] [expr {max($y_from, $y2)}]
-    foreach level {4 5 6} {
-        via $level [expr {$x - 1.0}] [expr {$y1 + 0.6}] [expr {$x + 1.0}] [expr {$y2 - 0.6}]
-    }
+    stack 4 7 [expr {$x - 1.0}] [expr {$y1 + 0.6}] [expr {$x + 1.0}] [expr {$y2 - 0.6}]
 }
 
 # A resistor head up to metal 'to'. The pads grow away from the body to keep the minimum area
@@ -272,9 +270,7 @@ proc head_via {instance cx cy side {to 3}} {
 proc to_vdd {x y_from} {
     global vdd_strap
     rect m3 [expr {$x - 1.5}] $y_from [expr {$x + 1.5}] [lindex $vdd_strap 1]
-    foreach level {3 4 5 6} {
-        via $level [expr {$x - 1.2}] [expr {[lindex $vdd_strap 0] + 0.6}] [expr {$x + 1.2}] [expr {[lindex $vdd_strap 1] - 0.6}]
-    }
+    stack 3 7 [expr {$x - 1.2}] [expr {[lindex $vdd_strap 0] + 0.6}] [expr {$x + 1.2}] [expr {[lindex $vdd_strap 1] - 0.6}]
 }
 
 # Both vss straps joined at the edges
@@ -308,17 +304,13 @@ pin rfin m6 -3.0 -14.0 3.0 -12.0
 
 # g2: bus down to Cdc's bottom plates
 foreach x [list [expr {-$pitch}] $pitch] {
-    foreach level {3 4} {
-        via $level [expr {$x - 2.5}] [expr {[lindex $g2_bus 0] + 0.3}] [expr {$x + 2.5}] [expr {[lindex $g2_bus 1] - 0.3}]
-    }
+    stack 3 5 [expr {$x - 2.5}] [expr {[lindex $g2_bus 0] + 0.3}] [expr {$x + 2.5}] [expr {[lindex $g2_bus 1] - 0.3}]
     rect m5 [expr {$x - 3.0}] [expr {$cap_y + $reach - 1.0}] [expr {$x + 3.0}] [expr {[lindex $g2_bus 1] - 0.25}]
 }
 
 # vbcg: bus end up to TopMetal1 and down onto CG
 set x [expr {-2 * $pitch}]
-foreach level {3 4} {
-    via $level [expr {$x - 2.0}] [expr {[lindex $vbcg_bus 0] + 0.3}] [expr {$x + 2.0}] [expr {[lindex $vbcg_bus 1] - 0.3}]
-}
+stack 3 5 [expr {$x - 2.0}] [expr {[lindex $vbcg_bus 0] + 0.3}] [expr {$x + 2.0}] [expr {[lindex $vbcg_bus 1] - 0.3}]
 via 5 [expr {$x - 1.5}] [expr {[lindex $vbcg_bus 0] + 0.5}] [expr {$x + 1.5}] [expr {[lindex $vbcg_bus 1] - 0.5}]
 rect m6 [expr {$x - 2.0}] [expr {$cap_y + $top_plate - 1.0}] [expr {$x + 2.0}] [expr {[lindex $vbcg_bus 1] - 0.08}]
 pin vbcg m6 [expr {$x - 2.0}] -14.0 [expr {$x + 2.0}] -12.0
@@ -327,9 +319,7 @@ pin vbcg m6 [expr {$x - 2.0}] -14.0 [expr {$x + 2.0}] -12.0
 foreach x [list [expr {-2 * $pitch}] [expr {2 * $pitch}]] {
     set low [lindex $vss_low 0]
     rect m5 [expr {$x - 8.0}] [expr {$low + 1.0}] [expr {$x + 8.0}] [expr {$cap_y - $pitch - $reach + 1.0}]
-    foreach level {5 6} {
-        via $level [expr {$x - 7.0}] [expr {$low + 0.9}] [expr {$x + 7.0}] [expr {[lindex $vss_low 1] - 0.9}]
-    }
+    stack 5 7 [expr {$x - 7.0}] [expr {$low + 0.9}] [expr {$x + 7.0}] [expr {[lindex $vss_low 1] - 0.9}]
 }
 
 # FEEDBACK AND CS BIAS
@@ -364,9 +354,7 @@ set cc_inner [expr {$pitch / 2.0 + 2.2}]
 capacitors [unit_names XCC1] 3 [expr {-$cc_inner - 2 * $pitch}] $cc_y $pitch $pitch
 capacitors [unit_names XCC2] 3 $cc_inner $cc_y $pitch $pitch
 foreach {x bus} [list [expr {-$cc_inner}] $d1_bus $cc_inner $d2_bus] {
-    foreach level {3 4} {
-        via $level [expr {$x - 2.0}] [expr {[lindex $bus 0] + 0.2}] [expr {$x + 2.0}] [expr {[lindex $bus 1] - 0.2}]
-    }
+    stack 3 5 [expr {$x - 2.0}] [expr {[lindex $bus 0] + 0.2}] [expr {$x + 2.0}] [expr {[lindex $bus 1] - 0.2}]
     via 5 [expr {$x - 1.5}] [expr {[lindex $bus 0] + 0.4}] [expr {$x + 1.5}] [expr {[lindex $bus 1] - 0.4}]
     rect m6 [expr {$x - 2.5}] [expr {[lindex $bus 0] - 0.02}] [expr {$x + 2.5}] [expr {$cc_y - $top_plate + 0.6}]
 }
@@ -444,10 +432,7 @@ foreach {load side} {XR1 -1 XR2 1} {
     lassign [head_via $load $x $load_y -1] x1 y1 x2 y2
     set plate [expr {$cc_y + $reach}]
     rect m3 [expr {$x - 1.5}] [expr {$plate + 0.6}] [expr {$x + 1.5}] $y2
-    foreach level {3 4} {
-        via $level [expr {$x - 1.2}] [expr {$plate + 1.1}] [expr {$x + 1.2}] [expr {$plate + 2.4}]
-    }
-    via 5 [expr {$x - 1.2}] [expr {$plate + 1.1}] [expr {$x + 1.2}] [expr {$plate + 2.4}]
+    stack 3 6 [expr {$x - 1.2}] [expr {$plate + 1.1}] [expr {$x + 1.2}] [expr {$plate + 2.4}]
     rect m6 [expr {$x - 1.8}] [expr {$plate - 1.4}] [expr {$x + 1.8}] [expr {$plate + 2.82}]
     lassign [head_via $load $x $load_y 1] x1 y1 x2 y2
     to_vdd $x $y1
