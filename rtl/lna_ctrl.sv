@@ -1,29 +1,42 @@
-// Trim register of listen-pair: en and the DAC code, written together and read back.
+// Mode and trim register of listen-pair, decoded into the amplifier's control lines.
 `timescale 1ns / 1ps
 
 module lna_ctrl (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       we,
-    input  logic [4:0] wdata,   // {en, code[3:0]}
-    output logic       en,
+    input  logic [6:0] wdata,   // {mode[1:0], en, code[3:0]}
+    output logic       amp_en,
+    output logic       lg_n,
+    output logic       bp_n,
+    output logic       bp,
     output logic [3:0] code,
-    output logic [4:0] rdata
+    output logic [6:0] rdata
 );
 
-    localparam logic [4:0] RESET_VALUE = 5'b0_1000;  // off, code 8
+    localparam logic [6:0] RESET_VALUE = 7'b00_0_1000;  // high gain, off, code 8
 
-    logic [4:0] trim;
+    logic [6:0] control;
+    logic [1:0] mode;
+    logic       en;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
-            trim <= RESET_VALUE;
+            control <= RESET_VALUE;
         else if (we)
-            trim <= wdata;
+            control <= wdata;
     end
 
-    assign en = trim[4];
-    assign code = trim[3:0];
-    assign rdata = trim;
+    assign mode = control[6:5];
+    assign en = control[4];
+    assign code = control[3:0];
+    assign rdata = control;
+
+    // MODE DECODE
+    // 00 high gain, 01 low gain, 10 and 11 bypass
+    assign amp_en = en & ~mode[1];
+    assign lg_n = ~(en & (mode == 2'b01));
+    assign bp = en & mode[1];
+    assign bp_n = ~bp;
 
 endmodule

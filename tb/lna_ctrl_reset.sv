@@ -1,4 +1,4 @@
-// Reset test of the trim register: no output bit may be unknown after any clock or reset edge.
+// Reset test of the mode and trim register: no output bit may be unknown after any clock or reset edge.
 `timescale 1ns / 1ps
 
 module lna_ctrl_reset;
@@ -8,10 +8,13 @@ module lna_ctrl_reset;
     logic       clk = 1'b0;
     logic       rst_n;                          // unknown at power-up, asserted at 1 ns
     logic       we = 1'bx;                      // undriven by the tester until reset is released
-    logic [4:0] wdata = 5'bx;
-    logic       en;
+    logic [6:0] wdata = 7'bx;
+    logic       amp_en;
+    logic       lg_n;
+    logic       bp_n;
+    logic       bp;
     logic [3:0] code;
-    logic [4:0] rdata;
+    logic [6:0] rdata;
 
     int samples = 0;
     int unknown_outputs = 0;
@@ -29,9 +32,10 @@ module lna_ctrl_reset;
     task automatic sample(input string event_name);
         samples++;
         // Icarus 13 gives $isunknown of a concatenation as 1 even when every bit is known
-        if ((^{en, code, rdata}) === 1'bx) begin
+        if ((^{amp_en, lg_n, bp_n, bp, code, rdata}) === 1'bx) begin
             unknown_outputs++;
-            $display("UNKNOWN %0t after %s: en %b code %b rdata %b", $time, event_name, en, code, rdata);
+            $display("UNKNOWN %0t after %s: amp_en %b lg_n %b bp_n %b bp %b code %b rdata %b",
+                     $time, event_name, amp_en, lg_n, bp_n, bp, code, rdata);
         end
     endtask
 
@@ -54,23 +58,23 @@ module lna_ctrl_reset;
         repeat (3) @(posedge clk);
         @(negedge clk);
         we = 1'b0;
-        wdata = 5'b0_0000;
+        wdata = 7'b00_1_0000;
         rst_n = 1'b1;
 
         // WRITES, THEN A SECOND RESET BETWEEN CLOCK EDGES
         repeat (4) begin
             @(negedge clk);
             we = 1'b1;
-            wdata = wdata + 5'd7;
+            wdata = wdata + 7'b01_0_0011;         // every mode once, en high
         end
         #(PERIOD / 5);
         rst_n = 1'b0;
         we = 1'bx;
-        wdata = 5'bx;
+        wdata = 7'bx;
         repeat (3) @(posedge clk);
         @(negedge clk);
         we = 1'b0;
-        wdata = 5'b1_0001;
+        wdata = 7'b10_1_0001;
         rst_n = 1'b1;
         repeat (3) @(posedge clk);
         @(negedge clk);

@@ -1,18 +1,25 @@
-// Self-checking bench of the trim register: writes, read-back, hold and an asynchronous reset.
+// Self-checking bench of the mode and trim register: writes, read-back, decode, hold and an asynchronous reset.
 `timescale 1ns / 1ps
 
 module lna_ctrl_tb;
 
     localparam time PERIOD = 100ns;             // 10 MHz, as on the tester
-    localparam logic [4:0] RESET_VALUE = 5'b0_1000;
+    localparam logic [6:0] RESET_VALUE = 7'b00_0_1000;
+
+    // Modes in an order that takes every change from one mode to another once
+    logic [1:0] mode_steps [13] = '{2'b00, 2'b01, 2'b10, 2'b11, 2'b00, 2'b10, 2'b01,
+                                    2'b11, 2'b10, 2'b00, 2'b11, 2'b01, 2'b00};
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
     logic       we = 1'b0;
-    logic [4:0] wdata = 5'b0;
-    logic       en;
+    logic [6:0] wdata = 7'b0;
+    logic       amp_en;
+    logic       lg_n;
+    logic       bp_n;
+    logic       bp;
     logic [3:0] code;
-    logic [4:0] rdata;
+    logic [6:0] rdata;
 
     int checks = 0;
     int failures = 0;
@@ -27,16 +34,31 @@ module lna_ctrl_tb;
         $fatal(1, "watchdog: the sequence did not finish in 1000 clocks");
     end
 
-    task automatic check(input logic [4:0] expected, input string step);
+    // Expected {amp_en, lg_n, bp_n, bp}, written out as a table rather than from the RTL's expressions
+    function automatic logic [3:0] decoded(input logic [6:0] value);
+        if (!value[4])
+            return 4'b0110;                     // off
+        case (value[6:5])
+            2'b00:        return 4'b1110;       // high gain
+            2'b01:        return 4'b1010;       // low gain
+            2'b10, 2'b11: return 4'b0101;       // bypass
+        endcase
+    endfunction
+
+    task automatic check(input logic [6:0] expected, input string step);
+        logic [3:0] lines;
+
+        lines = decoded(expected);
         checks++;
-        if (rdata !== expected || en !== expected[4] || code !== expected[3:0]) begin
+        if (rdata !== expected || code !== expected[3:0] || {amp_en, lg_n, bp_n, bp} !== lines) begin
             failures++;
-            $display("FAIL %0t %s: en %b code %0d rdata %b, expected %b", $time, step, en, code, rdata, expected);
+            $display("FAIL %0t %s: amp_en %b lg_n %b bp_n %b bp %b code %0d rdata %b, expected rdata %b lines %b",
+                     $time, step, amp_en, lg_n, bp_n, bp, code, rdata, expected, lines);
         end
     endtask
 
     // Inputs change on the falling edge, half a period from the sampling edge
-    task automatic write(input logic [4:0] value);
+    task automatic write(input logic [6:0] value);
         @(negedge clk);
         we = 1'b1;
         wdata = value;
@@ -46,7 +68,8 @@ module lna_ctrl_tb;
     endtask
 
     initial begin
-        logic [4:0] held;
+        logic [6:0] held;
+        logic [6:0] value;
 
         $timeformat(-9, 0, " ns", 0);
 
@@ -58,20 +81,27 @@ module lna_ctrl_tb;
         repeat (2) @(posedge clk);
         #1 check(RESET_VALUE, "after release");
 
-        // EVERY VALUE WRITTEN AND READ BACK
-        for (int value = 0; value < 32; value++) begin
-            write(5'(value));
-            check(5'(value), "write");
+        // EVERY VALUE WRITTEN, DECODED AND READ BACK
+        for (int number = 0; number < 128; number++) begin
+            write(7'(number));
+            check(7'(number), "write");
             @(posedge clk);
-            #1 check(5'(value), "read back");
+            #1 check(7'(number), "read back");
+        end
+
+        // MODE CHANGES WITH EN HIGH
+        foreach (mode_steps[step]) begin
+            value = {mode_steps[step], 1'b1, 4'(step)};
+            write(value);
+            check(value, "mode change");
         end
 
         // WE LOW HOLDS WHILE WDATA MOVES
-        write(5'b1_0101);
-        held = 5'b1_0101;
+        held = 7'b01_1_0101;
+        write(held);
         for (int cycle = 0; cycle < 8; cycle++) begin
             @(negedge clk);
-            wdata = ~held ^ 5'(cycle);
+            wdata = ~held ^ 7'(cycle);
             @(posedge clk);
             #1 check(held, "hold");
         end
@@ -79,13 +109,13 @@ module lna_ctrl_tb;
         // RESET IN THE MIDDLE OF A WRITE SEQUENCE
         @(negedge clk);
         we = 1'b1;
-        for (int step = 0; step < 3; step++) begin
-            wdata = 5'b1_0011 + 5'(5 * step);
+        for (int step = 0; step < 4; step++) begin
+            wdata = {2'(step), 1'b1, 4'(3 + 3 * step)};
             @(posedge clk);
             #1 check(wdata, "back-to-back write");
             @(negedge clk);
         end
-        wdata = 5'b1_1111;
+        wdata = 7'b111_1111;
         #(PERIOD / 5);
         rst_n = 1'b0;
         #1 check(RESET_VALUE, "reset asserted mid-cycle");
@@ -95,15 +125,15 @@ module lna_ctrl_tb;
         end
         @(negedge clk);
         we = 1'b0;
-        wdata = 5'b1_0110;
+        wdata = 7'b01_1_0110;
         rst_n = 1'b1;
         #1 check(RESET_VALUE, "reset released");
         repeat (4) begin
             @(posedge clk);
             #1 check(RESET_VALUE, "reset value held until a write");
         end
-        write(5'b1_0110);
-        check(5'b1_0110, "first write after reset");
+        write(7'b01_1_0110);
+        check(7'b01_1_0110, "first write after reset");
 
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);

@@ -19,11 +19,11 @@ def result(name, figure="failures", total="checks"):
 # LOGS
 
 def test_passing_log():
-    assert result("ctrl_pass.log") == (0, 87)
+    assert result("ctrl_pass.log") == (0, 293)
 
 
 def test_log_with_failures():
-    assert result("ctrl_failures.log") == (11, 87)
+    assert result("ctrl_failures.log") == (11, 293)
 
 
 def test_reset_log_with_unknowns():
@@ -74,8 +74,8 @@ def test_bench_catches_a_wrong_reset_code(tmp_path):
     root = copy_project(tmp_path)
     rtl = root / "rtl" / "lna_ctrl.sv"
     text = rtl.read_text()
-    assert "5'b0_1000" in text
-    rtl.write_text(text.replace("5'b0_1000", "5'b0_1001"))
+    assert "7'b00_0_1000" in text
+    rtl.write_text(text.replace("7'b00_0_1000", "7'b00_0_1001"))
     run = bench(root, tmp_path / "run")
     assert run.returncode == 0, run.stderr
     failures = int(run.stdout.split("failures = ")[1].split()[0])
