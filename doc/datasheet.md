@@ -1,6 +1,6 @@
 # listen-pair datasheet
 
-listen-pair is a wideband noise-cancelling low-noise amplifier for 0.7 to 2.5 GHz on IHP SG13G2, for a receiver that takes the sub-GHz and 2.4 GHz bands from one 50 ohm input. A common-gate stage (M1) and a resistive-feedback common-source stage (M2) share the input. Each drives an amplitude-adjusting amplifier (A1, A2), and the two paths recombine differentially on outp and outn. When the two path gains balance, the channel noise of M1 cancels at the output and that of M2 partly cancels. A 4-bit current DAC sets A2's gain, and a production trim at 1 GHz picks the code that balances the outputs. The trim register `lna_ctrl` holds the code and the enable.
+listen-pair is a wideband noise-cancelling low-noise amplifier for 0.7 to 2.5 GHz on IHP SG13G2, for a receiver that takes the sub-GHz and 2.4 GHz bands from one 50 ohm input. A common-gate stage (M1) and a resistive-feedback common-source stage (M2) share the input. Each drives an amplitude-adjusting amplifier (A1, A2), and the two paths recombine differentially on outp and outn. When the two path gains balance, the channel noise of M1 cancels at the output and that of M2 partly cancels. A 4-bit current DAC sets A2's gain, and a production trim at 1 GHz picks the code that balances the outputs. The register `lna_ctrl` holds the code, the enable and the mode.
 
 The core (`lna_core`: both input stages, Rf, A1 and A2) is a hard macro of 240 um by 156 um drawn in Magic. The bias block `lna_bias` and the DAC `lna_dac` are on the schematic, and the choke and the mixer load are on the bench side.
 
@@ -32,14 +32,37 @@ The amplifier with its register (`lna_top`):
 | wdata[4:0] | in | {en, code[3:0]} |
 | vdd, vss | supply | 1.2 V |
 
-The trim register (`lna_ctrl`):
+The mode and trim register (`lna_ctrl`), with its ports in the order that ngspice's d_cosim connects them (inputs, then outputs, each bus most significant bit first):
 
-| Field | Bits | Reset | Meaning |
+| Port | Dir | Meaning |
+|---|---|---|
+| clk | in | register clock, 10 MHz on the tester |
+| rst_n | in | asynchronous reset, active low |
+| we | in | write enable, sampled on clk's rising edge |
+| wdata[6:0] | in | {mode[1:0], en, code[3:0]} |
+| amp_en | out | bias and DAC enable |
+| lg_n | out | low-gain shunts on, active low |
+| bp_n | out | complement of bp |
+| bp | out | bypass switches on |
+| code[3:0] | out | A2's DAC code |
+| rdata[6:0] | out | the register, read back |
+
+| Bits | Field | Reset | Meaning |
 |---|---|---|---|
-| en | 4 | 0 | amplifier on |
-| code | 3:0 | 8 | A2's DAC code |
+| 6:5 | mode | 00 | 00 high gain, 01 low gain, 10 and 11 bypass |
+| 4 | en | 0 | amplifier on |
+| 3:0 | code | 1000 (8) | A2's DAC code |
 
-A write loads en and the code together, and rdata[4:0] reads the register back. The hard macro `lna_core` has the pins rfin, outp, outn, vbcg, vbcs, vba1, vba2, vdd and vss, labelled on metal in its top cell.
+A write loads all seven bits together, so every write must carry the mode, en and the code, and rdata[6:0] reads them back. The control lines are decoded from the stored bits:
+
+| en | mode | Mode | amp_en | lg_n | bp_n | bp |
+|---|---|---|---|---|---|---|
+| 1 | 00 | high gain | 1 | 1 | 1 | 0 |
+| 1 | 01 | low gain | 1 | 0 | 1 | 0 |
+| 1 | 10 or 11 | bypass | 0 | 1 | 0 | 1 |
+| 0 | any | off | 0 | 1 | 1 | 0 |
+
+The hard macro `lna_core` has the pins rfin, outp, outn, vbcg, vbcs, vba1, vba2, vdd and vss, labelled on metal in its top cell.
 
 ## Operating conditions
 
@@ -90,9 +113,9 @@ The IIP3 is taken at -30 and at -25 dBm a tone. The third-order product rises 3.
 The part is trimmed once, on the tester, at 27 C and 1.2 V with 50 uA into ibias.
 
 1. Apply a 1 GHz tone to rfin through 50 ohm.
-2. For each code from 0 to 15, write {en = 1, code} to the register and read the amplitudes of outp and outn. Every write must carry en = 1, since a write with en low turns the amplifier off.
+2. For each code from 0 to 15, write {mode = 00, en = 1, code} to the register and read the amplitudes of outp and outn. Every write must carry high gain and en = 1, since a write with en low turns the amplifier off and another mode changes its gain.
 3. Write the 16 readings one line a code (`code a_outp a_outn`) and run `python3 -m listen_pair.trim SWEEP --tone VOLTS --expected-gain-db DB`. It prints the code with the least imbalance between the two amplitudes.
-4. Write {en = 1, picked code} and keep it.
+4. Write {mode = 00, en = 1, picked code} and keep it.
 
 The procedure refuses a sweep that is short, garbled, or whose amplitudes lie more than 20 dB under the expected gain, as an amplifier left off would give.
 
@@ -106,11 +129,24 @@ Its parameters come from block simulations run by the `model` bench at the same 
 
 In that run's model bench at tt, code 8, the model splits F - 1 of 0.70 into M2 0.20, R1 0.18, A1 0.10, A2 0.11, R2 0.04, Rf 0.03, the choke 0.03, Rbg 0.01, Rb1 and Rb2 0.01, and M1 0.004. The transistors read 2.36 dB against the model's 2.32 dB. Above the balanced code the noise figure at 1.5 GHz still falls slowly, by 0.02 dB from code 8 to code 15. The model shows why. A larger A2 gives the CS path more weight, so from code 8 to code 15 the share of R1 falls from 0.18 to 0.16 and that of A1 and A2 from 0.21 to 0.19, while that of M2, which the CS path carries, rises from 0.20 to 0.23. M1's share is least near the balance, 0.004 at code 8 against 0.013 at code 0. `make model` prints the table of codes at tt.
 
-## Trim register and its flow
+## Mode and trim register and its flow
 
-`rtl/lna_ctrl.sv` is checked by a self-checking testbench (all 32 values written and read back, reset in the middle of a write sequence, we low holding) and by an Icarus reset test that samples every output after each clock and reset edge and every 10 ns once reset is asserted. In that run the bench made 87 checks with no failure, and the reset test took 190 samples with no unknown output.
+`rtl/lna_ctrl.sv` is checked by a self-checking testbench and by an Icarus reset test. The testbench writes all 128 values and reads each back, checking the code and the four control lines against the decode table after every write, so every mode is seen with en high and with en low. It also takes every change from one mode to another with en high, resets in the middle of a write sequence, and holds with we low while wdata moves. The reset test samples every output after each clock and reset edge, and every 10 ns once reset is asserted, and fails on any unknown bit.
 
-The stock OpenROAD flow takes it to a routed block of 141 um by 147 um (17 cells from synthesis, 593 um2 of placed cells) with a 10 MHz clock, timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a 5% derate. In that run the worst slack was 0.24 ns (hold, fast corner) and the worst setup slack 78.95 ns, with no routing, antenna or electrical violation and no error from the kit's KLayout DRC. The deck's density rules are not run on this block, because its density is set by the fill of the chip that places it.
+The stock OpenROAD flow takes the register to a routed block of 141 um by 147 um with a 10 MHz clock, timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a 5% derate. The deck's density rules are not run on this block, because its density is set by the fill of the chip that places it.
+
+We ran both benches with `signoff sim signoff/listen_pair.toml ctrl flow --corner tt --samples 0` at commit 3d2e761. The figures below come from that run.
+
+| Figure | Value |
+|---|---|
+| Testbench checks, failures | 293, 0 |
+| Reset test samples, unknown outputs | 190, 0 |
+| Cells from synthesis | 25 (579 um2, 7 of them flip-flops) |
+| Cells after the flow, fill excluded | 55 (842 um2, of which 31 are timing repair buffers) |
+| Setup slack, slow and fast corners | 78.64 ns, 79.32 ns |
+| Hold slack, slow and fast corners | 0.85 ns, 0.24 ns |
+| Routing DRC, antenna and electrical violations | 0, 0, 0 |
+| Errors from the kit's KLayout DRC | 0 |
 
 In `lna_top` the register runs in Icarus through ngspice's d_cosim. Its outputs reach en and the code pins through the kit's sg13g2_buf_1 in transistor form, and its inputs come in the same way from the tester's sources through 50 ohm. The tone and op benches reset the register and write en and the code once before they measure.
 
