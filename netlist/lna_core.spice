@@ -1,4 +1,4 @@
-.subckt lna_core rfin outp outn vbcg vbcs vba1 vba2 vdd vss
+.subckt lna_core rfin outp outn vbcg vbcs vba1 vba2 lg_n bp_n bp vdd vss
 
 * COMMON-GATE PATH
 * M1 and M2 share one unit finger (4u x 0.13u) at 100 uA a finger, so gm1/gm2 tracks 1 : 4
@@ -36,5 +36,44 @@ XCC2C d2 g4 cap_cmim w=25.6u l=25.6u
 XRB2 vba2 g4 vss rppd w=0.5u l=19u b=0                 ; 10 kohm bias feed
 XM4 outp g4 vss vss sg13_lv_nmos w=112u l=0.13u ng=28  ; A2, 28 times the DAC current, balances A1 at code 8
 XR4 vdd outp vss rppd w=6u l=3.8u b=0                  ; about 170 ohm
+
+* LOW-GAIN SHUNTS
+* Each load gets a shunt to vdd through a PMOS switch, on when lg_n is low. The first stage takes
+* most of the step, since A1 and A2's gate swing sets IIP3 in HG. The d2 shunt is the d1 shunt
+* scaled five times in switch width and about four in resistor width, so the node impedances of
+* d1 and d2 fall by one ratio and the code picked in HG still balances the paths.
+XMLG1 lg1 lg_n vdd vdd sg13_lv_pmos w=80u l=0.13u ng=20    ; 25 ohm on, under a fifth of the shunt so the step holds over corners
+XRLG1 lg1 d1 vss rppd w=3u l=1u b=0                        ; 110 ohm, d1 node from about 260 to 105 ohm
+XMLG2 lg2 lg_n vdd vdd sg13_lv_pmos w=400u l=0.13u ng=100  ; five times XMLG1
+XRLG2 lg2 d2 vss rppd w=12u l=1u b=0                       ; 28 ohm, trimmed for the HG code's balance in LG
+* The output shunts reach outn and outp through a series MIM, so they shunt less at 0.7 GHz,
+* where the HG gain is highest, and the step stays flat across the band. They carry no DC.
+XMLG3 lg3 lg_n vdd vdd sg13_lv_pmos w=80u l=0.13u ng=20    ; matched pair with XMLG4
+XRLG3 lg3 lg3c vss rppd w=6u l=1.3u b=0                    ; 68 ohm, A1 and A2 lose about 4 dB at 2.5 GHz
+XCLG3 outn lg3c cap_cmim w=28.5u l=28.5u                   ; 1.25 pF, 180 ohm at 0.7 GHz; bottom plate away from outn
+XMLG4 lg4 lg_n vdd vdd sg13_lv_pmos w=80u l=0.13u ng=20
+XRLG4 lg4 lg4c vss rppd w=6u l=1.3u b=0
+XCLG4 outp lg4c cap_cmim w=28.5u l=28.5u
+
+* BYPASS
+* rfin, NMOS, bpb, Cbp, bpc, PMOS, outp, with the amplifier off. The NMOS is the one device on
+* rfin, and its gate has the full supply, since rfin sits at 0 V through the choke.
+XMBN rfin bp bpb vss sg13_lv_nmos w=56u l=0.13u ng=14      ; 11 ohm on; off, about 35 fF on rfin
+XRBT bpb vss vss rppd w=4u l=1.19u b=0                     ; 95 ohm termination, sets Rin with the path onward and holds bpb at vss
+XCBP1 bpc bpb cap_cmim w=25.6u l=25.6u                     ; 8 pF in eight units, 28 ohm at 0.7 GHz where the BP noise figure is worst
+XCBP2 bpc bpb cap_cmim w=25.6u l=25.6u
+XCBP3 bpc bpb cap_cmim w=25.6u l=25.6u
+XCBP4 bpc bpb cap_cmim w=25.6u l=25.6u
+XCBP5 bpc bpb cap_cmim w=25.6u l=25.6u
+XCBP6 bpc bpb cap_cmim w=25.6u l=25.6u
+XCBP7 bpc bpb cap_cmim w=25.6u l=25.6u
+XCBP8 bpc bpb cap_cmim w=25.6u l=25.6u
+XRBC bpc vdd vss rppd w=0.5u l=19u b=0                     ; 10 kohm holds bpc at vdd: full drive in BP, off in HG and LG
+XMBP outp bp_n bpc vdd sg13_lv_pmos w=320u l=0.13u ng=80   ; 6 ohm on, its noise and XMBPN's set the BP noise figure at ss_hot
+* outn's twin closes outn straight onto vdd, an AC ground through its on resistance alone, so R3
+* and the mixer's n side put no noise on the output with no signal against it. A MIM in series,
+* as on the outp side, would add its reactance to that impedance. Off, it loads outn as XMBP
+* loads outp.
+XMBPN outn bp_n vdd vdd sg13_lv_pmos w=320u l=0.13u ng=80
 
 .ends lna_core
