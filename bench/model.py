@@ -11,12 +11,14 @@ from bench.deck import ROOT, circuit, set_code, simulate  # noqa: E402
 from listen_pair import measure, model  # noqa: E402
 
 CODES = range(16)
-FREQ = 1.5e9
-SWEEP = "lin 3 1.4g 1.6g"      # read_wrdata wants two rows or more; 1.5 GHz is the middle one
+FREQ = 1.5e9                    # the locked row's frequency
+FREQS = (0.7e9, 1.5e9, 2.5e9)
+SWEEP = "lin 10 0.7g 2.5g"      # 0.2 GHz steps, so each of FREQS is a point
 CORE = ROOT / "netlist" / "lna_core.spice"
 
 # Inner nets of the amplifier that the model reads, by the model's names
-NODES = {"vx": "v(rfin)", "vy": "v(xdut.xcore.d1)", "vg": "v(xdut.xcore.g2)", "vz": "v(xdut.xcore.d2)",
+NODES = {"vx": "v(rfin)", "vy": "v(xdut.xcore.d1)", "v1": "v(xdut.vbcg)", "vg": "v(xdut.xcore.g2)",
+         "vz": "v(xdut.xcore.d2)",
          "v3": "v(xdut.xcore.g3)", "v4": "v(xdut.xcore.g4)", "vn": "v(outn)", "vp": "v(outp)"}
 
 # Unit finger of each RF device: drain, gate, source at the amplifier's node voltages; bulk on vss
@@ -31,7 +33,10 @@ DEVICE_FIGURES = ["gm", "gmb", "gds", "cgd", "cgdol"]
 # Lone parts by the model's names: (instance prefix in the core's netlist, its two nets)
 RESISTORS = {"r1": "XR1", "r2": "XR2", "rf": "XRF", "rbg": "XRBG", "r3": "XR3", "r4": "XR4",
              "rb1": "XRB1", "rb2": "XRB2"}
-CAPACITORS = {"cdc": ("rfin", "g2"), "cf": ("d2", "fb"), "cc1": ("d1", "g3"), "cc2": ("d2", "g4")}
+CAPACITORS = {"cdc": ("rfin", "g2"), "cf": ("d2", "fb"), "cc1": ("d1", "g3"), "cc2": ("d2", "g4"),
+              "cg": ("vbcg", "vss")}
+AMPLIFIER = ROOT / "netlist" / "lna.spice"
+FEED_CODE = 8       # vbcg's feed does not follow the code
 
 
 def instances(path=CORE):
@@ -86,11 +91,15 @@ def amplifier_control():
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def middle(data, name):
-    index = int(np.argmin(abs(data["frequency"] - FREQ)))
-    if abs(data["frequency"][index] - FREQ) > 1.0:
-        sys.exit(f"model: no point at {FREQ:g} Hz")
+def at(data, name, freq):
+    index = int(np.argmin(abs(data["frequency"] - freq)))
+    if abs(data["frequency"][index] - freq) > 1.0:
+        sys.exit(f"model: no point at {freq:g} Hz")
     return data[name][index]
+
+
+def label(freq):
+    return f"{freq / 1e6:.0f}mhz"
 
 
 # UNIT FINGERS AT THE CODE'S NODE VOLTAGES
@@ -121,11 +130,53 @@ def device_deck(header, biases):
     return "\n".join(lines + control + [".endc", ".end", ""])
 
 
-# LONE PARTS
+# LONE PARTS AND VBCG'S FEED
 
-def parts_deck(header, resistors, capacitors):
-    lines = ["* listen-pair model: lone parts at the corner", f".include {header}",
-             f".include {ROOT}/bench/lna_choke.spice", f".include {ROOT}/bench/mixer_load.spice"]
+def feed_lines(path=AMPLIFIER):
+    """The amplifier's own lines without its core (bias block, DAC, wire loads), with sources on its ports.
+    vbcg comes out through an AC short: 1 F in series with the probe leaves its DC to the bias block."""
+    ports, body, skip = None, [], False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            ports = words[2:]
+            continue
+        if words[0].lower() == ".ends":
+            break
+        if ports is None:
+            continue
+        if words[0].startswith("+"):
+            if not skip:
+                body.append(line)
+            continue
+        skip = words[0].upper().startswith("X") and "lna_core" in [word.lower() for word in words]
+        if not skip:
+            body.append(line)
+    if ports is None or not any(line.upper().startswith("X") for line in body):
+        sys.exit(f"model: no amplifier read from {path}")
+
+    # Ports that only the core uses (rfin, outp, outn) stay open
+    levels = {"vdd": "{vdd}", "vss": "0", "en": "{vdd}"}
+    levels.update({f"code{bit}": "{vdd}" if (FEED_CODE >> bit) & 1 else "0" for bit in range(4)})
+    sources = ["IREF vdd ibias {iref}"]
+    used = {word for line in body for word in line.split(";")[0].split("$")[0].split()[1:]}
+    for port in ports:
+        if port in levels:
+            sources.append(f"V{port.upper()} {port} 0 {levels[port]}")
+        elif port != "ibias" and port in used:
+            sys.exit(f"model: the feed deck has no source for port {port} of {path.name}")
+    if "vbcg" not in used:
+        sys.exit(f"model: nothing but the core reaches vbcg in {path.name}")
+    probe = ["CPROBE vbcg probe 1", "VPROBE probe 0 dc 0 ac 1", "HPROBE nprobe 0 VPROBE 1"]
+    return sources + body + probe
+
+
+def parts_deck(header, netlist, resistors, capacitors):
+    lines = ["* listen-pair model: lone parts and vbcg's feed at the corner", f".include {header}",
+             f".include {netlist}", f".include {ROOT}/bench/lna_choke.spice",
+             f".include {ROOT}/bench/mixer_load.spice"]
     currents = []
     for name, (width, length) in resistors.items():
         lines += [f"VA{name} a{name} 0 dc 0 ac 1", f"VB{name} b{name} 0 0",
@@ -138,26 +189,32 @@ def parts_deck(header, resistors, capacitors):
         currents.append(f"i(va{name})")
     lines += ["VACHOKE achoke 0 dc 0 ac 1", "XCHOKE achoke 0 lna_choke",
               "VAMIX amix 0 dc 0 ac 1", "XMIX amix 0 0 mixer_load"]
-    currents += ["i(vachoke)", "i(vamix)"]
+    lines += feed_lines()
+    currents += ["i(vachoke)", "i(vamix)", "i(vprobe)"]
     control = [".control", "set wr_singlescale", "set wr_vecnames", f"ac {SWEEP}",
-               f"wrdata parts.txt {' '.join(currents)}", ".endc", ".end", ""]
+               f"wrdata parts.txt {' '.join(currents)}", f"noise v(nprobe) vprobe {SWEEP}", "setplot noise1",
+               "wrdata feed.txt onoise_spectrum", ".endc", ".end", ""]
     return "\n".join(lines + control)
 
 
-def read_parts(path, resistors, capacitors):
-    """Admittances at 1.5 GHz: through each lone resistor, into each capacitor, the choke and the mixer load."""
+def read_parts(path, feed_path, resistors, capacitors, freq):
+    """Admittances at freq: through each lone resistor, into each capacitor, the choke, the mixer load
+    and vbcg's feed; and the feed's noise current."""
     names = [f"i(vb{name})" for name in resistors] + [f"i(va{name})" for name in capacitors]
-    names += ["i(vachoke)", "i(vamix)"]
+    names += ["i(vachoke)", "i(vamix)", "i(vprobe)"]
     data = measure.read_wrdata(path, names)
     parts = {}
     for name in resistors:
-        parts[f"y_{name}"] = middle(data, f"i(vb{name})")
+        parts[f"y_{name}"] = at(data, f"i(vb{name})", freq)
 
     # A source's current flows into its positive node, so a load reads negative
     for name in capacitors:
-        parts[f"y_{name}"] = -middle(data, f"i(va{name})")
-    parts["y_choke"] = -middle(data, "i(vachoke)")
-    parts["y_mix"] = -middle(data, "i(vamix)")
+        parts[f"y_{name}"] = -at(data, f"i(va{name})", freq)
+    parts["y_choke"] = -at(data, "i(vachoke)", freq)
+    parts["y_mix"] = -at(data, "i(vamix)", freq)
+    parts["y_feed"] = -at(data, "i(vprobe)", freq)
+    feed = measure.read_wrdata(feed_path, ["onoise_spectrum"])
+    parts["feed_noise"] = float(at(feed, "onoise_spectrum", freq)) ** 2
     return parts
 
 
@@ -170,7 +227,9 @@ def main():
     temp = float(os.environ["SIGNOFF_TEMP"])
 
     simulate(folder, "amplifier", circuit(header, netlist, FREQ) + amplifier_control())
-    biases, stages, transistors = {}, {}, {}
+    biases = {}
+    stages = {freq: {} for freq in FREQS}
+    transistors = {freq: {} for freq in FREQS}
     for code in CODES:
         op = measure.read_raw(folder / f"op_{code}.raw")
         missing = [node for node in BIAS if node not in op]
@@ -178,15 +237,17 @@ def main():
             sys.exit(f"model: op_{code}.raw lacks {missing}")
         biases[code] = {node: float(op[node][0]) for node in BIAS}
         ac = measure.read_wrdata(folder / f"ac_{code}.txt", ["v(src)", "i(vin)"] + list(NODES.values()))
-        source = middle(ac, "v(src)")
-        stages[code] = {name: middle(ac, node) / source for name, node in NODES.items()}
-        stages[code]["iin"] = middle(ac, "i(vin)") / source
         noise = measure.read_wrdata(folder / f"noise_{code}.txt", ["inoise_spectrum"])
-        transistors[code] = measure.noise_figure_db(middle(noise, "inoise_spectrum"))
+        for freq in FREQS:
+            source = at(ac, "v(src)", freq)
+            stage = {name: at(ac, node, freq) / source for name, node in NODES.items()}
+            stage["iin"] = at(ac, "i(vin)", freq) / source
+            stages[freq][code] = stage
+            transistors[freq][code] = measure.noise_figure_db(at(noise, "inoise_spectrum", freq))
 
     simulate(folder, "devices", device_deck(header, biases))
     raw = measure.read_raw(folder / "devices.raw")
-    devices = {}
+    devices = {freq: {} for freq in FREQS}
     for code in CODES:
         for device in TERMINALS:
             tag = f"{device}_{code}"
@@ -196,37 +257,53 @@ def main():
                     sys.exit(f"model: devices.raw lacks {figure}_{tag}")
                 figures[figure] = float(raw[f"{figure}_{tag}"][0])
             noise = measure.read_wrdata(folder / f"noise_{tag}.txt", ["onoise_spectrum"])
-            figures["noise"] = float(middle(noise, "onoise_spectrum")) ** 2
-            devices[tag] = figures
+            for freq in FREQS:
+                devices[freq][tag] = {**figures, "noise": float(at(noise, "onoise_spectrum", freq)) ** 2}
 
     resistors, capacitors = part_list()
-    simulate(folder, "parts", parts_deck(header, resistors, capacitors))
-    parts = read_parts(folder / "parts.txt", resistors, capacitors)
+    simulate(folder, "parts", parts_deck(header, netlist, resistors, capacitors))
+    parts = {freq: read_parts(folder / "parts.txt", folder / "feed.txt", resistors, capacitors, freq)
+             for freq in FREQS}
 
     # MODEL AGAINST THE TRANSISTORS
-    predictions, record = {}, {}
-    for code in CODES:
-        fingers = {name: devices[f"{name}_{code}"] for name in TERMINALS}
-        params = model.Parameters.build(stages[code], fingers, parts, freq=FREQ, temp_c=temp)
-        predictions[code] = model.noise(params)
-        record[code] = {"stage": stages[code], "fingers": fingers}
-    record = {"freq": FREQ, "temp_c": temp, "parts": parts, "codes": record}
+    predictions, record = {freq: {} for freq in FREQS}, {}
+    for freq in FREQS:
+        codes = {}
+        for code in CODES:
+            fingers = {name: devices[freq][f"{name}_{code}"] for name in TERMINALS}
+            params = model.Parameters.build(stages[freq][code], fingers, parts[freq], freq=freq, temp_c=temp)
+            predictions[freq][code] = model.noise(params)
+            codes[code] = {"stage": stages[freq][code], "fingers": fingers}
+        record[label(freq)] = {"freq": freq, "temp_c": temp, "parts": parts[freq], "codes": codes}
     (folder / "parameters.json").write_text(json.dumps(record, indent=1, default=model.pair))
-    errors = {code: predictions[code].nf_db - transistors[code] for code in CODES}
-    worst = max(CODES, key=lambda code: abs(errors[code]))
-    best = min(CODES, key=lambda code: predictions[code].nf_db)
-    print(f"nf_error_db = {abs(errors[worst]):.4f}")
-    print(f"nf_error_code = {worst}")
-    print(f"best_code = {best}")
-    print(f"best_imbalance_db = {predictions[best].imbalance_db:.4f}")
-    print(f"best_nf_db = {predictions[best].nf_db:.4f}")
-    print(f"transistor_best_code = {min(CODES, key=lambda code: transistors[code])}")
-    for code in CODES:
-        print(f"nf_model_code{code}_db = {predictions[code].nf_db:.4f}")
-        print(f"nf_transistors_code{code}_db = {transistors[code]:.4f}")
-        print(f"imbalance_code{code}_db = {predictions[code].imbalance_db:.4f}")
-    for name, share in predictions[8].shares.items():
-        print(f"share_{name}_code8 = {share:.4f}")
+
+    errors = {freq: {code: predictions[freq][code].nf_db - transistors[freq][code] for code in CODES}
+              for freq in FREQS}
+    worst = {freq: max(CODES, key=lambda code: abs(errors[freq][code])) for freq in FREQS}
+    best = {freq: min(CODES, key=lambda code: predictions[freq][code].nf_db) for freq in FREQS}
+    print(f"nf_error_db = {abs(errors[FREQ][worst[FREQ]]):.4f}")
+    print(f"nf_error_code = {worst[FREQ]}")
+    print(f"best_code = {best[FREQ]}")
+    print(f"best_imbalance_db = {predictions[FREQ][best[FREQ]].imbalance_db:.4f}")
+    print(f"best_nf_db = {predictions[FREQ][best[FREQ]].nf_db:.4f}")
+    print(f"transistor_best_code = {min(CODES, key=lambda code: transistors[FREQ][code])}")
+    for freq in FREQS:
+        print(f"nf_error_{label(freq)}_db = {abs(errors[freq][worst[freq]]):.4f}")
+    print(f"nf_band_error_db = {max(abs(errors[freq][worst[freq]]) for freq in FREQS):.4f}")
+
+    # Codes and shares: 1.5 GHz under the names the table and the plot read, the band edges marked
+    for freq in FREQS:
+        mark = "" if freq == FREQ else f"_{label(freq)}"
+        if mark:
+            print(f"nf_error_code{mark} = {worst[freq]}")
+            print(f"best_code{mark} = {best[freq]}")
+            print(f"transistor_best_code{mark} = {min(CODES, key=lambda code: transistors[freq][code])}")
+        for code in CODES:
+            print(f"nf_model_code{code}{mark}_db = {predictions[freq][code].nf_db:.4f}")
+            print(f"nf_transistors_code{code}{mark}_db = {transistors[freq][code]:.4f}")
+            print(f"imbalance_code{code}{mark}_db = {predictions[freq][code].imbalance_db:.4f}")
+        for name, share in predictions[freq][8].shares.items():
+            print(f"share_{name}_code8{mark} = {share:.4f}")
 
 
 if __name__ == "__main__":

@@ -6,11 +6,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from listen_pair.summary import RunError, read_figures  # noqa: E402
 
 CODES = range(16)
-COLUMNS = {"imbalance": "imbalance_code{}_db", "model": "nf_model_code{}_db", "transistors": "nf_transistors_code{}_db"}
+COLUMNS = {"imbalance": "imbalance_code{}_db", "model": "nf_model_code{}_db", "transistors": "nf_transistors_code{}_db",
+           "model_700mhz": "nf_model_code{}_700mhz_db", "transistors_700mhz": "nf_transistors_code{}_700mhz_db",
+           "model_2500mhz": "nf_model_code{}_2500mhz_db", "transistors_2500mhz": "nf_transistors_code{}_2500mhz_db"}
+ERRORS = {"0.7": "nf_error_700mhz_db", "1.5": "nf_error_1500mhz_db", "2.5": "nf_error_2500mhz_db"}
 
 
 def by_code(figures):
-    """Imbalance, model NF and transistor NF at 1.5 GHz for each code."""
+    """Imbalance at 1.5 GHz, and model and transistor NF at 0.7, 1.5 and 2.5 GHz, for each code."""
     rows = []
     for code in CODES:
         names = {column: pattern.format(code) for column, pattern in COLUMNS.items()}
@@ -24,15 +27,18 @@ def by_code(figures):
 def main(path):
     figures = read_figures(path)
     rows = by_code(figures)
-    print("| Code | Imbalance (dB) | NF model (dB) | NF transistors (dB) |")
-    print("|---|---|---|---|")
+    print("NF in dB, model / transistors")
+    print("| Code | Imbalance at 1.5 GHz (dB) | 0.7 GHz | 1.5 GHz | 2.5 GHz |")
+    print("|---|---|---|---|---|")
     for row in rows:
-        print(f"| {row['code']} | {row['imbalance']:.2f} | {row['model']:.3f} | {row['transistors']:.3f} |")
-    for name in ("nf_error_db", "best_code", "best_imbalance_db"):
+        pairs = [f"{row['model' + mark]:.3f} / {row['transistors' + mark]:.3f}" for mark in ("_700mhz", "", "_2500mhz")]
+        print(f"| {row['code']} | {row['imbalance']:.2f} | {' | '.join(pairs)} |")
+    for name in ("best_code", "best_imbalance_db", *ERRORS.values()):
         if name not in figures:
             raise RunError(f"the model bench printed no {name}")
-    print(f"\nLargest difference {figures['nf_error_db']:.3f} dB. The model's least-noise code is "
-          f"{figures['best_code']:.0f}, with an imbalance of {figures['best_imbalance_db']:.2f} dB at 1.5 GHz.")
+    largest = ", ".join(f"{figures[name]:.3f} dB at {ghz} GHz" for ghz, name in ERRORS.items())
+    print(f"\nLargest difference over the codes: {largest}. The model's least-noise code at 1.5 GHz is "
+          f"{figures['best_code']:.0f}, with an imbalance of {figures['best_imbalance_db']:.2f} dB.")
 
 
 if __name__ == "__main__":

@@ -2,13 +2,16 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from bench.deck import circuit, set_code, simulate  # noqa: E402
 from listen_pair import measure  # noqa: E402
 
 CODE = 8
-FREQS = (1.5e9, 2.5e9)
+FREQS = (0.7e9, 1.5e9, 2.5e9)
+SWEEP = "lin 10 0.7g 2.5g"      # 0.2 GHz steps, so every frequency of FREQS is a point
 FOUR_KT0_RS = 4 * measure.BOLTZMANN * measure.T_REFERENCE * 50.0
 
 # Budget groups by instance, first match wins
@@ -20,6 +23,7 @@ GROUPS = [
     ("a1_a2", ("xcore.xm3.", "xcore.xm4.", "xcore.xr3.", "xcore.xr4.")),
     ("mixer", ("xmix.",)),
     ("choke", ("xchoke.",)),
+    ("vbcg_feed", ("xbias.xmlegcg.", "xbias.xmrepcg.", "xbias.xrrepcg.", "xbias.xmoffcg.")),
     ("bias", ("xcore.xrb1.", "xcore.xrb2.", "xbias.", "xdac.")),
 ]
 
@@ -33,7 +37,7 @@ def device_totals(vectors):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    control = [".control", set_code(CODE), f"noise v(outp,outn) vs lin 2 {FREQS[0]:g} {FREQS[1]:g} 1",
+    control = [".control", set_code(CODE), f"noise v(outp,outn) vs {SWEEP} 1",
                "setplot noise1", "set filetype=ascii", "write contributors.raw", ".endc", ".end", ""]
     simulate(folder, "noise", circuit(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], 1e9) + "\n".join(control))
     vectors = measure.read_raw(folder / "contributors.raw")
@@ -47,7 +51,11 @@ def main():
         group = next((group for group, marks in GROUPS if any(mark in name for mark in marks)), "other")
         shares[group] = shares[group] + density ** 2 / gain_squared / FOUR_KT0_RS
     whole = vectors["inoise_spectrum"] ** 2 / FOUR_KT0_RS
-    for index, hz in enumerate(FREQS):
+    points = vectors["frequency"].real
+    for hz in FREQS:
+        index = int(np.argmin(abs(points - hz)))
+        if abs(points[index] - hz) > 1.0:
+            sys.exit(f"noise: no point at {hz:g} Hz")
         label = f"{hz / 1e6:.0f}mhz"
         for group, share in shares.items():
             print(f"fm1_{group}_{label} = {share[index]:.4f}")

@@ -146,79 +146,111 @@ We keep the circuit and list the aim as missed (``r7_m1_current``):
 Noise contributors against the budget (R1)
 ------------------------------------------
 
-F - 1 of each group at code 8, from ``make noise`` (noise bench, 18 nH choke). The bench groups sources by device name, which the extracted core does not keep, so it runs on the schematic, now without the core's wire-load estimates. Each share is the group's output noise referred through the source's own gain, so the shares add to the total.
+F - 1 of each group at code 8, from ``make noise`` (noise bench, 18 nH choke), run as ``signoff sim signoff/listen_pair.toml noise --corner tt,ss_hot --schematic``. The bench groups sources by device name, which the extracted core does not keep, so it runs on the schematic, now without the core's wire-load estimates. Each share is the group's output noise referred through the source's own gain, so the shares add to the total.
 
 .. list-table::
    :header-rows: 1
 
    * - Source
      - Budget, tt 1.5 GHz
+     - tt 0.7 GHz
      - tt 1.5 GHz
      - tt 2.5 GHz
+     - ss_hot 0.7 GHz
      - ss_hot 1.5 GHz
      - ss_hot 2.5 GHz
    * - M2
      - 0.30
+     - 0.227
      - 0.210
      - 0.222
+     - 0.322
      - 0.290
      - 0.299
    * - M1, after cancellation
      - 0.03
+     - 0.094
      - 0.020
      - 0.009
+     - 0.144
      - 0.041
      - 0.029
    * - R1
      - 0.12
+     - 0.243
      - 0.218
      - 0.207
+     - 0.375
      - 0.336
      - 0.324
    * - Rf, R2, Rbg
      - 0.12
+     - 0.084
      - 0.079
      - 0.082
+     - 0.133
      - 0.125
      - 0.128
    * - A1, A2, R3, R4
      - 0.20
+     - 0.123
      - 0.125
      - 0.158
+     - 0.269
      - 0.262
      - 0.318
    * - mixer load
      - 0.05
      - 0.002
+     - 0.002
      - 0.003
+     - 0.005
      - 0.005
      - 0.006
    * - choke
      - 0.03
+     - 0.065
      - 0.025
      - 0.018
+     - 0.082
      - 0.032
      - 0.023
    * - bias, DAC, Rb1, Rb2
      - 0.05
+     - 0.064
      - 0.012
      - 0.008
+     - 0.064
      - 0.016
      - 0.013
+   * - of which vbcg's feed (CG leg, replica, its resistor)
+     -
+     - 0.054
+     - 0.004
+     - 0.001
+     - 0.049
+     - 0.004
+     - 0.001
    * - other
-     - 
+     -
+     - 0.000
+     - 0.000
      - 0.000
      - 0.000
      - 0.000
      - 0.000
    * - total
      - 0.90 (2.8 dB)
+     - 0.902 (2.79 dB)
      - 0.690 (2.28 dB)
      - 0.707 (2.32 dB)
+     - 1.394 (3.79 dB)
      - 1.107 (3.24 dB)
      - 1.141 (3.31 dB)
 
-R1 is the one group over its budget (0.22 against 0.12 at tt). M2, the stages after the paths and the mixer load come in under theirs, so the total stays below the budget. We have not yet broken R1's excess down. In every trim run the worst noise figure over the band lies at 0.7 GHz, which this code-8 table at 1.5 and 2.5 GHz does not show.
+At 1.5 and 2.5 GHz, R1 is the one group over its budget (0.22 against 0.12 at tt). M2, the stages after the paths and the mixer load come in under theirs, so the total stays below the budget. We have not yet broken R1's excess down.
+
+The worst noise figure of every trim run lies at 0.7 GHz, and there the total at tt comes to the whole budget of 0.90. Three groups grow at the low edge. At tt M1's share is 4.7 times its share at 1.5 GHz, the choke's loss shunts more of the source, and vbcg's feed adds 0.054. The feed's noise current develops a voltage across the 2 pF decap on M1's gate (about 114 ohm at 0.7 GHz), and M1 turns it into drain current. The model had taken this gate as AC ground, as ``doc/failures/model-gate-impedance.md`` records.
 
 Extraction against its budget (R3, R8)
 --------------------------------------

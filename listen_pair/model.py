@@ -3,7 +3,8 @@
 After Deng et al., "A 22.9-38.2-GHz Dual-Path Noise-Canceling LNA With 2.65-4.62-dB NF in 28-nm
 CMOS", Section II.A, equations (1) to (16), with the CG and CS stages' inductive loads sL1 and sL4
 replaced by the resistive loads R1 and R2 of this design, Zs = Rs || choke, Zf = Rf || Cpf in series
-with Cf, and M2's gate reached from X through Cdc.
+with Cf, and M2's gate reached from X through Cdc. The paper holds M1's gate at AC ground. Here it is
+the node vbcg, with the decap and the bias feed to ground and M1's own capacitances to X and Y.
 """
 import math
 from dataclasses import dataclass, fields
@@ -79,6 +80,7 @@ class Parameters:
     kt: float               # k T at the corner, for the circuit's own resistors
     vx: complex             # rfin (X)
     vy: complex             # d1 (Y)
+    v1: complex             # vbcg, M1's gate
     vg: complex             # g2
     vz: complex             # d2 (Z)
     v3: complex             # g3, A1's gate
@@ -102,14 +104,17 @@ class Parameters:
     y_cf: complex
     y_cc1: complex
     y_cc2: complex
+    y_cg: complex           # vbcg decap
     y_choke: complex
     y_mix: complex          # one side of the mixer load
+    y_feed: complex         # bias block into vbcg
+    feed_noise: float       # its short-circuit noise current (A^2/Hz)
 
     @classmethod
     def build(cls, stage, fingers, parts, freq, temp_c):
         values = {"omega": 2 * math.pi * _number(freq, "freq"),
                   "kt": BOLTZMANN * (_number(temp_c, "temp_c") + 273.15)}
-        for name in ("vx", "vy", "vg", "vz", "v3", "v4", "vn", "vp", "iin"):
+        for name in ("vx", "vy", "v1", "vg", "vz", "v3", "v4", "vn", "vp", "iin"):
             values[name] = _pick(stage, name, "stage", complex_ok=True)
         for name, count in FINGERS.items():
             values[name] = Device.from_finger(fingers.get(name) if isinstance(fingers, dict) else None,
@@ -117,9 +122,12 @@ class Parameters:
         for field in fields(cls):
             if field.name.startswith("y_"):
                 values[field.name] = _pick(parts, field.name, "parts", complex_ok=True)
-        for name in ("y_r1", "y_r2", "y_rf", "y_rbg", "y_r3", "y_r4", "y_rb1", "y_rb2", "y_choke", "y_mix"):
+        values["feed_noise"] = _pick(parts, "feed_noise", "parts")
+        for name in ("y_r1", "y_r2", "y_rf", "y_rbg", "y_r3", "y_r4", "y_rb1", "y_rb2", "y_choke", "y_mix", "y_feed"):
             if values[name].real <= 0:
                 raise ModelError(f"{name} has no positive conductance: {values[name]}")
+        if values["feed_noise"] < 0:
+            raise ModelError(f"feed_noise is negative: {values['feed_noise']}")
         if values["vx"] == 0 or values["vy"] == 0 or values["vz"] == 0:
             raise ModelError("a node voltage of the signal path is zero: the amplifier is off")
         return cls(**values)
@@ -145,12 +153,51 @@ def differential_gain(acg, acs, a1, a2):
     return a2 * acs - a1 * acg
 
 
-def m1_output_noise(zx, zy, gm1, gds1, acs, a1, a2):
+@dataclass(frozen=True)
+class Gate:
+    """M1's gate node: gm alone (no gmb), admittances to X and Y, and to ground (decap and bias feed)."""
+    gm: float
+    y_gs: complex
+    y_gd: complex
+    y_ground: complex
+
+
+def cg_node_voltages(zx, zy, gm1, gds1, gate=None, ix=0, iy=0, ib=0):
+    """X, Y and M1's gate for currents into them, by KCL around M1's channel (equations (1) and (2)).
+    Zx holds everything at X but M1 and Zy everything at Y but M1's channel. Without a gate, the gate is
+    AC ground as in the paper and Zy holds Cgd as well."""
+    if gate is None:
+        nodal = np.array([[1 / zx + gm1 + gds1, -gds1],
+                          [-(gm1 + gds1), 1 / zy + gds1]], dtype=complex)
+        vx, vy = np.linalg.solve(nodal, np.array([ix, iy], dtype=complex))
+        return vx, vy, 0j
+    nodal = np.array([[1 / zx + gm1 + gds1 + gate.y_gs, -gds1, -(gate.gm + gate.y_gs)],
+                      [-(gm1 + gds1), 1 / zy + gds1 + gate.y_gd, gate.gm - gate.y_gd],
+                      [-gate.y_gs, -gate.y_gd, gate.y_ground + gate.y_gs + gate.y_gd]], dtype=complex)
+    return tuple(np.linalg.solve(nodal, np.array([ix, iy, ib], dtype=complex)))
+
+
+def m1_output_noise(zx, zy, gm1, gds1, acs, a1, a2, gate=None):
     """Output of a unit noise current across M1's channel: equations (1), (2) and (11) with R1's node Y."""
-    d1 = 1 + gm1 * zx + gds1 * (zx + zy)
-    vx1 = zx / d1
-    vy1 = -zy / d1
+    vx1, vy1, _ = cg_node_voltages(zx, zy, gm1, gds1, gate, ix=1, iy=-1)
     return a2 * acs * vx1 - a1 * vy1
+
+
+def common_gate(p):
+    """Zx, Zy, gm1 + gmb1, gds1 and the gate node, from the amplifier's node voltages. Cgs is what KCL at the
+    gate leaves once the decap, the feed and Cgd are known, and Zy and Zx are what KCL at Y and X leave
+    once M1 is known. Zx holds the source, the choke and the CS path's input."""
+    jw = 1j * p.omega
+    gm1 = p.m1.gm + p.m1.gmb
+    gds1 = p.m1.gds
+    channel = p.m1.gm * p.v1 - (gm1 + gds1) * p.vx + gds1 * p.vy     # from Y to X
+    y_gd = jw * p.m1.cgd
+    y_ground = p.y_cg + p.y_feed
+    y_gs = (p.v1 * y_ground - (p.vy - p.v1) * y_gd) / (p.vx - p.v1)
+    zy = -p.vy / (channel + (p.vy - p.v1) * y_gd)
+    y_m1 = (-channel + (p.vx - p.v1) * y_gs) / p.vx
+    zx = 1 / (1 / RS + p.y_choke + p.iin / p.vx - y_m1)
+    return zx, zy, gm1, gds1, Gate(p.m1.gm, y_gs, y_gd, y_ground)
 
 
 def noise(p):
@@ -162,17 +209,12 @@ def noise(p):
     jw = 1j * p.omega
     gs = 1 / RS
 
-    # M1, CG: its channel seen from X, and the load at Y (d1) from Acg
-    gm1 = p.m1.gm + p.m1.gmb
-    gds1 = p.m1.gds
-    y1 = gm1 + gds1 * (1 - acg)
-    zy = 1 / ((gm1 + gds1) / acg - gds1)
-
-    # X, G, Z: what the amplifier's own node voltages leave for the shunts that no device accounts for
+    # X, G, Z: what the amplifier's own node voltages leave for the shunts that no device accounts for.
+    # At X that is M1 with its gate and every shunt but Cdc, since the signal drives M1's side from X alone.
     zf = 1 / p.y_rf + 1 / p.y_cf      # Rf with its parasitic, in series with Cf
     yf = 1 / zf + jw * p.m2.cgd
-    y_rest = (p.iin - (p.vx - p.vg) * p.y_cdc) / p.vx - y1
-    yx = gs + p.y_choke + y1 + y_rest
+    y_rest = (p.iin - (p.vx - p.vg) * p.y_cdc) / p.vx
+    yx = gs + p.y_choke + y_rest
     yg = ((p.vx - p.vg) * p.y_cdc + (p.vz - p.vg) * yf) / p.vg
     yl2 = -(p.m2.gm * p.vg + (p.vz - p.vg) * yf) / p.vz - p.m2.gds
     nodal = np.array([[yx + p.y_cdc, -p.y_cdc, 0],
@@ -183,14 +225,14 @@ def noise(p):
         vx, vg, vz = np.linalg.solve(nodal, np.array([ix, ig, iz], dtype=complex))
         return a2 * vz - a1 * acg * vx
 
-    # Y's own impedance with M1 and X behind it
-    zx = 1 / (gs + p.y_choke + p.iin / p.vx - y1)
-    y_m1_drain = gds1 / (1 + (gm1 + gds1) * zx)
-    zy_total = 1 / (1 / zy + y_m1_drain)
+    # Y and M1's gate, with X's other shunts (source, choke, CS input) behind M1's source
+    zx, zy, gm1, gds1, gate = common_gate(p)
 
-    def at_y(current):
-        vy = current * zy_total
-        return a2 * acs * zx * y_m1_drain * vy - a1 * vy
+    def at_cg(iy=0, ib=0):
+        vx, vy, _ = cg_node_voltages(zx, zy, gm1, gds1, gate, iy=iy, ib=ib)
+        return a2 * acs * vx - a1 * vy
+
+    zy_total = cg_node_voltages(zx, zy, gm1, gds1, gate, iy=1)[1]
 
     # Output stages: drain currents at outn and outp through each output's impedance
     zon = -(p.vn / p.v3) / p.m3.gm
@@ -203,8 +245,9 @@ def noise(p):
     sources = {
         "source": (4 * BOLTZMANN * T0 * gs, output(ix=1)),
         "choke": (kt * p.y_choke.real, output(ix=1)),
-        "m1": (p.m1.noise, m1_output_noise(zx, zy, gm1, gds1, acs, a1, a2)),
-        "r1": (kt * p.y_r1.real, at_y(1)),
+        "m1": (p.m1.noise, m1_output_noise(zx, zy, gm1, gds1, acs, a1, a2, gate)),
+        "feed": (p.feed_noise, at_cg(ib=1)),
+        "r1": (kt * p.y_r1.real, at_cg(iy=1)),
         "m2": (p.m2.noise, output(iz=1)),
         "r2": (kt * p.y_r2.real, output(iz=1)),
         "rf": (kt * (1 / p.y_rf).real / abs(zf) ** 2, output(ig=1, iz=-1)),

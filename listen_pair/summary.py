@@ -7,6 +7,7 @@ import tomllib
 from pathlib import Path
 
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "listen_pair.limits.toml"
+CONFIG = LIMITS.with_name("listen_pair.toml")     # the project's own rows follow the locked ones in the table
 
 # label, row of the limits file
 LINES = (("gain", "gain"), ("NF", "nf"), ("return loss", "return_loss"), ("power", "power"),
@@ -58,13 +59,13 @@ def checked_code(figures, path):
     return int(code)
 
 
-def read_rows(path):
+def read_rows(path, required=True):
     """Name, label, figure and limit text of every [[spec]] row, in the file's order."""
     try:
         spec = tomllib.loads(Path(path).read_text()).get("spec", [])
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise RunError(f"{path}: cannot read the limits ({error})") from None
-    if not spec:
+    if not spec and required:
         raise RunError(f"{path}: no [[spec]] rows")
     rows = []
     for row in spec:
@@ -146,10 +147,10 @@ def netlist_line(folder):
 
 # TABLE
 
-def summarise(run, corner="tt", limits=LIMITS):
+def summarise(run, corner="tt", limits=LIMITS, config=CONFIG):
     """Lines of the table and the list of figures that are missing."""
     run = Path(run)
-    rows = read_rows(limits)
+    rows = read_rows(limits) + read_rows(config, required=False)
     by_name = {row[0]: row for row in rows}
     for _, name in LINES:
         if name not in by_name:

@@ -13,15 +13,15 @@ from tests.simulated import simulated
 CASE = Path(__file__).parent / "cases" / "model_tt_code8.json"
 
 
-def case():
-    data = json.loads(CASE.read_text())
+def case(label="1500mhz"):
+    data = json.loads(CASE.read_text())[label]
     stage = {name: model.unpair(value) for name, value in data["stage"].items()}
     parts = {name: model.unpair(value) for name, value in data["parts"].items()}
     return stage, data["fingers"], parts, data["freq"], data["temp_c"]
 
 
-def parameters(**changes):
-    stage, fingers, parts, freq, temp = case()
+def parameters(label="1500mhz", **changes):
+    stage, fingers, parts, freq, temp = case(label)
     return dataclasses.replace(model.Parameters.build(stage, fingers, parts, freq, temp), **changes)
 
 
@@ -65,17 +65,19 @@ def test_m1_noise_vanishes_at_the_cancellation_condition():
 
 
 def test_m1_share_grows_off_balance():
+    # M1's gate swings with the channel noise, so cancellation is shallower than with the gate held
     params = parameters()
-    balanced = model.noise(params).shares["m1"]
-    off = model.noise(dataclasses.replace(params, vp=2 * params.vp)).shares["m1"]
-    assert off > 5 * balanced
+    for gate, factor in ((held, 5), (lambda params: params, 2.5)):
+        balanced = model.noise(gate(params)).shares["m1"]
+        off = model.noise(gate(dataclasses.replace(params, vp=2 * params.vp))).shares["m1"]
+        assert off > factor * balanced
 
 
 # KNOWN ANSWERS
 
 def silent(params):
     quiet = {name: dataclasses.replace(getattr(params, name), noise=0.0) for name in model.FINGERS}
-    return dataclasses.replace(params, kt=0.0, **quiet)
+    return dataclasses.replace(params, kt=0.0, feed_noise=0.0, **quiet)
 
 
 def test_lone_source_gives_0_db():
@@ -95,10 +97,11 @@ def test_choke_share_is_its_conductance_over_the_source():
 
 
 def test_whole_figure_of_the_typical_case():
-    # From the model at tt, code 8, where the transistors' .noise read 2.36 dB
+    # From the model at tt, code 8, where the transistors' .noise read 2.36 dB at 1.5 GHz and 2.81 dB at 0.7 GHz
     prediction = model.noise(parameters())
-    assert prediction.nf_db == pytest.approx(2.3175, abs=0.001)
+    assert prediction.nf_db == pytest.approx(2.4364, abs=0.001)
     assert prediction.shares["m2"] == pytest.approx(0.204, abs=0.002)
+    assert model.noise(parameters("700mhz")).nf_db == pytest.approx(2.8677, abs=0.001)
 
 
 def test_device_scales_by_its_fingers():
@@ -107,6 +110,55 @@ def test_device_scales_by_its_fingers():
     assert device.gm == pytest.approx(0.02)
     assert device.cgd == pytest.approx(20 * 2.01e-15)
     assert device.noise == pytest.approx(2e-22)
+
+
+# M1'S GATE NODE
+
+def held(params):
+    """The gate at AC ground, as the model had it before the gate node: no swing, no feed noise."""
+    return dataclasses.replace(params, v1=0j, y_cg=1e12 + 0j, feed_noise=0.0)
+
+
+def test_held_gate_gives_back_the_grounded_figures():
+    # The model with M1's gate at AC ground read 2.3175 dB for this case, with M1 0.004 and R1 0.178
+    prediction = model.noise(held(parameters()))
+    assert prediction.nf_db == pytest.approx(2.3175, abs=0.001)
+    assert prediction.shares["m1"] == pytest.approx(0.0042, abs=0.0002)
+    assert prediction.shares["r1"] == pytest.approx(0.178, abs=0.001)
+    assert prediction.shares["feed"] == 0
+
+
+def test_gate_without_impedance_is_the_papers_closed_form():
+    # A held gate puts Cgs across Zx and Cgd across Zy
+    zx, zy, gm1, gds1, acs, a1, a2 = 40.0, 300.0, 0.025, 0.001, -6.0, -1.5, -1.5
+    y_gs, y_gd = 2e-3j, 1e-4j
+    stiff = model.Gate(gm=0.022, y_gs=y_gs, y_gd=y_gd, y_ground=1e9 + 0j)
+    closed = model.m1_output_noise(1 / (1 / zx + y_gs), 1 / (1 / zy + y_gd), gm1, gds1, acs, a1, a2)
+    assert model.m1_output_noise(zx, zy, gm1, gds1, acs, a1, a2, stiff) == pytest.approx(closed, rel=1e-6)
+    assert model.cg_node_voltages(zx, zy, gm1, gds1, stiff, ib=1)[2] == pytest.approx(1e-9, rel=1e-3)
+
+
+def test_gate_impedance_raises_m1_noise():
+    for label in ("700mhz", "1500mhz"):
+        params = parameters(label)
+        assert model.noise(params).shares["m1"] > 1.2 * model.noise(held(params)).shares["m1"]
+
+
+def test_gate_node_reproduces_the_amplifiers_voltages():
+    # The source's Norton current into X must give back the node voltages the model was built from
+    params = parameters("700mhz")
+    zx, zy, gm1, gds1, gate = model.common_gate(params)
+    vx, vy, v1 = model.cg_node_voltages(zx, zy, gm1, gds1, gate, ix=1 / model.RS)
+    assert (vx, vy, v1) == pytest.approx((params.vx, params.vy, params.v1), rel=1e-9)
+
+
+def test_feed_noise_reaches_the_output_through_the_gate():
+    params = parameters("700mhz")
+    share = model.noise(params).shares["feed"]
+    assert share > 0.02
+    doubled = dataclasses.replace(params, feed_noise=2 * params.feed_noise)
+    assert model.noise(doubled).shares["feed"] == pytest.approx(2 * share)
+    assert model.noise(dataclasses.replace(params, v1=0j, y_cg=1e12 + 0j)).shares["feed"] < 1e-9
 
 
 # MISSING AND GARBLED PARAMETERS
@@ -130,6 +182,25 @@ def test_garbled_finger_is_refused(fault):
     else:
         fingers["m2"]["gm"] = {"word": "fast", "negative": -1e-3}[fault]
     with pytest.raises(model.ModelError, match="m2"):
+        model.Parameters.build(stage, fingers, parts, freq, temp)
+
+
+@pytest.mark.parametrize("name, value", [("feed_noise", None), ("feed_noise", "quiet"), ("feed_noise", -1e-24),
+                                         ("y_feed", None), ("y_feed", 1e-3j), ("y_cg", "2p")])
+def test_garbled_gate_part_is_refused(name, value):
+    stage, fingers, parts, freq, temp = case()
+    if value is None:
+        del parts[name]
+    else:
+        parts[name] = value
+    with pytest.raises(model.ModelError, match=name):
+        model.Parameters.build(stage, fingers, parts, freq, temp)
+
+
+def test_missing_gate_voltage_is_refused():
+    stage, fingers, parts, freq, temp = case()
+    del stage["v1"]
+    with pytest.raises(model.ModelError, match="v1"):
         model.Parameters.build(stage, fingers, parts, freq, temp)
 
 
@@ -158,14 +229,20 @@ def test_amplifier_that_is_off_is_refused():
 
 # LONE PARTS AND THE DESIGN'S NUMBERS (R12)
 
-def test_lone_parts_read_with_their_signs():
-    parts = bench.read_parts(simulated("model_parts.txt"), {"r1": None, "rf": None}, {"cdc": None})
-    omega = 2 * math.pi * 1.5e9
+@pytest.mark.parametrize("freq", bench.FREQS)
+def test_lone_parts_read_with_their_signs(freq):
+    parts = bench.read_parts(simulated("model_parts.txt"), simulated("model_feed.txt"),
+                             {"r1": None, "rf": None}, {"cdc": None}, freq)
+    omega = 2 * math.pi * freq
     assert parts["y_r1"] == pytest.approx(1 / 300, rel=1e-6)
     assert parts["y_rf"] == pytest.approx(1 / 3000 + 1j * omega * 20e-15, rel=1e-6)
     assert parts["y_cdc"] == pytest.approx(1j * omega * 6e-12, rel=1e-6)
     assert parts["y_choke"] == pytest.approx(1 / (6.17 + 1j * omega * 18e-9), rel=1e-6)
     assert parts["y_mix"] == pytest.approx(1 / 2000, rel=1e-6)
+
+    # 1 kohm on vbcg behind the probe's 1 F, at ngspice's 27 C
+    assert parts["y_feed"] == pytest.approx(1e-3, rel=1e-6)
+    assert parts["feed_noise"] == pytest.approx(4 * model.BOLTZMANN * 300.15 / 1e3, rel=1e-3)
 
 
 def test_fingers_and_parts_are_the_netlists():
@@ -174,7 +251,28 @@ def test_fingers_and_parts_are_the_netlists():
         assert int(core[f"X{name.upper()}"][2]["ng"]) == count
     resistors, capacitors = bench.part_list()
     assert resistors["rf"] == ("1u", "11.4u")
-    assert len(capacitors["cdc"]) == 6 and len(capacitors["cf"]) == 2
+    assert len(capacitors["cdc"]) == 6 and len(capacitors["cf"]) == 2 and len(capacitors["cg"]) == 2
+
+
+def test_feed_deck_is_the_amplifier_without_its_core():
+    lines = bench.feed_lines()
+    names = [line.split()[0].upper() for line in lines]
+    assert "XBIAS" in names and "XDAC" in names and "XCORE" not in names
+    assert not any("lna_core" in line for line in lines)
+    assert "VCODE3 code3 0 {vdd}" in lines and "VCODE0 code0 0 0" in lines
+    assert "CPROBE vbcg probe 1" in lines
+
+
+def test_feed_deck_refuses_a_port_it_cannot_drive(tmp_path):
+    amplifier = tmp_path / "lna.spice"
+    amplifier.write_text(".subckt lna rfin ibias en mode vdd vss\n"
+                         "XBIAS ibias en vbcg mode vdd vss lna_bias\n"
+                         "XCORE rfin vbcg vdd vss lna_core\n.ends lna\n")
+    with pytest.raises(SystemExit, match="mode"):
+        bench.feed_lines(amplifier)
+    amplifier.write_text(".subckt lna rfin ibias en vdd vss\nXCORE rfin vbcg vdd vss lna_core\n.ends lna\n")
+    with pytest.raises(SystemExit, match="no amplifier"):
+        bench.feed_lines(amplifier)
 
 
 def test_netlist_without_instances_is_refused(tmp_path):
@@ -193,8 +291,17 @@ LOG = Path(__file__).parent / "cases" / "model_command.log"
 def test_table_reads_every_code():
     rows = model_table.by_code(model_table.read_figures(LOG))
     assert [row["code"] for row in rows] == list(range(16))
-    assert rows[8]["model"] == pytest.approx(2.3175)
+    assert rows[8]["model"] == pytest.approx(2.4364)
     assert rows[8]["transistors"] == pytest.approx(2.3597)
+    assert rows[8]["model_700mhz"] == pytest.approx(2.8677)
+    assert rows[8]["transistors_700mhz"] == pytest.approx(2.8095)
+
+
+def test_table_refuses_a_missing_band_edge(tmp_path):
+    short = tmp_path / "short.log"
+    short.write_text("\n".join(line for line in LOG.read_text().splitlines() if "code5_2500mhz" not in line))
+    with pytest.raises(model_table.RunError, match="nf_model_code5_2500mhz_db"):
+        model_table.by_code(model_table.read_figures(short))
 
 
 def test_table_refuses_a_missing_code(tmp_path):
@@ -206,6 +313,6 @@ def test_table_refuses_a_missing_code(tmp_path):
 
 def test_table_refuses_a_garbled_figure(tmp_path):
     garbled = tmp_path / "garbled.log"
-    garbled.write_text(LOG.read_text().replace("nf_model_code3_db = 2.3400", "nf_model_code3_db = 2.34.00"))
+    garbled.write_text(LOG.read_text().replace("nf_model_code3_db = 2.4823", "nf_model_code3_db = 2.48.23"))
     with pytest.raises(model_table.RunError, match="nf_model_code3_db"):
         model_table.read_figures(garbled)

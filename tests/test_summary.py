@@ -48,6 +48,15 @@ def test_complete_run(capsys):
     assert out[-1] == "Netlists: lna_core extracted from the layout; lna_bias, lna_dac on the schematic"
 
 
+def test_own_row_after_the_locked_ones_is_read(run, capsys):
+    table = run / "spec" / "table.md"
+    own = ("| model against transistors, noise figure at 0.7, 1.5 and 2.5 GHz over all 16 codes "
+           "| at least 0, at most 0.3 | 0.1329 | dB | tt | 0.1329 | 0.1329 | met on the schematic |\n")
+    table.write_text(table.read_text() + own)
+    assert main([str(run)]) == 0
+    assert table_lines(capsys.readouterr().out.splitlines())["model error"][0] == "0.12"
+
+
 def test_run_without_model_fails_and_shows_the_rest(run, capsys):
     # as signoff sim leaves a run of trim, op and tone alone
     drop_lines(run / "spec" / "table.md", "| model against transistors")

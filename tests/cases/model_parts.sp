@@ -13,11 +13,18 @@ LCHOKE achoke mchoke 18n
 RCHOKE mchoke 0 6.17
 VAMIX amix 0 dc 0 ac 1
 RMIX amix 0 2k
+RFEED vbcg 0 1k
+CPROBE vbcg probe 1
+VPROBE probe 0 dc 0 ac 1
+HPROBE nprobe 0 VPROBE 1
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-ac lin 3 1.4g 1.6g
-wrdata model_parts.txt i(vbr1) i(vbrf) i(vacdc) i(vachoke) i(vamix)
+ac lin 10 0.7g 2.5g
+wrdata model_parts.txt i(vbr1) i(vbrf) i(vacdc) i(vachoke) i(vamix) i(vprobe)
+noise v(nprobe) vprobe lin 10 0.7g 2.5g
+setplot noise1
+wrdata model_feed.txt onoise_spectrum
 .endc
 .end

@@ -61,9 +61,9 @@ The trim picked codes 7 to 10 at the four corners and 4 to 13 over the mismatch 
 | `make test` | What CI runs: the Python tests, the choke's Q deck, the layout, and `signoff run` on every configuration in `signoff/` |
 | `make layout` | The core's GDS from `layout/lna_core.tcl`, under `build/layout/` |
 | `make cosim` | The register compiled for ngspice's d_cosim, and the include of the kit's standard cells that `lna_top` needs |
-| `make model` | The model's NF against code and imbalance at tt, beside the transistors' `.noise` |
+| `make model` | The model's NF against code at 0.7, 1.5 and 2.5 GHz and its imbalance at tt, beside the transistors' `.noise` |
 | `make logic` | The register's Icarus benches and the stock OpenROAD flow |
-| `make noise` | Noise contributors at code 8, at tt and ss_hot, on the schematic |
+| `make noise` | Noise contributors at code 8 at 0.7, 1.5 and 2.5 GHz, at tt and ss_hot, on the schematic |
 | `make branches` | Power and RF branch currents at every corner |
 | `make crossings` | The short benches of the amplifier and its blocks at the crossings of the ranges, outside CI |
 | `make plots` | The datasheet's curves and model plot from the last `signoff run` (needs matplotlib, which CI does not install) |

@@ -98,13 +98,13 @@ The procedure refuses a sweep that is short, garbled, or whose amplitudes lie mo
 
 ## Model against the transistors
 
-`listen_pair/model.py` predicts the noise figure against trim code and gain imbalance from the nodal noise equations of the two input stages (Deng et al., "A 22.9-38.2-GHz Dual-Path Noise-Canceling LNA With 2.65-4.62-dB NF in 28-nm CMOS", Section II.A, equations (1) to (16), with resistive loads in place of that paper's inductive ones). Zs is the choke in parallel with the source, and Zf is Rf with its parasitic capacitance, in series with Cf. The model refers to the output, through the signed path gains, the channel noise of M1 and M2, the thermal noise of R1, R2, Rf and Rbg, the noise of A1 and A2 with their loads and the mixer load, the bias feeds Rb1 and Rb2, and the choke.
+`listen_pair/model.py` predicts the noise figure against trim code and gain imbalance from the nodal noise equations of the two input stages (Deng et al., "A 22.9-38.2-GHz Dual-Path Noise-Canceling LNA With 2.65-4.62-dB NF in 28-nm CMOS", Section II.A, equations (1) to (16), with resistive loads in place of that paper's inductive ones). Zs is the choke in parallel with the source, and Zf is Rf with its parasitic capacitance, in series with Cf. Where the paper holds M1's gate at AC ground, here it is the node vbcg, held by its 2 pF decap and the bias block's feed. The model refers to the output, through the signed path gains, the channel noise of M1 and M2, the noise current of vbcg's feed, the thermal noise of R1, R2, Rf and Rbg, the noise of A1 and A2 with their loads and the mixer load, the bias feeds Rb1 and Rb2, and the choke.
 
-Its parameters come from block simulations run by the `model` bench at the same corner: the extracted amplifier's node voltages and path gains at each code, one unit finger of M1 to M4 at those node voltages (gm, gmb, gds, Cgd and drain noise), lone rppd resistors of each resistor's geometry, and the cap_cmim units of each capacitor. The finger counts are the design's. The model is never fitted to the amplifier's `.noise`. The same bench runs `.noise` on the transistors at 1.5 GHz at all 16 codes, and the largest difference is the model_nf figure in the table above.
+Its parameters come from block simulations run by the `model` bench at the same corner: the extracted amplifier's node voltages (vbcg's among them) and path gains at each code, one unit finger of M1 to M4 at those node voltages (gm, gmb, gds, Cgd and drain noise), lone rppd resistors of each resistor's geometry, the cap_cmim units of each capacitor and of the vbcg decap, and the amplifier's netlist without its core, for the admittance and noise current of vbcg's feed. The finger counts are the design's. The model is never fitted to the amplifier's `.noise`. The same bench runs `.noise` on the transistors at 0.7, 1.5 and 2.5 GHz at all 16 codes. The largest difference at 1.5 GHz is the model_nf figure in the table above, and the largest of the three is the project's own row model_nf_band (at most 0.3 dB). The table and the plot below come from the sign-off run, made before the model had vbcg as a node (`doc/failures/model-gate-impedance.md`).
 
 ![NF at 1.5 GHz against code, model and transistors](model_nf.png)
 
-In that run's model bench at tt, code 8, the model splits F - 1 of 0.70 into M2 0.20, R1 0.18, A1 0.10, A2 0.11, R2 0.04, Rf 0.03, the choke 0.03, Rbg 0.01, Rb1 and Rb2 0.01, and M1 0.004. The transistors read 2.36 dB against the model's 2.32 dB. Above the balanced code the noise figure at 1.5 GHz still falls slowly, by 0.02 dB from code 8 to code 15. The model shows why. A larger A2 gives the CS path more weight, so from code 8 to code 15 the share of R1 falls from 0.18 to 0.16 and that of A1 and A2 from 0.21 to 0.19, while that of M2, which the CS path carries, rises from 0.20 to 0.23. M1's share is least near the balance, 0.004 at code 8 against 0.013 at code 0. `make model` prints the table of codes at tt.
+In `signoff sim signoff/listen_pair.toml model --corner tt --samples 0` with the present model, at code 8 and 1.5 GHz, the model splits F - 1 of 0.75 into R1 0.21, M2 0.20, A1 0.10, A2 0.11, R2 0.04, Rf 0.03, the choke 0.03, M1 0.016, Rbg 0.01, Rb1 and Rb2 0.01, and vbcg's feed 0.004. The transistors read 2.36 dB against the model's 2.44 dB. Above the balanced code the noise figure at 1.5 GHz still falls slowly, by 0.02 dB from code 8 to code 15. The model shows why. A larger A2 gives the CS path more weight, so from code 8 to code 15 the share of R1 falls from 0.21 to 0.19 and that of A1 and A2 from 0.21 to 0.19, while that of M2, which the CS path carries, rises from 0.20 to 0.23. M1's share also keeps falling past the balance, from 0.038 at code 0 and 0.016 at code 8 to 0.013 at code 15, since vbcg swings with rfin and d1 and moves the code at which M1's noise cancels. At 0.7 GHz M1 and vbcg's feed take 0.16 of F - 1 at code 8. Over the codes and the four corners the model reads 0.05 to 0.16 dB above the transistors, most at 2.5 GHz. `make model` prints the table of codes at tt and the three frequencies.
 
 ## Trim register and its flow
 
