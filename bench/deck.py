@@ -16,11 +16,14 @@ def circuit(header, netlist, tone_hz):
 .include {ROOT}/netlist/lna.spice
 .include {ROOT}/bench/lna_choke.spice
 .include {ROOT}/bench/mixer_load.spice
-.param c0=0 c1=0 c2=0 c3=0
+.param c0=0 c1=0 c2=0 c3=0 amp_en=1 lg_n=1 bp=0
 
 VDD vdd 0 {{vdd}}
 IREF vdd ibias {{iref}}
-VEN en 0 {{vdd}}
+VEN en 0 {{amp_en*vdd}}
+VLG lg_n 0 {{lg_n*vdd}}
+VBP bp 0 {{bp*vdd}}
+VBPN bp_n 0 {{(1-bp)*vdd}}
 VC0 code0 0 {{c0*vdd}}
 VC1 code1 0 {{c1*vdd}}
 VC2 code2 0 {{c2*vdd}}
@@ -30,9 +33,18 @@ VS src 0 dc 0 ac 1 sin(0 {SOURCE_PEAK} {tone_hz})
 RS src rfin 50 noisy=0
 XCHOKE rfin 0 lna_choke
 VIN rfin pin 0
-XDUT pin outp outn ibias en code0 code1 code2 code3 vdd 0 lna
+XDUT pin outp outn ibias en code0 code1 code2 code3 lg_n bp_n bp vdd 0 lna
 XMIX outp outn 0 mixer_load
 """
+
+
+# The register's decode of each mode with en high: amp_en, lg_n, bp
+MODES = {"hg": (1, 1, 0), "lg": (1, 0, 0), "bp": (0, 1, 1)}
+
+
+def set_mode(mode):
+    amp_en, lg_n, bp = MODES[mode]
+    return f"alterparam amp_en={amp_en}\nalterparam lg_n={lg_n}\nalterparam bp={bp}\n"
 
 
 def set_code(code):

@@ -1,4 +1,4 @@
-* listen-pair op: supply power at code 15 from a transient, and the current of each RF branch
+* listen-pair op: supply power at code 15 in each mode from a transient, and the current of each RF branch
 .include lna_parts.spice
 .param vdd=1.2 iref=50u
 
@@ -6,15 +6,16 @@
 VDD vdd 0 {vdd}
 IREF vdd ibias {iref}
 
-* REGISTER: RESET, THEN ONE WRITE OF EN = 1, CODE 15 AT 130 NS
-XTESTER clk rst_n we wdata0 wdata1 wdata2 wdata3 wdata4 0 lna_tester vlogic={vdd} en=1 code=15
+* REGISTER: RESET, THEN HIGH GAIN, LOW GAIN AND BYPASS AT CODE 15, 1.5 US APART FROM 130 NS
+XTESTER clk rst_n we wdata0 wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 0 lna_tester vlogic={vdd}
++ word1={lna_word(0, 1, 15)} word2={lna_word(1, 1, 15)} word3={lna_word(2, 1, 15)} spacing=1.5u
 
 * PORT, IDLE
 VS src 0 0
 RS src rfin 50
 VCHOKE rfin choke 0
 XCHOKE choke 0 lna_choke
-XDUT rfin outp outn ibias vdd 0 clk rst_n we wdata0 wdata1 wdata2 wdata3 wdata4 lna_top vlogic={vdd}
+XDUT rfin outp outn ibias vdd 0 clk rst_n we wdata0 wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 lna_top vlogic={vdd}
 XMIX outp outn 0 mixer_load
 
 * BRANCH CURRENTS
@@ -27,10 +28,11 @@ XR2COPY r2copy 0 0 rppd w=12u l=3.1u b=0
 XR3COPY r3copy 0 0 rppd w=6u l=3.8u b=0
 XR4COPY r4copy 0 0 rppd w=6u l=3.8u b=0
 
-* Every figure is an average over one clock period after start-up. VDD also feeds lna_top's
-* standard-cell buffers, whose leakage and clock edges add well under 1 uW.
+* Every figure is an average over the last clock period before the next write. VDD also feeds
+* lna_top's standard-cell buffers, whose leakage and clock edges add well under 1 uW, and in
+* bypass the 50 uA reference, which the bypass row counts.
 .control
-tran 1n 1500n
+tran 1n 4500n
 meas tran idd avg i(VDD) from=1400n to=1500n
 meas tran i_choke avg i(vchoke) from=1400n to=1500n
 meas tran v_rfin avg v(rfin) from=1400n to=1500n
@@ -46,6 +48,10 @@ let i_m2_ma = (supply - v_d2) * abs(i_r2) * 1000
 let i_m3_ma = (supply - v_outn) * abs(i_r3) * 1000
 let i_m4_ma = (supply - v_outp) * abs(i_r4) * 1000
 let power_mw = -idd * supply * 1000
-print i_m1_ma i_m2_ma i_m3_ma i_m4_ma power_mw
+meas tran idd_lg avg i(VDD) from=2900n to=3000n
+meas tran idd_bp avg i(VDD) from=4400n to=4500n
+let power_lg_mw = -idd_lg * supply * 1000
+let power_bp_mw = -idd_bp * supply * 1000
+print i_m1_ma i_m2_ma i_m3_ma i_m4_ma power_mw power_lg_mw power_bp_mw
 .endc
 .end

@@ -6,8 +6,8 @@
 VDD vdd 0 {vdd}
 IREF vdd ibias {iref}
 
-* REGISTER: RESET, THEN ONE WRITE OF EN = 1, CODE 8 AT 130 NS
-XTESTER clk rst_n we wdata0 wdata1 wdata2 wdata3 wdata4 0 lna_tester vlogic={vdd} en=1 code=8
+* REGISTER: RESET, THEN ONE WRITE OF HIGH GAIN, EN = 1, CODE 8 AT 130 NS
+XTESTER clk rst_n we wdata0 wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 0 lna_tester vlogic={vdd} word1={lna_word(0, 1, 8)}
 
 * PORT, -40 DBM AVAILABLE (6.325 MV PEAK OPEN CIRCUIT) FROM 1450 NS
 * At ss_cold the amplifier is within 1% of its final state about 750 ns after en rises, and every branch
@@ -15,7 +15,7 @@ XTESTER clk rst_n we wdata0 wdata1 wdata2 wdata3 wdata4 0 lna_tester vlogic={vdd
 VS src 0 dc 0 sin(0 6.325m 1.5g 1450n)
 RS src rfin 50
 XCHOKE rfin 0 lna_choke
-XDUT rfin outp outn ibias vdd 0 clk rst_n we wdata0 wdata1 wdata2 wdata3 wdata4 lna_top vlogic={vdd}
+XDUT rfin outp outn ibias vdd 0 clk rst_n we wdata0 wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 lna_top vlogic={vdd}
 XMIX outp outn 0 mixer_load
 
 * Start-up runs on coarse steps and the tone on 2 ps steps. nostepsizelimit sets the largest step to

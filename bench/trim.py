@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from bench.deck import circuit, set_code, simulate  # noqa: E402
+from bench.deck import circuit, set_code, set_mode, simulate  # noqa: E402
 from listen_pair import measure, trim  # noqa: E402
 
 CODES = range(16)
@@ -27,18 +27,24 @@ def tone_control():
     return "\n".join(lines + [".endc", ".end", ""])
 
 
+# Runs of the corner sweep: high gain and low gain at every code, bypass once (the DAC is off)
+RUNS = [("hg", code, str(code)) for code in CODES] + [("lg", code, f"lg_{code}") for code in CODES] + [("bp", 8, "bp")]
+
+
 def corner_control():
     lines = [".control", "set wr_singlescale", "set wr_vecnames"]
     sweep = f"lin {POINTS} {BAND[0]:g} {BAND[1]:g}"
-    for code in CODES:
-        lines += [set_code(code), f"ac {sweep}", f"wrdata ac_{code}.txt v(src) v(rfin) v(outp) v(outn) i(vin)",
-                  f"noise v(outp,outn) vs {sweep}", f"setplot noise{2 * code + 1}",
-                  f"wrdata noise_{code}.txt inoise_spectrum"]
+    for index, (mode, code, name) in enumerate(RUNS):
+        lines += [set_mode(mode) + set_code(code), f"ac {sweep}",
+                  f"wrdata ac_{name}.txt v(src) v(rfin) v(outp) v(outn) i(vin)",
+                  f"noise v(outp,outn) vs {sweep}", f"setplot noise{2 * index + 1}",
+                  f"wrdata noise_{name}.txt inoise_spectrum"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
 def code_curves(folder, code):
-    """Frequencies, and NF, gain, return loss and input R and C of one code, from its AC and noise files."""
+    """Frequencies, and NF, gain, return loss and input R and C of one run (a code, lg_<code> or bp),
+    from its AC and noise files."""
     ac = measure.read_wrdata(folder / f"ac_{code}.txt", ["v(src)", "v(rfin)", "v(outp)", "v(outn)", "i(vin)"])
     noise = measure.read_wrdata(folder / f"noise_{code}.txt", ["inoise_spectrum"])
     freqs = ac["frequency"]
@@ -83,13 +89,19 @@ def main():
     except trim.TrimError as error:
         sys.exit(f"trim refused the sweep: {error}")
 
-    # EVERY CODE AT THE CORNER
+    # EVERY CODE AT THE CORNER, IN EACH MODE
     simulate(folder, "corner", circuit(header_path, netlist, TONE_HZ) + corner_control())
-    curves = {code: code_curves(folder, code) for code in CODES}
-    worst_nf = [measure.worst(freqs, values["nf"], lowest=False, band=BAND)[0] for freqs, values in curves.values()]
+    curves = {name: code_curves(folder, name) for _, _, name in RUNS}
+
+    def most_nf(name):
+        freqs, values = curves[name]
+        return measure.worst(freqs, values["nf"], lowest=False, band=BAND)[0]
+
+    worst_nf = [most_nf(str(code)) for code in CODES]
+    worst_nf_lg = [most_nf(f"lg_{code}") for code in CODES]
 
     # FIGURES
-    freqs, values = curves[picked.code]
+    freqs, values = curves[str(picked.code)]
     nf, gain, rl, (rin, cin) = (values[name] for name in ("nf", "gain", "return_loss", "input_rc"))
     best = int(np.argmin(worst_nf))
     gain_db, gain_hz = measure.worst(freqs, gain, band=BAND)
@@ -115,6 +127,26 @@ def main():
     print(f"nf_1500mhz_db = {nf[middle]:.4f}")
     for code in CODES:
         print(f"nf_code{code}_db = {worst_nf[code]:.4f}")
+
+    # LOW GAIN AT THE PICKED CODE, STEP AGAINST HIGH GAIN AT EACH FREQUENCY
+    freqs_lg, low = curves[f"lg_{picked.code}"]
+    if not np.allclose(freqs_lg, freqs, rtol=1e-9):
+        sys.exit("trim: the low-gain sweep differs in frequency from the high-gain one")
+    step = gain - low["gain"]
+    best_lg = int(np.argmin(worst_nf_lg))
+    print(f"lg_gain_db = {measure.worst(freqs, low['gain'], band=BAND)[0]:.4f}")
+    print(f"lg_step_min_db = {measure.worst(freqs, step, band=BAND)[0]:.4f}")
+    print(f"lg_step_max_db = {measure.worst(freqs, step, lowest=False, band=BAND)[0]:.4f}")
+    print(f"lg_nf_db = {measure.worst(freqs, low['nf'], lowest=False, band=BAND)[0]:.4f}")
+    print(f"lg_rl_db = {measure.worst(freqs, low['return_loss'], band=BAND)[0]:.4f}")
+    print(f"lg_best_code = {best_lg}")
+    print(f"lg_penalty_db = {worst_nf_lg[picked.code] - worst_nf_lg[best_lg]:.4f}")
+
+    # BYPASS
+    freqs_bp, bypass = curves["bp"]
+    print(f"bp_gain_db = {measure.worst(freqs_bp, bypass['gain'], band=BAND)[0]:.4f}")
+    print(f"bp_nf_db = {measure.worst(freqs_bp, bypass['nf'], lowest=False, band=BAND)[0]:.4f}")
+    print(f"bp_rl_db = {measure.worst(freqs_bp, bypass['return_loss'], band=BAND)[0]:.4f}")
 
 
 if __name__ == "__main__":

@@ -289,6 +289,28 @@ def two_level_intercept(p_lower_dbm, lower, p_upper_dbm, upper):
         slope_db_per_db(p_lower, p_upper, getattr(lower, fund), getattr(upper, fund)))
 
 
+def compression_point(levels_dbm, gains_db, drop_db=1.0):
+    """Input level where the gain has fallen drop_db below its value at the lowest level,
+    interpolated between the two levels around it."""
+    levels = _array(levels_dbm, "levels_dbm")
+    gains = _array(gains_db, "gains_db")
+    _same_shape(levels=levels, gains=gains)
+    if levels.ndim != 1 or levels.size < 2:
+        raise ValueError("a level sweep needs two or more levels")
+    if np.any(np.diff(levels) <= 0):
+        raise ValueError("levels_dbm must rise from level to level")
+    drop_db = _positive(drop_db, "drop_db")
+    fallen = gains[0] - gains
+    beyond = np.flatnonzero(fallen >= drop_db)
+    if beyond.size == 0:
+        raise ValueError(f"the gain falls by {fallen.max():.3g} dB at most, never by {drop_db:g} dB")
+    k = int(beyond[0])
+    if k == 0:
+        raise ValueError("the gain has fallen at the lowest level")
+    share = (drop_db - fallen[k - 1]) / (fallen[k] - fallen[k - 1])
+    return float(levels[k - 1] + share * (levels[k] - levels[k - 1]))
+
+
 # SETTLING
 
 def settle_time(t, v, start, tolerance=0.01):
@@ -315,6 +337,25 @@ def settle_time(t, v, start, tolerance=0.01):
     if settled > start + 0.8 * (t[-1] - start):
         raise ValueError("the record ends before the signal settles: run it longer")
     return float(settled - start)
+
+
+def tone_envelope(t, v, f, start, stop):
+    """Peak amplitude of the tone at f over each whole period from start to stop, at each period's end."""
+    t = _array(t, "t")
+    v = _array(v, "v")
+    _same_shape(t=t, v=v)
+    f = _positive(f, "f")
+    if t.size < 2 or np.any(np.diff(t) < 0):
+        raise ValueError("t must hold two or more samples in time order")
+    if not t[0] <= start < stop <= t[-1] * (1 + 1e-12):
+        raise ValueError(f"the span {start!r} to {stop!r} lies outside the record ({t[0]!r} to {t[-1]!r})")
+    period = 1.0 / f
+    periods = math.floor((stop - start) / period * (1 + 1e-9))
+    if periods < 2:
+        raise ValueError("the span holds fewer than two periods of the tone")
+    ends = start + period * np.arange(1, periods + 1)
+    amplitudes = np.array([_dft(t, v, end - period, period, 64, [f])[0] for end in ends])
+    return ends, amplitudes
 
 
 # NGSPICE WRDATA

@@ -40,19 +40,19 @@ XR4 vdd outp vss rppd w=6u l=3.8u b=0                  ; about 170 ohm
 * LOW-GAIN SHUNTS
 * Each load gets a shunt to vdd through a PMOS switch, on when lg_n is low. The first stage takes
 * most of the step, since A1 and A2's gate swing sets IIP3 in HG. The d2 shunt is the d1 shunt
-* scaled five times in switch width and about four in resistor width, so the node impedances of
+* scaled five times in switch width and four in resistor width, so the node impedances of
 * d1 and d2 fall by one ratio and the code picked in HG still balances the paths.
-XMLG1 lg1 lg_n vdd vdd sg13_lv_pmos w=80u l=0.13u ng=20    ; 25 ohm on, under a fifth of the shunt so the step holds over corners
-XRLG1 lg1 d1 vss rppd w=3u l=1u b=0                        ; 110 ohm, d1 node from about 260 to 105 ohm
+XMLG1 lg1 lg_n vdd vdd sg13_lv_pmos w=80u l=0.13u ng=20    ; 25 ohm on, about a fifth of the shunt, so the step holds over corners
+XRLG1 lg1 d1 vss rppd w=3.5u l=1u b=0                        ; 94 ohm, d1 node from about 260 to 95 ohm, enough off the first stage for IIP3
 XMLG2 lg2 lg_n vdd vdd sg13_lv_pmos w=400u l=0.13u ng=100  ; five times XMLG1
-XRLG2 lg2 d2 vss rppd w=12u l=1u b=0                       ; 28 ohm, trimmed for the HG code's balance in LG
+XRLG2 lg2 d2 vss rppd w=14u l=1u b=0                       ; 24 ohm, trimmed for the HG code's balance in LG
 * The output shunts reach outn and outp through a series MIM, so they shunt less at 0.7 GHz,
 * where the HG gain is highest, and the step stays flat across the band. They carry no DC.
 XMLG3 lg3 lg_n vdd vdd sg13_lv_pmos w=80u l=0.13u ng=20    ; matched pair with XMLG4
-XRLG3 lg3 lg3c vss rppd w=6u l=1.3u b=0                    ; 68 ohm, A1 and A2 lose about 4 dB at 2.5 GHz
+XRLG3 lg3 lg3c vss rppd w=6u l=1.7u b=0                    ; 85 ohm, A1 and A2 lose about 3 dB at 2.5 GHz
 XCLG3 outn lg3c cap_cmim w=28.5u l=28.5u                   ; 1.25 pF, 180 ohm at 0.7 GHz; bottom plate away from outn
 XMLG4 lg4 lg_n vdd vdd sg13_lv_pmos w=80u l=0.13u ng=20
-XRLG4 lg4 lg4c vss rppd w=6u l=1.3u b=0
+XRLG4 lg4 lg4c vss rppd w=6u l=1.7u b=0
 XCLG4 outp lg4c cap_cmim w=28.5u l=28.5u
 
 * BYPASS

@@ -6,8 +6,8 @@ import pytest
 from listen_pair import measure
 from listen_pair.measure import (
     TwoTone, available_power_dbm, gain_db, iip3_dbm, input_rc, mu, noise_figure_db, read_wrdata,
-    return_loss_db, s11_from_zin, s_from_z, settle_time, slope_db_per_db, tone_amplitude, two_level_intercept,
-    two_tone, worst)
+    return_loss_db, s11_from_zin, s_from_z, settle_time, slope_db_per_db, tone_amplitude, tone_envelope,
+    two_level_intercept, two_tone, worst, compression_point)
 from simulated import CASES, simulated
 
 KT0 = 1.380649e-23 * 290.0
@@ -424,6 +424,73 @@ def test_settle_time_refuses(case):
             settle_time(None, v, 0)
         else:
             settle_time(t, v, 0)
+
+
+# COMPRESSION
+
+def cubic_sweep(levels_dbm, scale_v):
+    """Gain of y = x - x^3 / 3 (x in units of scale_v) over a level sweep, at the fundamental."""
+    t = np.linspace(0, 1, 4096, endpoint=False)
+    gains = []
+    for level in levels_dbm:
+        peak = math.sqrt(0.4 * 10 ** (level / 10))
+        x = np.sin(2 * np.pi * t) * peak / scale_v
+        out = scale_v * (x - x**3 / 3)
+        gains.append(20 * math.log10(2 * abs(np.mean(out * np.exp(-2j * np.pi * t))) / peak))
+    return gains
+
+
+def test_compression_of_a_cubic():
+    # The fundamental of a x - (a x)^3 / 3 is a (1 - a^2 / 4), 1 dB down at a = 2 sqrt(1 - 10^(-1/20))
+    levels = np.arange(-40.0, 6.0, 0.25)
+    p1db = compression_point(levels, cubic_sweep(levels, 0.5))
+    peak = math.sqrt(0.4 * 10 ** (p1db / 10))
+    assert peak / 0.5 == pytest.approx(2 * math.sqrt(1 - 10 ** (-1 / 20)), rel=2e-3)
+
+
+def test_compression_interpolates_between_levels():
+    assert compression_point([0, 2, 4], [10.0, 9.5, 8.5]) == pytest.approx(3.0)
+    assert compression_point([0, 2, 4], [10.0, 8.5, 8.0]) == pytest.approx(4 / 3)
+
+
+@pytest.mark.parametrize("case", ["never", "first", "falling", "short", "garbled"])
+def test_compression_refuses(case):
+    levels, gains = {"never": ([0, 2, 4], [10, 9.8, 9.5]), "first": ([0, 2], [10, 8]),
+                     "falling": ([4, 2, 0], [10, 9.5, 8.5]), "short": ([0], [10]),
+                     "garbled": ([0, 2, 4], [10, math.nan, 8])}[case]
+    if case == "first":
+        gains = [10, 10]
+        with pytest.raises(ValueError):
+            compression_point(levels, gains, drop_db=-1)
+        return
+    with pytest.raises(ValueError):
+        compression_point(levels, gains)
+
+
+# TONE ENVELOPE
+
+def test_envelope_of_a_stepped_tone():
+    # 1 GHz at 10 mV, then 30 mV from 20 ns: each whole period reads its own amplitude
+    t = np.linspace(0, 40e-9, 40001)
+    v = np.where(t < 20e-9, 0.01, 0.03) * np.sin(2 * np.pi * 1e9 * t)
+    ends, amplitudes = tone_envelope(t, v, 1e9, 0, 40e-9)
+    assert ends[0] == pytest.approx(1e-9)
+    assert len(ends) == 40
+    assert amplitudes[:20] == pytest.approx([0.01] * 20, rel=1e-3)
+    assert amplitudes[20:] == pytest.approx([0.03] * 20, rel=1e-3)
+
+
+@pytest.mark.parametrize("case", ["outside", "short", "garbled"])
+def test_envelope_refuses(case):
+    t = np.linspace(0, 10e-9, 1001)
+    v = np.sin(2 * np.pi * 1e9 * t)
+    with pytest.raises(ValueError):
+        if case == "outside":
+            tone_envelope(t, v, 1e9, 0, 20e-9)
+        elif case == "short":
+            tone_envelope(t, v, 1e9, 0, 1.5e-9)
+        else:
+            tone_envelope(t, v[:-1], 1e9, 0, 10e-9)
 
 
 # NGSPICE RAW
