@@ -35,12 +35,14 @@ plots:
 	$(PYTHON) doc/plot_curves.py build/signoff/listen_pair/spec/trim --run "$(PLOT_RUN)" --out doc/curves.png
 	$(PYTHON) doc/plot_model.py build/signoff/listen_pair/spec "$(PLOT_RUN)" doc/model_nf.png
 
-# The trim register compiled for ngspice's d_cosim, and a one-line include of the kit's standard
-# cells for netlist/lna_top.spice, since ngspice cannot expand $(PDK_ROOT) in an .include
+# The trim register compiled for ngspice's d_cosim, a one-line include of the kit's standard
+# cells for netlist/lna_top.spice, since ngspice cannot expand $(PDK_ROOT) in an .include, and the
+# op bench's lone copies of the core's loads
 cosim:
 	mkdir -p build/cosim
 	iverilog -g2012 -o build/cosim/lna_ctrl.vvp rtl/lna_ctrl.sv
 	echo '.include $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice' > build/cosim/stdcells.spice
+	$(PYTHON) bench/load_copies.py > build/cosim/load_copies.spice
 
 # Picture of the drawn core for the README
 picture: layout
@@ -109,65 +111,6 @@ comma := ,
 empty :=
 space := $(empty) $(empty)
 
-# Table of the crossings from the run folders. A figure that a run did not print shows as -
-define CROSSING_TABLE
-function read(bench, path,   line, field) {
-	while ((getline line < path) > 0) {
-		split(line, field, " ")
-		if (field[2] == "=")
-			value[bench "." field[1]] = field[3]
-		else if (line ~ /^\.param iref=/)
-			value["iref"] = substr(line, 13)
-	}
-	close(path)
-}
-function show(key, format) {
-	return (key in value) ? sprintf(format, value[key]) : sprintf("%" length(sprintf(format, 0)) "s", "-")
-}
-BEGIN {
-	split("outp outn vbcg vbcs vba1 vba2 g2 g3 g4", node, " ")
-	print "AMPLIFIER (gain, NF and return loss are the band's worst at the picked code; mu over codes 0 to 15 and en low)"
-	printf "%-14s %4s %4s  %-13s  %-13s  %-13s  %7s  %-20s  %-13s  %6s  %-13s  %6s\n", "crossing", "code", "best", \
-		"gain dB @ GHz", "NF dB @ GHz", "RL dB @ GHz", "penalty", "mu @ GHz, case", "startup ns", "tone", "M1 mA, error", "power"
-	for (i = 1; i < ARGC; i++) {
-		crossing = ARGV[i]
-		split("", value)
-		amplifier = "build/crossings/amp/spec"
-		read("trim", amplifier "/trim/" crossing "/command.log")
-		read("stability", amplifier "/stability/" crossing "/post.log")
-		read("startup", amplifier "/startup/" crossing "/post.log")
-		read("tone", amplifier "/tone/" crossing "/run.log")
-		read("op", "build/crossings/op/spec/op/" crossing "/run.log")
-		read("header", amplifier "/trim/" crossing "/header.spice")
-		case_name = ("stability.mu_code" in value) ? (value["stability.mu_code"] == 16 ? "en low" : "code " value["stability.mu_code"]) : "-"
-		slowest = ("startup.settle_slowest_node" in value) ? node[value["startup.settle_slowest_node"] + 1] : "-"
-		m1_error = ("op.i_m1_ma" in value && "iref" in value) ? sprintf("%+5.1f%%", 100 * (value["op.i_m1_ma"] / (40e3 * value["iref"]) - 1)) : "-"
-		printf "%-14s %4s %4s  %6s @ %4s  %6s @ %4s  %6s @ %4s  %7s  %5s @ %5s %-6s  %7s %-5s  %6s  %6s %6s  %6s\n", crossing, \
-			show("trim.code", "%d"), show("trim.best_code", "%d"), show("trim.gain_db", "%.2f"), show("trim.gain_ghz", "%.2f"), \
-			show("trim.nf_db", "%.2f"), show("trim.nf_ghz", "%.2f"), show("trim.rl_db", "%.2f"), show("trim.rl_ghz", "%.2f"), \
-			show("trim.penalty_db", "%.3f"), show("stability.mu_min", "%.3f"), show("stability.mu_ghz", "%.2f"), case_name, \
-			show("startup.settle_ns", "%.0f"), slowest, show("tone.gain_db", "%.2f"), show("op.i_m1_ma", "%.3f"), m1_error, show("op.power_mw", "%.2f")
-	}
-	print ""
-	print "BLOCKS (replicas and saturation margins at the crossing's supply; DAC figures are gm4 against code 8)"
-	printf "%-14s %-23s  %-27s  %9s  %7s  %-13s  %-15s  %10s  %8s\n", "crossing", "replica uA M1 M2 M3", \
-		"margin mV cg cs a1 mirror", "cg 1.08 V", "settle", "ratio 0, 15", "step % max, min", "src margin", "switch"
-	for (i = 1; i < ARGC; i++) {
-		crossing = ARGV[i]
-		split("", value)
-		blocks = "build/crossings/blocks/" crossing "/bench"
-		read("bias", blocks "/bias_op.log")
-		read("dac", blocks "/dac_sweep.log")
-		printf "%-14s %7s %7s %7s  %6s %6s %6s %6s  %9s  %7s  %6s %6s  %7s %7s  %10s  %8s\n", crossing, \
-			show("bias.i_m1rep_ua", "%.1f"), show("bias.i_m2rep_ua", "%.1f"), show("bias.i_m3rep_ua", "%.1f"), \
-			show("bias.sat_cg_mv", "%.0f"), show("bias.sat_cs_mv", "%.0f"), show("bias.sat_a1_mv", "%.0f"), \
-			show("bias.sat_mirror_mv", "%.0f"), show("bias.sat_cg_mv_1v08", "%.0f"), show("bias.settle_ns", "%.1f"), \
-			show("dac.gain_ratio_code0", "%.3f"), show("dac.gain_ratio_code15", "%.3f"), show("dac.max_step_pct", "%.2f"), \
-			show("dac.min_step_pct", "%.2f"), show("dac.src_margin_min_mv", "%.0f"), show("dac.sw_vds_max_mv", "%.1f")
-	}
-}
-endef
-export CROSSING_TABLE
 
 # The power row binds at tt alone, so the op run only informs here, as in make branches
 crossings: layout cosim
@@ -179,7 +122,7 @@ crossings: layout cosim
 	-signoff sim bench/crossings.toml op --corner $(subst $(space),$(comma),$(CROSSINGS)) \
 		--samples 0 -j $(CROSSING_JOBS) --out build/crossings/op > build/crossings/op.log 2>&1
 	$(foreach crossing,$(CROSSINGS),$(call block_benches,build/crossings/blocks/$(crossing),build/crossings/amp/spec/trim/$(crossing)/header.spice))
-	awk "$$CROSSING_TABLE" $(CROSSINGS) > build/crossings/summary.txt
+	$(PYTHON) bench/crossings_table.py $(CROSSINGS) > build/crossings/summary.txt
 	grep '^row ' build/crossings/amp.log >> build/crossings/summary.txt || true
 	cat build/crossings/summary.txt
 	test "$$(cat build/crossings/amp.status)" = 0

@@ -21,12 +21,11 @@ XMIX outp outn 0 mixer_load
 * BRANCH CURRENTS
 * The extracted core has no device names to probe. M1's current leaves rfin through the choke
 * and the port, and each of the others is its load's drop over a lone copy of that load at 1 V.
+* make cosim writes the copies from the core's netlist.
 VR2COPY r2copy 0 1
 VR3COPY r3copy 0 1
 VR4COPY r4copy 0 1
-XR2COPY r2copy 0 0 rppd w=12u l=3.1u b=0
-XR3COPY r3copy 0 0 rppd w=6u l=3.8u b=0
-XR4COPY r4copy 0 0 rppd w=6u l=3.8u b=0
+.include ../build/cosim/load_copies.spice
 
 * Every figure is an average over the last clock period before the next write. VDD also feeds
 * lna_top's standard-cell buffers, whose leakage and clock edges add well under 1 uW, and in

@@ -162,6 +162,6 @@ The aims of the design review that are not met, with their reasons, stand in `si
 
 | Aim | Figure |
 |---|---|
-| M1's current within 10% of 40 times iref | 11.5% low at ss_cold, 11.3% high at the crossing ff, 1.08 V, 105 C |
+| M1's current within 10% of 40 times iref | 11.5% low at ss_cold, 11.3% high at the crossing xff_hot (ff, 1.32 V, 105 C) |
 | Input capacitance at most 1.0 pF after extraction | 1.21 to 1.63 pF at 0.7 GHz, 1.01 to 1.22 pF at 2.5 GHz |
 | Extraction costs at most 1 dB of gain | 1.12 to 1.32 dB at 2.5 GHz |
