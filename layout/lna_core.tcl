@@ -26,9 +26,10 @@ proc read_sizes {path} {
 }
 set sizes [read_sizes $netlist]
 
+# Sizes are read as text, and "80/20" in expr divides integers: return them as reals.
 proc size {name key} {
     global sizes
-    return [dict get $sizes $name $key]
+    return [expr {double([dict get $sizes $name $key])}]
 }
 
 # Instances written as repeated units (XCDC1, XCDC2 or XCC1A, XCC1B), in netlist order
@@ -54,9 +55,15 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 # A via with its two metals grown around it (gx, gy). The via box holds 0.005 of enclosure, so a
-# 0.2 um column takes a 0.2 um via with no growth across and 0.05 along it.
+# 0.2 um column takes a 0.2 um via with no growth across and 0.05 along it. Magic cuts a TopVia1
+# only in a box of 0.62 um and a TopVia2 in one of 1.9 um, and leaves a smaller box empty without
+# a warning, so a smaller box is refused here.
 proc via {level x1 y1 x2 y2 {gx -1} {gy -1}} {
     set grow [lindex {0 0.05 0.05 0.05 0.05 0.42 0.5} $level]
+    set least [lindex {0 0.2 0.2 0.2 0.2 0.62 1.9} $level]
+    if {$x2 - $x1 < $least - 1e-6 || $y2 - $y1 < $least - 1e-6} {
+        error "via$level box [list $x1 $y1 $x2 $y2] holds no cut"
+    }
     if {$gx < 0} {set gx $grow}
     if {$gy < 0} {set gy $grow}
     foreach metal [list m$level m[expr {$level + 1}]] {
@@ -98,11 +105,18 @@ proc nmos {name cx cy fingers finger_width guard} {
         botc 1 topc 0 conn_gates 1
 }
 
+proc pmos {name cx cy fingers finger_width} {
+    place $name sg13_lv_pmos $cx $cy w $finger_width l 0.13 nf $fingers guard 0 \
+        botc 0 topc 1 conn_gates 1
+}
+
 proc resistor {instance cx cy} {
     place [string tolower $instance] rppd $cx $cy w [size $instance w] l [size $instance l] bar 0 guard 0
 }
 
+# The generator clips a cap_cmim side over 30 um without failing, so such a unit is refused.
 proc capacitor {instance cx cy} {
+    if {[size $instance w] > 30.0 || [size $instance l] > 30.0} {error "$instance: cap_cmim sides stop at 30 um"}
     place [string tolower $instance] cap_cmim $cx $cy w [size $instance w] l [size $instance l]
 }
 
@@ -148,6 +162,107 @@ proc capacitors {instances columns x0 y0 pitch_x pitch_y} {
     }
 }
 
+proc tap {x1 y1 x2 y2} {
+    rect psd [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
+    rect m1 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+    rect psc $x1 $y1 $x2 $y2
+}
+
+proc well_tap {x1 y1 x2 y2} {
+    rect nsd [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
+    rect m1 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+    rect nsc $x1 $y1 $x2 $y2
+}
+
+# Metal4 down or up to a TopMetal2 strap, landing at y1..y2
+proc to_strap {x y_from y1 y2} {
+    rect m4 [expr {$x - 1.1}] [expr {min($y_from, $y1)}] [expr {$x + 1.1}] [expr {max($y_from, $y2)}]
+    stack 4 7 [expr {$x - 1.0}] [expr {$y1 + 0.6}] [expr {$x + 1.0}] [expr {$y2 - 0.6}]
+}
+
+# A resistor head up to metal 'to'. The pads grow away from the body to keep the minimum area
+# of a narrow head.
+proc head_via {instance cx cy side {to 3}} {
+    lassign [head $instance $cx $cy $side] x1 y1 x2 y2
+    if {$side > 0} {set y2 [expr {$y2 + 0.3}]} else {set y1 [expr {$y1 - 0.3}]}
+    for {set level 2} {$level < $to} {incr level} {
+        via $level [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# Metal3 from y_from up to the vdd strap, tied on the way to the n-well tap rail
+proc to_vdd {x y_from} {
+    global vdd_strap rail
+    set low [expr {[lindex $vdd_strap 0] + 0.3}]
+    set top [expr {$low + 1.9}]
+    rect m3 [expr {$x - 1.5}] $y_from [expr {$x + 1.5}] [expr {$top + 0.05}]
+    via 2 [expr {$x - 1.2}] [expr {[lindex $rail 0] + 0.1}] [expr {$x + 1.2}] [expr {[lindex $rail 1] - 0.1}]
+    stack 3 7 [expr {$x - 1.2}] $low [expr {$x + 1.2}] $top
+}
+
+# A PMOS of the n-well row: sources on the lower half, drains on the upper half under a Metal4
+# overlay, gate up to its bus. The source pads keep clear of the drain leads and of the risers
+# that cross the device on Metal4, and the overlay breaks where a riser crosses.
+proc pmos_switch {device cx source bus leads risers} {
+    global band_y
+    set fingers [expr {int([size $device ng])}]
+    set finger [expr {[size $device w] / $fingers}]
+    set half [expr {$fingers / 2.0 * 0.51}]
+    pmos [string tolower $device] $cx $band_y $fingers $finger
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set column [expr {$cx + ($k - $fingers / 2.0) * 0.51 - 0.1}]
+        if {$k % 2} {
+            column_via 2 $column [expr {$band_y + 0.5}] [expr {$band_y + 1.6}]
+        } else {
+            column_via 2 $column [expr {$band_y - 1.5}] [expr {$band_y - 0.5}]
+        }
+    }
+    set x1 [expr {$cx - $half - 0.2}]
+    set x2 [expr {$cx + $half + 0.2}]
+    rect m3 $x1 [expr {$band_y - 1.6}] $x2 [expr {$band_y - 0.4}]
+    rect m3 $x1 [expr {$band_y + 0.4}] $x2 [expr {$band_y + 1.7}]
+
+    # drain overlay
+    set edges [list [expr {$cx - $half}]]
+    foreach x [lsort -real $risers] {
+        lappend edges [expr {$x - 1.3}] [expr {$x + 1.3}]
+    }
+    lappend edges [expr {$cx + $half}]
+    foreach {a b} $edges {
+        via 3 $a [expr {$band_y + 0.5}] $b [expr {$band_y + 1.6}]
+    }
+
+    # source pads up to a Metal5 bar, and on to TopMetal1 for vdd
+    for {set x [expr {$cx - $half + 0.6}]} {$x < $cx + $half - 0.5} {set x [expr {$x + 2.0}]} {
+        set clear 1
+        foreach other [concat $leads $risers] {
+            if {abs($x - $other) < 1.8} {set clear 0}
+        }
+        if {$clear} {
+            stack 3 5 [expr {$x - 0.5}] [expr {$band_y - 1.5}] [expr {$x + 0.5}] [expr {$band_y - 0.5}]
+        }
+    }
+    rect m5 $x1 [expr {$band_y - 1.55}] $x2 [expr {$band_y - 0.45}]
+    if {$source eq "vdd"} {
+        via 5 [expr {$cx - $half}] [expr {$band_y - 1.5}] [expr {$cx + $half}] [expr {$band_y - 0.5}]
+    }
+
+    # gate, up to its bus from the outer fingers, each over its contact pad
+    set outer [expr {($fingers - 1) / 2.0 * 0.51}]
+    foreach x [list [expr {$cx - $outer}] [expr {$cx + $outer}]] {
+        rect m2 [expr {$x - 0.15}] [expr {$band_y + $finger / 2.0 + 0.1}] [expr {$x + 0.15}] [lindex $bus 1]
+        via 2 [expr {$x - 0.1}] [expr {[lindex $bus 0] + 0.1}] [expr {$x + 0.1}] [expr {[lindex $bus 1] - 0.1}]
+    }
+}
+
+# A control line from the left edge, with its pin there
+proc control {net layer y1 y2 x_end} {
+    global edge_x
+    rect $layer [expr {-$edge_x}] $y1 $x_end $y2
+    pin $net $layer [expr {-$edge_x}] $y1 [expr {1.0 - $edge_x}] $y2
+}
+
 load lna_core -silent
 snap internal
 
@@ -155,6 +270,7 @@ snap internal
 set unit [size XCDC1 w]
 set pitch [expr {$unit + 2.8}]
 set reach [expr {$unit / 2.0 + 0.6}]
+set top_plate [expr {$unit / 2.0 - 0.2}]
 
 # M1/M2 ROW
 # Two-finger units cut from the 4 um finger, 1 : 4 as in the schematic, interleaved so the
@@ -217,12 +333,50 @@ for {set i 0} {$i < $count} {incr i} {
     via [expr {$kind eq "dummy" ? 1 : 2}] [expr {$x - 0.1}] [expr {[lindex $bus 0] + 0.1}] [expr {$x + 0.1}] [expr {[lindex $bus 1] - 0.1}]
 }
 
-# SUBSTRATE RING AND STRAPS
-proc tap {x1 y1 x2 y2} {
-    rect psd [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
-    rect m1 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
-    rect psc $x1 $y1 $x2 $y2
+# BYPASS NMOS
+# XMBN closes the row on the left in a tap ring of its own, so rfin's strap runs straight on into
+# its drains. Its sources rise to the bpb bar and its gate drops to the bp line.
+set bypass_fingers [expr {int([size XMBN ng])}]
+set bypass_finger [expr {[size XMBN w] / $bypass_fingers}]
+set bypass_half [expr {($bypass_fingers * 0.51 + 0.3) / 2.0}]
+set bypass_x [expr {-$ring_x - 0.64 - $bypass_half}]
+set bypass_ring [expr {$bypass_x - $bypass_half - 1.14}]
+set bypass_tap [expr {$bypass_finger / 2.0 + 0.7}]
+set bpb_bus {4.0 5.6}
+set bp_line {-3.9 -3.4}
+nmos xmbn $bypass_x 0 $bypass_fingers $bypass_finger 0
+set x [expr {0.5 - $ring_x}]
+tap $bypass_ring [expr {-$bypass_tap - 0.5}] $x [expr {-$bypass_tap}]
+tap $bypass_ring $bypass_tap $x [expr {$bypass_tap + 0.5}]
+tap $bypass_ring [expr {-$bypass_tap - 0.5}] [expr {$bypass_ring + 0.5}] [expr {$bypass_tap + 0.5}]
+set drains {}
+for {set k 0} {$k <= $bypass_fingers} {incr k} {
+    set x [expr {$bypass_x + ($k - $bypass_fingers / 2.0) * 0.51}]
+    if {$k % 2} {
+        column_via 2 [expr {$x - 0.1}] 0.45 1.55
+        column_via 3 [expr {$x - 0.1}] 0.45 1.55
+        lappend drains $x
+    } else {
+        rect m2 [expr {$x - 0.15}] 1.7 [expr {$x + 0.15}] [lindex $bpb_bus 1]
+        via 2 [expr {$x - 0.1}] [expr {[lindex $bpb_bus 0] + 0.2}] [expr {$x + 0.1}] [expr {[lindex $bpb_bus 1] - 0.2}]
+        set bpb_end [expr {$x + 0.2}]
+    }
 }
+# With an odd finger count a gate contact pad sits on the centre line, and the even count's wider
+# riser would leave Metal2 notches beside the next pads.
+set gate_half [expr {$bypass_fingers % 2 ? 0.15 : 0.355}]
+rect m2 [expr {$bypass_x - $gate_half}] [lindex $bp_line 0] [expr {$bypass_x + $gate_half}] [expr {-$bypass_finger / 2.0 - 0.025}]
+
+# bpb's termination, its lower head on the ring's Metal1
+set x [expr {$bypass_ring - 3.1 - [size XRBT w] / 2.0}]
+set y 2.0
+resistor XRBT $x $y
+set low [expr {$y - [size XRBT l] / 2.0}]
+rect m1 $x [expr {$low - 0.385}] [expr {$bypass_ring + 0.25}] [expr {$low - 0.095}]
+lassign [head_via XRBT $x $y 1] x1 y1 x2 y2
+rect m3 $x1 $y1 $x2 [lindex $bpb_bus 1]
+
+# SUBSTRATE RING AND STRAPS
 tap [expr {-$ring_x}] -3.2 $ring_x -2.7
 tap [expr {-$ring_x}] 2.7 $ring_x 3.2
 tap [expr {-$ring_x}] -3.2 [expr {0.5 - $ring_x}] 3.2
@@ -232,46 +386,91 @@ foreach side {-1 1} {
     set edge [expr {$side * ($ring_x - 0.25)}]
     stack 1 3 [expr {$edge - 0.15}] [expr {[lindex $vss_strap 0] + 0.1}] [expr {$edge + 0.15}] [expr {[lindex $vss_strap 1] - 0.1}]
 }
-rect m4 [expr {1.0 - $ring_x}] [lindex $rfin_strap 0] [expr {$ring_x - 1.0}] [lindex $rfin_strap 1]
+rect m4 [expr {[lindex $drains 0] - 0.1}] [lindex $rfin_strap 0] [expr {$ring_x - 1.0}] [lindex $rfin_strap 1]
 set bus_x [expr {$ring_x - 0.5}]
 rect m3 [expr {-$bus_x}] [lindex $d2_bus 0] $bus_x [lindex $d2_bus 1]
 rect m3 [expr {-$bus_x}] [lindex $d1_bus 0] $bus_x [lindex $d1_bus 1]
-rect m3 [expr {-$bus_x}] [lindex $g2_bus 0] 74.5 [lindex $g2_bus 1]
-rect m3 [expr {-$bus_x - 20.0}] [lindex $vbcg_bus 0] $bus_x [lindex $vbcg_bus 1]
+
+# FLOORPLAN
+# Upwards from the row: the coupling capacitors, the high vss strap, A1 and A2 with their loads
+# and the output shunt capacitors between them, the n-well row of switches under the vdd strap,
+# and the bypass capacitors on top.
+set cc_y [expr {[lindex $d1_bus 1] + 2.0 + $reach}]
+set cc_top [expr {$cc_y + $reach}]
+set cc_inner [expr {$pitch / 2.0 + 2.2}]
+set amp_x [expr {$cc_inner + $pitch}]
+set amp_y [expr {$cc_top + 7.1}]
+set load_y [expr {$amp_y + 9.5}]
+set feed_y [expr {$amp_y + 5.5}]
+set feed_x [expr {$amp_x - 10.0}]
+set riser_x [expr {$amp_x - 7.5}]
+
+if {[size XCLG3 w] != [size XCLG4 w] || [size XRLG3 w] != [size XRLG4 w] || [size XRLG3 l] != [size XRLG4 l]} {
+    error "the output shunts must be a matched pair"
+}
+set shunt_reach [expr {[size XCLG3 w] / 2.0 + 0.6}]
+set shunt_x [expr {$feed_x - 1.35 - $shunt_reach}]
+set shunt_y [expr {$cc_top + 2.0 + $shunt_reach}]
+set shunt_top [expr {$shunt_y + $shunt_reach}]
+set shunt_head [expr {[size XRLG3 l] / 2.0 + 0.725}]
+set shunt_r_y [expr {$shunt_top + 0.4 + $shunt_head}]
+
+# Switch row: XMLG3 and XMLG4 either side of x = 0, XMBPN and XMBP next out, XMLG1 and XMLG2
+# over their shunt resistors beside R1 and R2, moved out as far as XMBP's width needs
+proc switch_width {device} {
+    return [expr {[size $device ng] * 0.51 + 0.3}]
+}
+set band_half 0.0
+foreach device {XMLG1 XMLG2 XMLG3 XMLG4 XMBP XMBPN} {
+    set width [expr {[size $device w] / [size $device ng]}]
+    if {$width < 3.6} {error "$device: fingers under 3.6 um leave no room for the source and drain bars"}
+    set band_half [expr {max($band_half, $width / 2.0)}]
+}
+set lg_x [expr {1.75 + [switch_width XMLG4] / 2.0}]
+set bypass_p_x [expr {$lg_x + [switch_width XMLG4] / 2.0 + 2.5 + [switch_width XMBP] / 2.0}]
+set bypass_p_half [expr {[switch_width XMBP] / 2.0}]
+set load_x [expr {$cc_inner + 2 * $pitch}]
+set band_edge 0.0
+foreach {load shunt device} {XR1 XRLG1 XMLG1 XR2 XRLG2 XMLG2} {
+    set x [expr {$load_x + [size $load w] / 2.0 + 1.5 + [size $shunt w] / 2.0}]
+    set half [expr {[switch_width $device] / 2.0}]
+    set shunt_at($shunt) $x
+    set switch_at($device) [expr {max($x, $bypass_p_x + $bypass_p_half + 2.5 + $half)}]
+    if {$switch_at($device) - $x > $half - 1.0} {error "$device no longer reaches over its shunt resistor"}
+    set band_edge [expr {max($band_edge, $switch_at($device) + $half + 1.0)}]
+}
+set edge_x [expr {max(120.0, $band_edge + 6.65)}]
+
+set band_y [expr {$shunt_r_y + $shunt_head + 1.0 + $band_half + 2.0}]
+set rail [list [expr {$band_y - $band_half - 1.9}] [expr {$band_y - $band_half - 0.75}]]
+set bus_y [expr {$band_y + $band_half + 0.9}]
+foreach net {lg_n bp_n vba1 vba2} {
+    set line($net) [list $bus_y [expr {$bus_y + 0.5}]]
+    set bus_y [expr {$bus_y + 1.0}]
+}
+
+set bypass_units [unit_names XCBP]
+set bypass_unit [size [lindex $bypass_units 0] w]
+set bypass_pitch [expr {$bypass_unit + 2.8}]
+set bypass_reach [expr {$bypass_unit / 2.0 + 0.6}]
+set cbp_y [expr {$band_y + $band_half + 0.8 + $bypass_reach}]
+set top_y [expr {$cbp_y + $bypass_reach}]
+set cbp_last [expr {$edge_x - 6.5 - $bypass_reach}]
+set cbp_first [expr {$cbp_last - ([llength $bypass_units] - 1) * $bypass_pitch}]
+if {$cbp_first - $bypass_reach < 1.0 - $edge_x} {error "the bypass capacitors do not fit in one row"}
 
 # EDGES AND SUPPLY STRAPS
-set edge_x 120.0
 # Straps stay under 5 um wide, or TopMetal2 wants 5 um between them.
 set vss_low {-80.0 -75.2}
-set vdd_strap {64.0 68.8}
-set vss_high {71.0 75.8}
+set vss_high [list [expr {$cc_top + 3.2}] [expr {$cc_top + 8.0}]]
+set vdd_strap [list [expr {$band_y - $band_half - 3.0}] [expr {$band_y - $band_half + 1.8}]]
 pin vss m7 [expr {-$edge_x}] [lindex $vss_low 0] $edge_x [lindex $vss_low 1]
-pin vdd m7 [expr {-$edge_x}] [lindex $vdd_strap 0] $edge_x [lindex $vdd_strap 1]
+set strap_pieces [list [expr {-$edge_x}] [expr {-$riser_x - 3.0}] [expr {3.0 - $riser_x}] [expr {$riser_x - 3.0}] [expr {$riser_x + 3.0}] $edge_x]
+foreach {x1 x2} $strap_pieces {
+    rect m7 $x1 [lindex $vdd_strap 0] $x2 [lindex $vdd_strap 1]
+}
+pin vdd m7 [expr {-$edge_x}] [lindex $vdd_strap 0] [lindex $strap_pieces 1] [lindex $vdd_strap 1]
 rect m7 [expr {-$edge_x}] [lindex $vss_high 0] $edge_x [lindex $vss_high 1]
-
-# Metal4 down or up to a TopMetal2 strap, landing at y1..y2
-proc to_strap {x y_from y1 y2} {
-    rect m4 [expr {$x - 1.1}] [expr {min($y_from, $y1)}] [expr {$x + 1.1}] [expr {max($y_from, $y2)}]
-    stack 4 7 [expr {$x - 1.0}] [expr {$y1 + 0.6}] [expr {$x + 1.0}] [expr {$y2 - 0.6}]
-}
-
-# A resistor head up to metal 'to'. The pads grow away from the body to keep the minimum area
-# of a narrow head.
-proc head_via {instance cx cy side {to 3}} {
-    lassign [head $instance $cx $cy $side] x1 y1 x2 y2
-    if {$side > 0} {set y2 [expr {$y2 + 0.3}]} else {set y1 [expr {$y1 - 0.3}]}
-    for {set level 2} {$level < $to} {incr level} {
-        via $level [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
-    }
-    return [list $x1 $y1 $x2 $y2]
-}
-
-# Metal3 from y_from up to the vdd strap, with its stack under the strap
-proc to_vdd {x y_from} {
-    global vdd_strap
-    rect m3 [expr {$x - 1.5}] $y_from [expr {$x + 1.5}] [lindex $vdd_strap 1]
-    stack 3 7 [expr {$x - 1.2}] [expr {[lindex $vdd_strap 0] + 0.6}] [expr {$x + 1.2}] [expr {[lindex $vdd_strap 1] - 0.6}]
-}
 
 # Both vss straps joined at the edges
 foreach side {-1 1} {
@@ -280,21 +479,20 @@ foreach side {-1 1} {
     to_strap $x [lindex $vss_low 0] [lindex $vss_high 0] [lindex $vss_high 1]
 }
 
-# Row ring down to the low vss strap
-foreach side {-1 1} {
-    set x [expr {$side * ($ring_x + 1.0)}]
-    rect m1 [expr {min($side * $ring_x, $x + $side * 0.6)}] -2.5 [expr {max($side * $ring_x, $x + $side * 0.6)}] -1.0
+# Row ring down to the low vss strap, on the left past XMBN's ring
+foreach {side edge} [list -1 [expr {-$bypass_ring}] 1 $ring_x] {
+    set x [expr {$side * ($edge + 1.0)}]
+    rect m1 [expr {min($side * $edge, $x + $side * 0.6)}] -2.5 [expr {max($side * $edge, $x + $side * 0.6)}] -1.0
     stack 1 4 [expr {$x - 0.4}] -2.3 [expr {$x + 0.4}] -1.2
     to_strap $x -1.2 [lindex $vss_low 0] [lindex $vss_low 1]
 }
 
 # GATE-SIDE CAPACITORS
-# Cdc under the row, CG to its left and CS to its right
+# Cdc under the row, CS to its left and CG to its right
 set cap_y [expr {[lindex $vbcg_bus 0] - 7.4 - $reach}]
-set top_plate [expr {$unit / 2.0 - 0.2}]
 capacitors [unit_names XCDC] 3 [expr {-$pitch}] $cap_y $pitch $pitch
-capacitors [unit_names XCG] 1 [expr {-2 * $pitch}] $cap_y $pitch $pitch
-capacitors [unit_names XCS] 1 [expr {2 * $pitch}] $cap_y $pitch $pitch
+capacitors [unit_names XCS] 1 [expr {-2 * $pitch}] $cap_y $pitch $pitch
+capacitors [unit_names XCG] 1 [expr {2 * $pitch}] $cap_y $pitch $pitch
 
 # rfin: source strap up to TopMetal1, then down onto Cdc
 via 4 -1.5 0.5 1.5 1.5
@@ -308,12 +506,12 @@ foreach x [list [expr {-$pitch}] $pitch] {
     rect m5 [expr {$x - 3.0}] [expr {$cap_y + $reach - 1.0}] [expr {$x + 3.0}] [expr {[lindex $g2_bus 1] - 0.25}]
 }
 
-# vbcg: bus end up to TopMetal1 and down onto CG
-set x [expr {-2 * $pitch}]
+# vbcg: bus from the left edge under the row, its right end up to TopMetal1 and down onto CG
+set x [expr {2 * $pitch}]
+control vbcg m3 {*}$vbcg_bus [expr {$x + 2.3}]
 stack 3 5 [expr {$x - 2.0}] [expr {[lindex $vbcg_bus 0] + 0.3}] [expr {$x + 2.0}] [expr {[lindex $vbcg_bus 1] - 0.3}]
 via 5 [expr {$x - 1.5}] [expr {[lindex $vbcg_bus 0] + 0.5}] [expr {$x + 1.5}] [expr {[lindex $vbcg_bus 1] - 0.5}]
 rect m6 [expr {$x - 2.0}] [expr {$cap_y + $top_plate - 1.0}] [expr {$x + 2.0}] [expr {[lindex $vbcg_bus 1] - 0.08}]
-pin vbcg m6 [expr {$x - 2.0}] -14.0 [expr {$x + 2.0}] -12.0
 
 # CG and CS bottom plates down to vss
 foreach x [list [expr {-2 * $pitch}] [expr {2 * $pitch}]] {
@@ -324,33 +522,33 @@ foreach x [list [expr {-2 * $pitch}] [expr {2 * $pitch}]] {
 
 # FEEDBACK AND CS BIAS
 # Rf stands beside the row from the g2 bus to fb, Cf sits on its right under CC2, and Rbg drops
-# from the g2 bus to vbcs on CS's top plate.
-set x [expr {$ring_x + 3.2}]
+# from the g2 bus, carried left past XMBN, to vbcs on CS's top plate.
+set rf_x [expr {$ring_x + 3.2}]
+set rbg_x [expr {-2 * $pitch - $top_plate - 3.6}]
+rect m3 [expr {$rbg_x - 1.5}] [lindex $g2_bus 0] [expr {$rf_x + 1.0}] [lindex $g2_bus 1]
+set x $rf_x
 set y [expr {([lindex $g2_bus 0] + [lindex $g2_bus 1]) / 2.0 + [size XRF l] / 2.0 + 0.24}]
 resistor XRF $x $y
 head_via XRF $x $y -1
 lassign [head_via XRF $x $y 1 5] x1 y1 x2 y2
 set cf_unit [size XCF1 w]
 set cf_reach [expr {$cf_unit / 2.0 + 0.6}]
-set cc_y [expr {[lindex $d1_bus 1] + 2.0 + $reach}]
 set cf_y [expr {$cc_y - $reach - 1.55 - $cf_reach}]
 set cf_x 72.0
 capacitors [unit_names XCF] 2 $cf_x $cf_y [expr {$cf_unit + 2.8}] [expr {$cf_unit + 2.8}]
 rect m5 [expr {$x1 - 0.1}] [expr {$y1 - 0.2}] [expr {$cf_x - $cf_reach + 1.0}] [expr {$y2 + 0.2}]
 rect m6 [expr {$cf_x - 2.0}] [expr {$cf_y + $cf_unit / 2.0 - 1.0}] [expr {$cf_x + 2.0}] [expr {$cc_y - $top_plate + 0.6}]
 
-set x 73.0
+set x $rbg_x
 set y [expr {([lindex $g2_bus 0] + [lindex $g2_bus 1]) / 2.0 - [size XRBG l] / 2.0 - 0.24}]
 resistor XRBG $x $y
 head_via XRBG $x $y 1
 lassign [head_via XRBG $x $y -1 5] x1 y1 x2 y2
 rect m5 [expr {$x - 0.7}] [expr {$y1 - 1.8}] [expr {$x + 0.7}] [expr {$y2 + 0.05}]
 via 5 [expr {$x - 0.6}] [expr {$y1 - 1.7}] [expr {$x + 0.6}] [expr {$y1 - 0.7}]
-set cs_right [expr {2 * $pitch + $top_plate}]
-pin vbcs m6 [expr {$cs_right - 0.4}] [expr {$y1 - 5.0}] [expr {$x + 1.02}] [expr {$y1 - 0.28}]
+control vbcs m6 [expr {$y1 - 5.0}] [expr {$y1 - 0.28}] [expr {-2 * $pitch - $top_plate + 0.4}]
 
 # COUPLING CAPACITORS
-set cc_inner [expr {$pitch / 2.0 + 2.2}]
 capacitors [unit_names XCC1] 3 [expr {-$cc_inner - 2 * $pitch}] $cc_y $pitch $pitch
 capacitors [unit_names XCC2] 3 $cc_inner $cc_y $pitch $pitch
 foreach {x bus} [list [expr {-$cc_inner}] $d1_bus $cc_inner $d2_bus] {
@@ -362,12 +560,8 @@ foreach {x bus} [list [expr {-$cc_inner}] $d1_bus $cc_inner $d2_bus] {
 # AMPLITUDE-ADJUSTING AMPLIFIERS
 # A1 on the left and A2 on the right, mirrored about x = 0: the device over the middle coupling
 # unit, its load resistor above it, the bias feed towards the centre.
-set amp_x [expr {$cc_inner + $pitch}]
-set amp_y [expr {$cc_y + $reach + 7.1}]
-set load_y [expr {$amp_y + 9.5}]
-set feed_y [expr {$amp_y + 5.5}]
-proc amplifier {device load feed feed_pin out side} {
-    global amp_x amp_y load_y feed_y cc_y reach vss_high
+proc amplifier {device load feed out side} {
+    global amp_x amp_y load_y feed_y cc_y reach vss_high shunt_x line riser_x top_y
     set cx [expr {$side * $amp_x}]
     set cy $amp_y
     set fingers [expr {int([size $device ng])}]
@@ -391,7 +585,7 @@ proc amplifier {device load feed feed_pin out side} {
     rect m3 [expr {$cx - $half - 2.4}] [expr {$cy - 1.6}] [expr {$cx + $half + 2.4}] [expr {$cy - 0.4}]
     pin $out m3 [expr {$cx - $half - 0.2}] [expr {$cy + 0.4}] [expr {$cx + $half + 0.2}] [expr {$cy + 1.7}]
 
-    # ring onto the source strap, and out to the high vss strap
+    # ring onto the source strap, and up to the high vss strap
     foreach end {-1 1} {
         set x [expr {$cx + $end * ($ring - 0.25)}]
         stack 1 3 [expr {$x - 0.15}] [expr {$cy - 1.5}] [expr {$x + 0.15}] [expr {$cy - 0.5}]
@@ -413,30 +607,151 @@ proc amplifier {device load feed feed_pin out side} {
     lassign [head_via $load $cx $load_y 1] x1 y1 x2 y2
     to_vdd $cx $y1
 
-    # bias feed from its pin down onto the bottom plate
+    # out across to its shunt capacitor's top plate
+    set x [expr {$cx - $side * 1.2}]
+    stack 3 6 [expr {$x - 1.0}] [expr {$cy + 4.1}] [expr {$x + 1.0}] [expr {$cy + 5.9}]
+    set plate_edge [expr {$side * ($shunt_x + [size XCLG3 w] / 2.0 - 1.2)}]
+    rect m6 [expr {min($plate_edge, $x + 1.42)}] [expr {$cy + 3.68}] [expr {max($plate_edge, $x - 1.42)}] [expr {$cy + 6.32}]
+
+    # and up on TopMetal2 through a gap in the vdd strap to its pin on the top edge
+    set x [expr {$side * $riser_x}]
+    via 6 [expr {$x - 1.0}] [expr {$cy + 4.05}] [expr {$x + 1.0}] [expr {$cy + 5.95}]
+    rect m7 [expr {$x - 1.0}] [expr {$cy + 3.68}] [expr {$x + 1.0}] $top_y
+    pin $out m7 [expr {$x - 1.0}] [expr {$top_y - 2.0}] [expr {$x + 1.0}] $top_y
+
+    # bias feed from its bus down onto the bottom plate
     set x [expr {$cx - $side * 10.0}]
     resistor $feed $x $feed_y
     lassign [head_via $feed $x $feed_y -1 5] x1 y1 x2 y2
     rect m5 [expr {$x - 1.0}] [expr {$plate - 1.0}] [expr {$x + 1.0}] [expr {$y2 + 0.05}]
-    lassign [head_via $feed $x $feed_y 1] x1 y1 x2 y2
-    pin $feed_pin m3 [expr {$x - 1.0}] [expr {$y1 - 0.05}] [expr {$x + 1.0}] [expr {$y2 + 1.5}]
+    lassign [head_via $feed $x $feed_y 1 4] x1 y1 x2 y2
+    set bias $line([expr {$side < 0 ? "vba1" : "vba2"}])
+    rect m4 [expr {$x - 0.5}] $y1 [expr {$x + 0.5}] [lindex $bias 1]
+    via 3 [expr {$x - 0.3}] [expr {[lindex $bias 0] + 0.1}] [expr {$x + 0.3}] [expr {[lindex $bias 1] - 0.1}]
 }
-amplifier XM3 XR3 XRB1 vba1 outn -1
-amplifier XM4 XR4 XRB2 vba2 outp 1
+amplifier XM3 XR3 XRB1 outn -1
+amplifier XM4 XR4 XRB2 outp 1
 
 # PATH LOADS
-# R1 and R2 over the outer coupling units, from their top plates up to vdd
-foreach {load side} {XR1 -1 XR2 1} {
-    set x [expr {$side * ($cc_inner + 2 * $pitch)}]
+# R1 and R2 over the outer coupling units, from their top plates up to vdd, each with its
+# low-gain shunt resistor beside it on the outer side, lower heads joined on d1 or d2
+foreach {load shunt side} {XR1 XRLG1 -1 XR2 XRLG2 1} {
+    set x [expr {$side * $load_x}]
     resistor $load $x $load_y
     lassign [head_via $load $x $load_y -1] x1 y1 x2 y2
     set plate [expr {$cc_y + $reach}]
     rect m3 [expr {$x - 1.5}] [expr {$plate + 0.6}] [expr {$x + 1.5}] $y2
     stack 3 6 [expr {$x - 1.2}] [expr {$plate + 1.1}] [expr {$x + 1.2}] [expr {$plate + 2.4}]
     rect m6 [expr {$x - 1.8}] [expr {$plate - 1.4}] [expr {$x + 1.8}] [expr {$plate + 2.82}]
+    set rx [expr {$side * $shunt_at($shunt)}]
+    set ry [expr {$load_y - [size $load l] / 2.0 + [size $shunt l] / 2.0}]
+    resistor $shunt $rx $ry
+    head_via $shunt $rx $ry -1
+    rect m3 [expr {min($x, $rx)}] $y1 [expr {max($x, $rx)}] $y2
     lassign [head_via $load $x $load_y 1] x1 y1 x2 y2
     to_vdd $x $y1
+    lassign [head_via $shunt $rx $ry 1 4] x1 y1 x2 y2
+    rect m4 [expr {$rx - 0.5}] $y1 [expr {$rx + 0.5}] [expr {$band_y + 1.65}]
 }
+
+# OUTPUT SHUNTS
+# Each series MIM sits between its amplifier and x = 0, top plate on the output, with its
+# resistor above it under the switch
+foreach {cap shunt side} {XCLG3 XRLG3 -1 XCLG4 XRLG4 1} {
+    capacitor $cap [expr {$side * $shunt_x}] $shunt_y
+    set x [expr {$side * $lg_x}]
+    resistor $shunt $x $shunt_r_y
+    lassign [head_via $shunt $x $shunt_r_y -1 5] x1 y1 x2 y2
+    set inside [expr {$side * ($shunt_x - $shunt_reach + 2.0)}]
+    rect m5 [expr {min($x - 1.0, $inside)}] [expr {$shunt_top - 1.0}] [expr {max($x + 1.0, $inside)}] [expr {$y2 + 0.05}]
+    lassign [head_via $shunt $x $shunt_r_y 1 4] x1 y1 x2 y2
+    rect m4 [expr {$x - 0.5}] $y1 [expr {$x + 0.5}] [expr {$band_y + 1.65}]
+}
+
+# SWITCH ROW
+# One n-well under the vdd strap, tapped along its lower edge. Under the strap a TopMetal1 plate
+# carries vdd, open over XMBP so its source (bpc) can rise to the bypass capacitors. R4's vdd
+# stack stands alone in the opening.
+set band_left [expr {-$band_edge}]
+set xmbp_left [expr {$bypass_p_x - $bypass_p_half}]
+set xmbp_right [expr {$bypass_p_x + $bypass_p_half}]
+rect nwell $band_left [expr {$band_y - $band_half - 2.0}] $band_edge [expr {$band_y + $band_half + 0.3}]
+well_tap [expr {$band_left + 0.4}] [expr {$band_y - $band_half - 1.52}] [expr {$band_edge - 0.4}] [expr {$band_y - $band_half - 1.02}]
+via 1 [expr {$band_left + 0.4}] [expr {$band_y - $band_half - 1.47}] [expr {$band_edge - 0.4}] [expr {$band_y - $band_half - 1.07}]
+rect m2 [expr {$band_left + 0.3}] [lindex $rail 0] [expr {$band_edge - 0.3}] [lindex $rail 1]
+stack 2 6 -0.6 [expr {[lindex $rail 0] + 0.1}] 0.6 [expr {[lindex $rail 1] - 0.1}]
+foreach {x1 x2} [list [expr {1.0 - $edge_x}] [expr {$xmbp_left - 2.0}] [expr {max($xmbp_right + 2.0, $amp_x + 4.0)}] [expr {$edge_x - 1.0}]] {
+    rect m6 $x1 [lindex $vdd_strap 0] $x2 [lindex $vdd_strap 1]
+    foreach {a b} $strap_pieces {
+        set a [expr {max($a, $x1) + 0.5}]
+        set b [expr {min($b, $x2) - 0.5}]
+        if {$b - $a > 1.0} {
+            via 6 $a [expr {[lindex $vdd_strap 0] + 0.5}] $b [expr {[lindex $vdd_strap 1] - 0.5}]
+        }
+    }
+}
+
+set leads [list [expr {$amp_x - 4.0}] [expr {$amp_x + 4.0}]]
+pmos_switch XMLG3 [expr {-$lg_x}] vdd $line(lg_n) [list [expr {-$lg_x}]] {}
+pmos_switch XMLG4 $lg_x vdd $line(lg_n) [list $lg_x] {}
+pmos_switch XMBPN [expr {-$bypass_p_x}] vdd $line(bp_n) [lmap x $leads {expr {-$x}}] [list [expr {-$feed_x}]]
+pmos_switch XMBP $bypass_p_x bpc $line(bp_n) $leads [list $feed_x]
+pmos_switch XMLG1 [expr {-$switch_at(XMLG1)}] vdd $line(lg_n) [list [expr {-$shunt_at(XRLG1)}]] {}
+pmos_switch XMLG2 $switch_at(XMLG2) vdd $line(lg_n) [list $shunt_at(XRLG2)] {}
+
+# XMBP and XMBPN drains down onto outp and outn, two leads each
+foreach x [concat $leads [lmap x $leads {expr {-$x}}]] {
+    rect m4 [expr {$x - 0.5}] [expr {$amp_y + 0.45}] [expr {$x + 0.5}] [expr {$band_y + 1.65}]
+    via 3 [expr {$x - 0.3}] [expr {$amp_y + 0.5}] [expr {$x + 0.3}] [expr {$amp_y + 1.6}]
+}
+
+# CONTROL LINES
+# Every bias and control pin is on the left edge, which faces the bias and DAC blocks.
+control lg_n m3 {*}$line(lg_n) [expr {$switch_at(XMLG2) + [switch_width XMLG2] / 2.0}]
+control bp_n m3 {*}$line(bp_n) $xmbp_right
+control vba1 m3 {*}$line(vba1) [expr {0.5 - $feed_x}]
+control vba2 m3 {*}$line(vba2) [expr {$feed_x + 0.5}]
+control bp m2 {*}$bp_line [expr {$bypass_x + $gate_half}]
+
+# BYPASS CAPACITORS
+# Cbp in one row over the switches, ending at the right edge beside Rbc. bpb climbs the left edge
+# from XMBN onto the first bottom plate, and bpc leaves XMBP's source bar for the top plate above.
+set cbp_low [expr {$cbp_y - $bypass_reach}]
+capacitors $bypass_units [llength $bypass_units] $cbp_first $cbp_y $bypass_pitch $bypass_pitch
+
+set x [expr {9.0 - $edge_x}]
+rect m3 [expr {$x - 0.8}] [lindex $bpb_bus 0] $bpb_end [lindex $bpb_bus 1]
+via 3 [expr {$x - 0.6}] [expr {[lindex $bpb_bus 0] + 0.2}] [expr {$x + 0.6}] [expr {[lindex $bpb_bus 1] - 0.2}]
+rect m4 [expr {$x - 0.8}] [lindex $bpb_bus 0] [expr {$x + 0.8}] [expr {$cbp_low + 2.0}]
+via 4 [expr {$x - 0.6}] [expr {$cbp_low + 0.5}] [expr {$x + 0.6}] [expr {$cbp_low + 1.8}]
+rect m5 [expr {$x - 0.85}] $cbp_low [expr {$cbp_first}] [expr {$cbp_low + 2.0}]
+
+# bpc rises at the first place along XMBP's source bar that lies under a top plate and clear of
+# R4's vdd stack
+set rise {}
+for {set x [expr {$xmbp_left + 2.5}]} {$x < $xmbp_right - 2.5 && $rise eq {}} {set x [expr {$x + 0.5}]} {
+    for {set k 0} {$k < [llength $bypass_units]} {incr k} {
+        set centre [expr {$cbp_first + $k * $bypass_pitch}]
+        if {abs($x - $centre) < $bypass_unit / 2.0 - 2.0 && abs($x - $amp_x) > 4.6} {set rise $x}
+    }
+}
+if {$rise eq {}} {error "no bypass capacitor over XMBP's source bar"}
+set x $rise
+via 5 [expr {$x - 0.8}] [expr {$band_y - 1.5}] [expr {$x + 0.8}] [expr {$band_y - 0.5}]
+rect m6 [expr {$x - 1.22}] [expr {$band_y - 1.92}] [expr {$x + 1.22}] [expr {$cbp_y - $bypass_unit / 2.0 + 1.2}]
+
+# Rbc from vdd up to bpc, beside the last capacitor
+set x [expr {$edge_x - 3.5}]
+set y [expr {[lindex $vdd_strap 1] + 1.0 + [size XRBC l] / 2.0 + 0.725}]
+resistor XRBC $x $y
+lassign [head_via XRBC $x $y -1] x1 y1 x2 y2
+rect m3 [expr {$x - 1.0}] [expr {[lindex $vdd_strap 0] + 0.25}] [expr {$x + 1.0}] $y2
+stack 3 7 [expr {$x - 1.0}] [expr {[lindex $vdd_strap 0] + 0.3}] [expr {$x + 1.0}] [expr {[lindex $vdd_strap 0] + 2.2}]
+lassign [head_via XRBC $x $y 1] x1 y1 x2 y2
+if {$y2 + 1.92 > $cbp_y + $bypass_unit / 2.0 - 0.2} {error "Rbc reaches past the bypass capacitors"}
+rect m3 [expr {$x - 1.0}] $y1 [expr {$x + 1.0}] [expr {$y2 + 1.6}]
+stack 3 6 [expr {$x - 0.8}] [expr {$y2 + 0.1}] [expr {$x + 0.8}] [expr {$y2 + 1.5}]
+rect m6 [expr {$cbp_last + $bypass_unit / 2.0 - 1.2}] [expr {$y2 - 0.32}] [expr {$x + 1.22}] [expr {$y2 + 1.92}]
 
 # OUTPUT
 save lna_core

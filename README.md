@@ -51,7 +51,28 @@ The trim picked codes 7 to 10 at the four corners and 4 to 13 over the mismatch 
 
 ![lna_core layout](doc/lna_core_layout.png)
 
-`layout/lna_core.tcl` places the kit's generators and wires them, taking every size from `netlist/lna_core.spice`. The core is 240 um by 156 um. M1 and M2 form one row of 52 two-finger units at a 1.6 um pitch, ten of M1 and forty of M2 interleaved symmetrically about the centre, with a dummy unit at each end whose every terminal is on vss, all inside a substrate ring. The gate buses run under the row and the drain buses above it. Cdc, CG and CS sit below the row and the coupling capacitors above it, and A1 and A2 with their loads and bias feeds are mirrored about the centre line. Every large capacitor is a set of cap_cmim units of 25.6 um (Cf two of 22.1 um), written the same way in the netlist, and every resistor is a straight rppd. vdd and vss run on TopMetal2, and the ports are labelled on metal in the top cell. `make layout` writes `build/layout/lna_core.gds`, and `make picture` redraws the picture above from it with `layout/picture.py`.
+`layout/lna_core.tcl` places the kit's generators and wires them, taking every size from `netlist/lna_core.spice`. The core is 240 um by 186.85 um (44,844 um2). `signoff run signoff/lna_core.toml --only drc,lvs` finds no DRC error in it and matches all 53 devices and 12 ports. M1 and M2 form one row of 52 two-finger units at a 1.6 um pitch, ten of M1 and forty of M2 interleaved symmetrically about the centre, with a dummy unit at each end whose every terminal is on vss, all inside a substrate ring. The bypass NMOS closes the row on the left in a ring of its own, so rfin's source strap runs straight on into its drains and it is the only device on rfin. The gate buses run under the row and the drain buses above it. Cdc sits below the row with CS to its left and CG to its right, and the coupling capacitors are above it. A1 and A2, with their loads, bias feeds and output shunt capacitors, are mirrored about the centre line, and the shunt resistors of d1 and d2 stand beside R1 and R2.
+
+The six PMOS switches share one n-well row under the vdd strap, tapped along its lower edge. XMLG3 and XMLG4 sit either side of the centre line over their shunt resistors, XMBPN and XMBP are mirrored next to them over A1 and A2, and XMLG1 and XMLG2 sit over the shunt resistors of d1 and d2. The Cbp units form the top row, with Rbc at its right end. bpb climbs the left edge from the bypass NMOS to the first bottom plate, and bpc rises from XMBP's source to the top plate above it. Every large capacitor is a set of cap_cmim units written the same way in the netlist, and every resistor is a straight rppd.
+
+Every bias and control pin is on the left edge, which faces the bias and DAC blocks, so each is reached by a straight wire that crosses no signal net. outp and outn rise on TopMetal2 through gaps in the vdd strap to pins on the top edge. rfin keeps its pin inside the core on TopMetal1, and it can be reached from the bottom edge on that layer over its own Cdc plates. vdd and vss run on TopMetal2 straps. Positions are in um from the core's lower left corner.
+
+| Pin | Edge | Layer | Position |
+|---|---|---|---|
+| vbcs | left | TopMetal1 | y 57.54 to 62.26 |
+| vbcg | left | Metal3 | y 71.4 to 73.4 |
+| bp | left | Metal2 | y 76.1 to 76.6 |
+| lg_n | left | Metal3 | y 160.15 to 160.65 |
+| bp_n | left | Metal3 | y 161.15 to 161.65 |
+| vba1 | left | Metal3 | y 162.15 to 162.65 |
+| vba2 | left | Metal3 | y 163.15 to 163.65 |
+| outn | top | TopMetal2 | x 81.7 to 83.7 |
+| outp | top | TopMetal2 | x 156.3 to 158.3 |
+| rfin | inside | TopMetal1 | x 117 to 123, y 66 to 68 |
+| vss | strap across | TopMetal2 | y 0 to 4.8 |
+| vdd | strap across | TopMetal2 | y 152.25 to 157.05 |
+
+`make layout` writes `build/layout/lna_core.gds`, and `make picture` redraws the picture above from it with `layout/picture.py`.
 
 ## Use
 
