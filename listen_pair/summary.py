@@ -11,7 +11,11 @@ CONFIG = LIMITS.with_name("listen_pair.toml")     # the project's own rows follo
 
 # label, row of the limits file
 LINES = (("gain", "gain"), ("NF", "nf"), ("return loss", "return_loss"), ("power", "power"),
-         ("tone gain", "function_tt"), ("model error", "model_nf"))
+         ("tone gain", "function_tt"), ("model error", "model_nf"),
+         ("LG step, least", "lg_step_min"), ("LG step, most", "lg_step_max"), ("LG NF", "lg_nf"),
+         ("LG return loss", "lg_return_loss"), ("LG trim", "lg_trim_penalty"), ("LG power", "lg_power"),
+         ("BP gain", "bp_gain"), ("BP NF", "bp_nf"), ("BP return loss", "bp_return_loss"), ("BP power", "bp_power"))
+LABEL = max(len(label) for label, _ in LINES) + 1
 
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
 
@@ -154,7 +158,7 @@ def summarise(run, corner="tt", limits=LIMITS, config=CONFIG):
     by_name = {row[0]: row for row in rows}
     for _, name in LINES:
         if name not in by_name:
-            raise RunError(f"{limits}: no row {name}")
+            raise RunError(f"{limits} and {config}: no row {name}")
     table = read_table(run / "spec" / "table.md", rows)
     values = read_values(run / "spec" / "values.csv", corner)
     trim_log = run / "spec" / "trim" / corner / "command.log"
@@ -162,14 +166,14 @@ def summarise(run, corner="tt", limits=LIMITS, config=CONFIG):
 
     missing = []
     lines = [f"listen-pair at {corner}, from {run}", "",
-             f"{'Figure':<13} {'Value':>12}  {'Limit':<24} Met"]
+             f"{'Figure':<{LABEL}} {'Value':>12}  {'Limit':<24} Met"]
     try:
         code = checked_code(trim, trim_log)
     except RunError:
         missing.append(f"picked code (trim.code in {trim_log})")
-        lines.append(f"{'picked code':<13} {'-':>12}  {'-':<24} -")
+        lines.append(f"{'picked code':<{LABEL}} {'-':>12}  {'-':<24} -")
     else:
-        lines.append(f"{'picked code':<13} {code:>12}  {'-':<24} -")
+        lines.append(f"{'picked code':<{LABEL}} {code:>12}  {'-':<24} -")
 
     for label, name in LINES:
         _, _, figure, limit = by_name[name]
@@ -177,7 +181,7 @@ def summarise(run, corner="tt", limits=LIMITS, config=CONFIG):
         status = entry["status"].removesuffix(" (stretch)")
         if name not in values or status == "not measured" or status == "not run":
             missing.append(f"{label} (row {name}, {figure}): {status}")
-            lines.append(f"{label:<13} {'-':>12}  {limit:<24} {status}")
+            lines.append(f"{label:<{LABEL}} {'-':>12}  {limit:<24} {status}")
             continue
         if entry["where"] != corner:
             raise RunError(f"row {name} has its worst at {entry['where']!r}: summarise a run at {corner} alone")
@@ -185,7 +189,7 @@ def summarise(run, corner="tt", limits=LIMITS, config=CONFIG):
         if met is None:
             raise RunError(f"row {name}: unknown status {entry['status']!r}")
         value, unit = values[name]
-        lines.append(f"{label:<13} {f'{value:.2f} {unit}':>12}  {limit:<24} {met}")
+        lines.append(f"{label:<{LABEL}} {f'{value:.2f} {unit}':>12}  {limit:<24} {met}")
 
     lines += ["", netlist_line(run / "netlists")]
     return lines, missing

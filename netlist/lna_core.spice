@@ -49,17 +49,17 @@ XRLG2 lg2 d2 vss rppd w=14u l=1u b=0                       ; 24 ohm, trimmed for
 * The output shunts reach outn and outp through a series MIM, so they shunt less at 0.7 GHz,
 * where the HG gain is highest, and the step stays flat across the band. They carry no DC.
 XMLG3 lg3 lg_n vdd vdd sg13_lv_pmos w=80u l=0.13u ng=20    ; matched pair with XMLG4
-XRLG3 lg3 lg3c vss rppd w=6u l=1.7u b=0                    ; 85 ohm, A1 and A2 lose about 3 dB at 2.5 GHz
-XCLG3 outn lg3c cap_cmim w=28.5u l=28.5u                   ; 1.25 pF, 180 ohm at 0.7 GHz; bottom plate away from outn
+XRLG3 lg3 lg3c vss rppd w=8u l=0.5u b=0                    ; 25 ohm, the MIM sets the shunt: A1 and A2 lose 3 dB at 2.5 GHz
+XCLG3 outn lg3c cap_cmim w=24u l=24u                       ; 0.88 pF, 260 ohm at 0.7 GHz and 72 ohm at 2.5 GHz; bottom plate away from outn
 XMLG4 lg4 lg_n vdd vdd sg13_lv_pmos w=80u l=0.13u ng=20
-XRLG4 lg4 lg4c vss rppd w=6u l=1.7u b=0
-XCLG4 outp lg4c cap_cmim w=28.5u l=28.5u
+XRLG4 lg4 lg4c vss rppd w=8u l=0.5u b=0
+XCLG4 outp lg4c cap_cmim w=24u l=24u
 
 * BYPASS
 * rfin, NMOS, bpb, Cbp, bpc, PMOS, outp, with the amplifier off. The NMOS is the one device on
 * rfin, and its gate has the full supply, since rfin sits at 0 V through the choke.
 XMBN rfin bp bpb vss sg13_lv_nmos w=56u l=0.13u ng=14      ; 11 ohm on; off, about 35 fF on rfin
-XRBT bpb vss vss rppd w=4u l=1.19u b=0                     ; 95 ohm termination, sets Rin with the path onward and holds bpb at vss
+XRBT bpb vss vss rppd w=4u l=0.73u b=0                     ; 65 ohm termination: with the capacitive path onward, return loss holds 8 dB at ff_cold
 XCBP1 bpc bpb cap_cmim w=25.6u l=25.6u                     ; 8 pF in eight units, 28 ohm at 0.7 GHz where the BP noise figure is worst
 XCBP2 bpc bpb cap_cmim w=25.6u l=25.6u
 XCBP3 bpc bpb cap_cmim w=25.6u l=25.6u

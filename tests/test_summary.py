@@ -2,7 +2,7 @@ import shutil
 
 import pytest
 
-from listen_pair.summary import RunError, main, read_figures, summarise
+from listen_pair.summary import LABEL, RunError, main, read_figures, summarise
 from simulated import CASES
 
 RUN = CASES / "run_tt"
@@ -29,7 +29,7 @@ def drop_lines(path, start):
 
 
 def table_lines(lines):
-    return {line[:13].strip(): line[13:].split() for line in lines[3:10]}
+    return {line[:LABEL].strip(): line[LABEL:].split() for line in lines[3:20]}
 
 
 # TABLE
