@@ -11,12 +11,17 @@ listen-pair is a wideband noise-cancelling low-noise amplifier for 0.7 to 2.5 GH
         |  |        gate: vbcg, 2 pF decap                           |   (bench)
   choke |  |                   R2 70                                 |
  (bench)   +--Cdc 6 pF--g2--M2 (CS, 80 fingers)--d2--Cc2--| M4 (A2, 28 fingers) --- outp
-                        |  gate: Rbg 6k from vbcs |          gate: Rb2 from vba2
-                        +----Cf 1.5 pF--Rf 3k-----+
+        |               |  gate: Rbg 6k from vbcs |          gate: Rb2 from vba2
+        |               +----Cf 1.5 pF--Rf 3k-----+
+        |
+        +--XMBN (bp)--bpb--Cbp 8 pF--bpc--XMBP (bp_n)-- outp     bypass; XMBPN (bp_n) puts outn on vdd
+           XRBT 65 to vss            10k to vdd
+ low gain: lg_n switches a shunt to vdd onto each of d1, d2 and, through 0.88 pF, outn and outp
 
  ibias (50 uA) --> lna_bias --> vbcg vbcs vba1 (replicas of M1, M2, M3), vbdac
  code0..3, en  --> lna_dac  --> vba2 (replica of M4, fed by 11 + 1-2-4-8 units of 5 uA)
- clk rst_n we wdata[4:0] --> lna_ctrl (trim register) --> en, code0..3 (lna_top, through buffers)
+ clk rst_n we wdata[6:0] --> lna_ctrl (mode and trim register)
+                         --> amp_en, lg_n, bp_n, bp, code0..3 (lna_top, through buffers)
 ```
 
 Every RF device is built from one 4 um by 0.13 um finger. M1 and M2 run at one current density, set by replicas in `lna_bias`, so their gains track over process, supply and temperature and the trim only takes up what is left.

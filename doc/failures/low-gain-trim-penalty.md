@@ -1,0 +1,22 @@
+# Low gain: the HG code is not LG's quietest
+
+## Symptom
+
+The LG noise figure at the code picked in HG lies 0.37 to 0.43 dB above LG's best code at ss_hot, against 0.3 dB, in every variant of the low-gain shunts that we ran on the extracted core (`signoff sim signoff/listen_pair.toml trim` at the four corners):
+
+| Variant | LG trim penalty at ss_hot | Picked code there |
+|---|---|---|
+| first sizing, output shunts of 85 ohm behind 1.25 pF | 0.39 dB | 6 |
+| output shunts of 46 ohm behind 0.62 pF | 0.37 dB | 6 |
+| the same with 25 ohm | 0.37 dB | 6 |
+| output shunts of 25 ohm behind 1.25 pF | 0.43 dB | 6 |
+| output shunts of 25 ohm behind 0.88 pF (kept) | 0.40 dB | 6 |
+| the kept one with a lighter first stage, d1 and d2 shunt resistors of 132 and 33 ohm | 0.37 dB | 6 |
+
+## Cause
+
+It is not the balance. In LG the noise figure falls steadily with the code at every corner, by about 0.047 dB a code at ss_hot, and its best code is always 15. A larger A2 gain raises the output signal faster than it raises A2's own noise, and in LG the stages after the shunts carry about half of F - 1. In HG the same slope is 0.028 dB a code. A d2 shunt weaker by a quarter lowered the LG noise figure at every code by 0.35 dB on the schematic at ss_hot and left the slope as it was. With the picks at 5 to 8 on the corners, the penalty is 0.047 dB times the codes between the pick and 15.
+
+## Fix
+
+None found. Meeting the row needs a pick of 9 or more at ss_hot, or a slope under 0.03 dB a code. The lighter first stage in the last line lowered LG's noise figure at ss_hot from 7.77 to 7.02 dB but barely moved the slope, and it gives up the first-stage step that LG's IIP3 needs. The row stays on the pending list as `listen_pair:spec:lg_trim_penalty`, and its mismatch twin as `listen_pair:spec:lg_trim_mismatch`.
