@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reviewers who saw only the requirements and the plan, and its layout, model and logic sections were reviewed again once the whole amplifier met its rows on the schematic. Each finding below is a failing case worked through by hand, with the fix taken into the plan and the test or run that now covers it. R1 to R7 come from the first review, R8 to R12 and the cases C1 and C2 from the second. The state column says what the design shows today. Unless a line names another run, every figure in it comes from ``signoff run signoff/listen_pair.toml`` with ``lna_core`` extracted from its drawn layout in the same run, ``lna_bias`` and ``lna_dac`` on the schematic, the 18 nH choke, all four corners and ten mismatch samples at tt.
+The plan was reviewed before any design work, by reviewers who saw only the requirements and the plan, and its layout, model and logic sections were reviewed again once the whole amplifier met its rows on the schematic. Each finding below is a failing case worked through by hand, with the fix taken into the plan and the test or run that now covers it. R1 to R7 come from the first review, R8 to R12 and the cases C1 and C2 from the second, and R13 to R16 from the review of the low-gain and bypass modes. The state column says what the design shows today. Unless a line names another run, every figure in it comes from ``signoff run signoff/listen_pair.toml`` with ``lna_core`` extracted from its drawn layout in the same run, ``lna_bias`` and ``lna_dac`` on the schematic, the 18 nH choke, all four corners and ten mismatch samples at tt.
 
 Findings
 --------
@@ -21,19 +21,19 @@ Findings
      - high
      - A1 and A2 with larger loads, M2 at 8 mA, Rin near 40 ohm, the budget referred through v(X)/v(s) and taken at 378 K.
      - nf row at every corner; the noise contributors below (``make noise``).
-     - Met on the extracted core: worst NF 3.84 dB at ss_hot (0.7 GHz). Extraction moved it by 0.02 dB or less at every corner (see below).
+     - Met on the extracted core: worst NF 4.03 dB at ss_hot (2.5 GHz). Before the mode switches it was 3.84 dB there, at 0.7 GHz, and extraction had moved it by 0.02 dB or less at every corner (see below).
    * - R2
      - Substrate and cold corners pulled Rin to 20 to 24 ohm at ff_cold, with about 1 pF at the input: 7.5 dB return loss.
      - high
      - M1 sized on gm1 + gmb1, Zin,cs raised (Rf now 3 kohm), the input capacitance resonated by the choke.
      - return_loss row at every corner, reading both band edges; the crossing ff, 1.32 V, -40 C with res bcs.
-     - Met on the extracted core: least 9.28 dB at ff_cold (2.5 GHz). The crossing xff_cold_rbcs reads 9.58 dB (``make crossings``, ``doc/crossings.rst``).
+     - Met on the extracted core: least 9.56 dB at ff_cold (2.5 GHz). The crossings are in ``doc/crossings.rst`` (``make crossings``).
    * - R3
      - At ss_hot each gm R stage lost 2.5 to 3.3 dB and the d1 pole 2.2 dB at 2.5 GHz, leaving 12.5 to 15 dB against 14 dB.
      - high
      - Gain referred to v(rfin), 26 dB at tt mid-band, allowances of 6.5 dB over corners, 2.5 dB at the band edges and 1 dB from extraction.
      - gain row at every corner (both band edges printed); function row at every corner.
-     - Met on the extracted core: least gain 20.31 dB at ss_hot (2.5 GHz); tone gain 22.36 to 28.45 dB. Extraction took 1.12 to 1.32 dB, over its 1 dB allowance (see below).
+     - Met on the extracted core: least gain 16.18 dB at ss_hot (2.5 GHz); tone gain 20.16 to 26.12 dB. On the core before its modes extraction took 1.12 to 1.32 dB, over its 1 dB allowance (see below), and the mode switches now take another 4.1 to 4.6 dB at 2.5 GHz (R14).
    * - R4
      - Equal binary steps could not span the trim range, and a self-biased M2 pinned the trim at code 15 at ss_cold.
      - medium
@@ -45,7 +45,7 @@ Findings
      - medium
      - Signed equations: v(outp) - v(outn) = (A2 Acs - A1 Acg) v(X).
      - A model test where the gain equals the sum of the path magnitudes; the model_nf row.
-     - Met: ``tests/test_model.py`` gives 17.1 for the failing case's gains, where the unsigned sum gives -0.9, and the model refuses node voltages whose two paths subtract at the output. model_nf holds at every corner, 0.060 to 0.087 dB.
+     - Met: ``tests/test_model.py`` gives 17.1 for the failing case's gains, where the unsigned sum gives -0.9, and the model refuses node voltages whose two paths subtract at the output. model_nf holds at every corner, 0.044 to 0.082 dB, and model_nf_band, over 0.7, 1.5 and 2.5 GHz, 0.052 to 0.082 dB.
    * - R6
      - The benches drove en and the code from sources, so a reversed bus or a write that cleared en passed every bench.
      - medium
@@ -100,6 +100,31 @@ Findings
      - Once the core is drawn, every analog bench of ``listen_pair.toml`` includes the core extracted in the same run and fails without it, and the core's estimates go only then.
      - The layout key of ``lna_core`` in ``signoff/listen_pair.toml``.
      - Met: every bench there simulates ``lna_core`` as Magic extracts it from ``build/layout/lna_core.gds`` in the same run, and a missing layout voids every row. The core's wire-load and bottom-plate estimates went in the same commit.
+   * - R13
+     - In bypass outn sat at about 152 ohm through R3 and the mixer's n side, with no signal against its noise, so the bypass noise figure could not come under 11 dB.
+     - high
+     - A PMOS twin of the outp switch, on bp_n, closes outn in bypass. We close it straight onto vdd rather than onto a capacitor to vss: on the schematic at ss_hot, with 200 um switches, the twin onto 8 pF read 11.04 dB and the twin onto vdd 10.99 dB, and the direct one needs no capacitor. Both twins are 320 um.
+     - bp_nf row at every corner.
+     - Missed at ss_hot: 10.82 dB against 10 dB, met at the other corners (6.17 to 8.25 dB). The path is passive and its termination, which holds the return loss, takes most of the power, so the noise figure and the return loss trade against each other; five sizings are in ``doc/failures/bypass-noise-against-match.md``. On the pending list as ``listen_pair:spec:bp_nf``.
+   * - R14
+     - A bypass branch on rfin (a switch, its inner node and the holding resistor) would add 150 to 250 fF at the input and take the return loss at ff_cold under its 9.0 dB aim or its 8 dB row.
+     - high
+     - One NMOS (XMBN, 56 um) is the only bypass device on rfin. The termination (65 ohm) sits behind it on bpb, then Cbp (8 pF), bpc held at vdd by 10 kohm, and the PMOS onto outp, so Cbp never loads outp in HG and LG.
+     - return_loss row at every corner; the input capacitance printed by the trim bench, in the table below.
+     - HG return loss met and over the aim: least 9.56 dB at ff_cold. rfin's input capacitance grew by 61 to 74 fF at 0.7 GHz and fell by 13 to 43 fF at 2.5 GHz, where the HG gain and with it the Miller part of the input fell. The capacitance added at 0.7 GHz is over the 40 fF aim, and the switches take 4.1 to 4.6 dB of HG gain at 2.5 GHz and 0.19 dB of NF at ss_hot, against 0.5 and 0.1 dB (``doc/failures/mode-switches-cost-high-gain.md``). On the pending list as the aims ``r14_hg_cost`` and ``r14_input_capacitance``.
+   * - R15
+     - Shunts that halve each load give about 10 dB of step and unbalance the paths, since d1 and d2 differ in node impedance. A 0 dBm LG IIP3 needed 7.3 dB off the first stage, which took the LG noise figure to about 7.8 dB at ss_hot.
+     - medium
+     - Shunts chosen by node impedance: the d2 shunt is the d1 shunt scaled five times in switch width and four in resistor width, trimmed so that the HG code still balances LG. Most of the step is on the first stage, and the output shunts reach outn and outp through 0.88 pF, so the step stays flat across the band. Rows of 8 to 14 dB for the step, -2 dBm for IIP3, -14 dBm for compression and 8 dB for NF.
+     - The LG rows at every corner, the step and trim rows over the mismatch samples, the linearity bench at tt.
+     - Step 9.21 to 10.63 dB at the corners and 9.30 to 10.73 dB over the samples; NF at most 7.79 dB (ss_hot); return loss at least 11.68 dB; IIP3 and compression in the table of the datasheet. The trim row misses: LG's noise figure falls by about 0.047 dB a code at every corner, so the HG picks (5 to 8 at the corners, 3 to 11 over the samples) lie 0.06 to 0.40 dB over LG's best code, 15 (``doc/failures/low-gain-trim-penalty.md``). On the pending list as ``listen_pair:spec:lg_trim_penalty`` and ``listen_pair:spec:lg_trim_mismatch``.
+   * - R16
+     - In bypass M1 to M4 and the bias are off, so both ports see a passive, lossy network whose mu exceeds 1 by construction. A mu row there cannot fail.
+     - medium
+     - No mu row in bypass. LG keeps its own row at all 16 codes.
+     - lg_mu row at every corner.
+     - Met: mu in LG at least 1.402 (ss_cold). In HG it reads 1.164 or more (ss_cold), down from 1.268 before the switches.
+
 
 M1's current over the corners (R7)
 ----------------------------------
@@ -292,3 +317,44 @@ Each corner before and after extraction, at the code that the trim picks. Before
      - 1.45, 1.13 to 1.63, 1.22
 
 Noise figure and return loss stay inside their budgets. The gain loses 0.12 to 0.32 dB more than its 1 dB allowance, and the gain row still holds with 6.3 dB to spare at ss_hot. The extracted netlist puts 120 fF from d2 to vss, 19 fF from d1 to vss and 12 fF between d1 and d2, which load the two path outputs at 2.5 GHz. We have not yet broken these down by layer. The input capacitance was over its budget before the layout, as ``doc/failures/core-input-capacitance.md`` explains. Both misses stay on the pending list as aims of this review (``r8_extraction_gain``, ``r8_input_capacitance``).
+
+Cost of the mode switches to high gain (R14)
+--------------------------------------------
+
+Each corner before and after the LG and BP devices were drawn into the core, at the code that the trim picks. Before is ``signoff sim signoff/listen_pair.toml trim`` at the four corners at commit 4757f1a, the core without its modes, extracted. After is the sign-off run of the core with its modes, also extracted. Gain and return loss are the least and NF the most from 0.7 to 2.5 GHz. Every gain lies at 2.5 GHz, and so does every return loss; the NF lies at 0.7 GHz except at ss_hot after, where it lies at 2.5 GHz. The input capacitance is net of the choke, at 0.7 and 2.5 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain (dB)
+     - NF (dB)
+     - Return loss (dB)
+     - Input capacitance (pF)
+   * - Aim
+     - 0.5 dB lost
+     - 0.1 dB added
+     - at least 9.0
+     - 40 fF added
+   * - tt
+     - 23.63 to 19.51 (-4.12)
+     - 2.81 to 2.83
+     - 9.99 to 10.25
+     - 1.413, 1.117 to 1.486, 1.088
+   * - ss_hot
+     - 20.30 to 16.18 (-4.12)
+     - 3.84 to 4.03
+     - 10.57 to 10.81
+     - 1.213, 1.013 to 1.287, 1.000
+   * - ss_cold
+     - 24.50 to 19.93 (-4.57)
+     - 2.14 to 2.16
+     - 9.75 to 10.05
+     - 1.518, 1.151 to 1.579, 1.114
+   * - ff_cold
+     - 26.38 to 22.20 (-4.18)
+     - 2.10 to 2.12
+     - 9.28 to 9.56
+     - 1.630, 1.216 to 1.697, 1.173
+
+The return loss improves, because the lower gain at 2.5 GHz lowers M2's Miller capacitance. The gain aim is missed by a wide margin. The two bypass PMOS of 320 um load outp and outn in HG with their junctions and with about 105 fF each of interdigitated finger metal, and the drawn core adds about 137 fF on each output against the core without modes (``signoff extract``). Those widths are set by the bypass noise figure, which still misses, so we left them. The gain row keeps 2.18 dB at ss_hot and the tone gain at 1.5 GHz is 20.16 dB there. The NF aim is missed at ss_hot alone, where the lower gain at 2.5 GHz moves the worst NF from 0.7 to 2.5 GHz.

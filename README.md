@@ -1,6 +1,6 @@
 # listen-pair
 
-listen-pair is a wideband noise-cancelling low-noise amplifier for 0.7 to 2.5 GHz on IHP SG13G2, built from sg13_lv MOS at 1.2 V, rppd resistors and cap_cmim. A common-gate stage and a resistive-feedback common-source stage share the 50 ohm input, each drives an amplitude-adjusting amplifier, and the two paths recombine differentially. When the path gains balance, the channel noise of the common-gate device cancels. A 4-bit current DAC sets the gain of the common-source path's amplifier, and a production trim picks the code that balances the outputs at 1 GHz. The core is drawn in Magic from the kit's device generators and delivered as a hard macro with that trim and its procedure.
+listen-pair is a wideband noise-cancelling low-noise amplifier for 0.7 to 2.5 GHz on IHP SG13G2, built from sg13_lv MOS at 1.2 V, rppd resistors and cap_cmim. A common-gate stage and a resistive-feedback common-source stage share the 50 ohm input, each drives an amplitude-adjusting amplifier, and the two paths recombine differentially. When the path gains balance, the channel noise of the common-gate device cancels. A 4-bit current DAC sets the gain of the common-source path's amplifier, and a production trim picks the code that balances the outputs at 1 GHz. For strong blockers it has a low-gain mode, about 10 dB under high gain, and a bypass mode, a passive path from the input to the output with the amplifier off, both written through the same register. The core is drawn in Magic from the kit's device generators and delivered as a hard macro with that trim and its procedure.
 
 ```
                   vdd             vdd                         vdd
@@ -28,35 +28,56 @@ Every RF device is built from one 4 um by 0.13 um finger. M1 and M2 run at one c
 
 ## Results
 
-From `signoff run signoff/listen_pair.toml` run by `.ci/run` on a clean clone at commit 2de778e, with `lna_core` extracted from its drawn layout in the same run and `lna_bias` and `lna_dac` on the schematic with estimated wire loads between the blocks. The run covers the corners tt, ss_hot, ss_cold and ff_cold and ten mismatch samples at tt, with the 18 nH choke. The code is picked at the tester's condition (27 C, 1.2 V, 50 uA) and held at each corner. Its last line is SIGNOFF PASS. The datasheet, `doc/datasheet.md`, gives every figure at each corner, the curves, the trim procedure and the model.
+From `signoff run signoff/listen_pair.toml` on this machine at commit 7f5ef9a, with `lna_core` (its modes included) extracted from its drawn layout in the same run and `lna_bias` and `lna_dac` on the schematic with estimated wire loads between the blocks. The run covers the corners tt, ss_hot, ss_cold and ff_cold and ten mismatch samples at tt, with the 18 nH choke. The code is picked at the tester's condition (27 C, 1.2 V, 50 uA) in high gain and held at each corner and in each mode. Every row of the specification is met. Three of the project's own rows of the modes are missed and stand in `signoff/pending`, so that configuration ends SIGNOFF OPEN, and `signoff run signoff/lna_core.toml` ends SIGNOFF PASS. The datasheet, `doc/datasheet.md`, gives every figure at each corner, the curves, the trim procedure, the modes and the model.
 
 | Figure | Limit | Worst (extracted core) | Where |
 |---|---|---|---|
-| Differential gain, 0.7 to 2.5 GHz | at least 14 dB | 20.30 dB | ss_hot, 2.5 GHz |
-| Noise figure after trim, 0.7 to 2.5 GHz | at most 5.0 dB | 3.84 dB | ss_hot, 0.7 GHz |
-| Input return loss, 0.7 to 2.5 GHz | at least 8 dB | 9.28 dB | ff_cold, 2.5 GHz |
-| Stability factor mu, 0.1 to 10 GHz, all codes and en low | above 1 | 1.268 | ss_cold |
-| Trim penalty against the best code | at most 0.3 dB | 0.090 dB | ss_hot |
-| Model against transistors, NF at 1.5 GHz (model beside extracted core) | within 0.5 dB | 0.087 dB | tt |
+| Differential gain, 0.7 to 2.5 GHz | at least 14 dB | 16.18 dB | ss_hot, 2.5 GHz |
+| Noise figure after trim, 0.7 to 2.5 GHz | at most 5.0 dB | 4.03 dB | ss_hot, 2.5 GHz |
+| Input return loss, 0.7 to 2.5 GHz | at least 8 dB | 9.56 dB | ff_cold, 2.5 GHz |
+| Stability factor mu, 0.1 to 10 GHz, all codes and en low | above 1 | 1.164 | ss_cold |
+| Trim penalty against the best code | at most 0.3 dB | 0.161 dB | ss_hot |
+| Model against transistors, NF at 1.5 GHz (model beside extracted core) | within 0.5 dB | 0.082 dB | ss_hot |
 | Supply power at code 15, written through the register | at most 24 mW | 20.01 mW | tt |
-| Tone gain, -40 dBm at 1.5 GHz, code 8 written through the register | at least 14 dB | 22.35 dB (25.71 dB at tt) | ss_hot |
+| Tone gain, -40 dBm at 1.5 GHz, code 8 written through the register | at least 14 dB | 20.16 dB (23.45 dB at tt) | ss_hot |
 | Start-up after en, to 1% | at most 1000 ns | 739 ns | ss_cold |
-| Noise figure, mismatch | at most 5.0 dB | 2.88 dB | tt, sample 5 |
-| Trim penalty, mismatch | at most 0.3 dB | 0.086 dB | tt, sample 5 |
-| Gain, mismatch | at least 14 dB | 22.73 dB | tt, sample 5 |
+| Noise figure, mismatch | at most 5.0 dB | 2.94 dB | tt, sample 5 |
+| Trim penalty, mismatch | at most 0.3 dB | 0.123 dB | tt, sample 5 |
+| Gain, mismatch | at least 14 dB | 18.47 dB | tt, sample 5 |
 | Register bench failures and unknown outputs in the reset test | none | none | Icarus |
 | Register slack at slow and fast corners, 5% derate | at least 0 ns | 0.24 ns (hold) | stock flow, fast corner |
 | Routing and design rule violations of the register | none | none | stock flow |
-| Noise figure at typical (stretch) | at most 3.5 dB | 2.81 dB | tt |
-| IIP3, two tones at 1.50 and 1.52 GHz (stretch) | at least -8 dBm | -5.96 dBm (-7.06 dBm on the schematic) | tt |
+| Noise figure at typical (stretch) | at most 3.5 dB | 2.83 dB | tt |
+| IIP3, two tones at 1.50 and 1.52 GHz (stretch) | at least -8 dBm | -5.01 dBm | tt |
 
-The trim picked codes 7 to 10 at the four corners and 4 to 13 over the mismatch samples. On the core alone, `signoff run signoff/lna_core.toml` passes DRC, LVS and extraction, and the tone gain with the core extracted is 22.35 dB or more at every corner. The crossings of the ranges are in `doc/crossings.rst`, and the figures before and after extraction in `doc/design_review.rst`. Aims of the design review that are not met are listed, with their reasons, in `signoff/pending`, which `make test` prints.
+The project's own rows, of the model across the band and of the two modes:
+
+| Figure | Limit | Worst (extracted core) | Where |
+|---|---|---|---|
+| Model against transistors, NF at 0.7, 1.5 and 2.5 GHz | within 0.3 dB | 0.082 dB | ss_hot |
+| LG step from HG, least and most, 0.7 to 2.5 GHz | 8 to 14 dB | 9.21 dB, 10.63 dB | ff_cold, ss_hot |
+| LG noise figure | at most 8 dB | 7.79 dB | ss_hot |
+| LG return loss | at least 8 dB | 11.68 dB | ff_cold |
+| LG noise figure at the HG code less LG's best | at most 0.3 dB | 0.404 dB, missed | ss_hot |
+| LG step over the mismatch samples | 8 to 14 dB | 9.30 dB, 10.73 dB | tt |
+| LG trim penalty over the mismatch samples | at most 0.3 dB | 0.497 dB, missed | tt, sample 5 |
+| LG mu, all 16 codes | above 1 | 1.402 | ss_cold |
+| LG IIP3, LG input 1 dB compression | at least -2, -14 dBm | -1.17, -8.96 dBm | tt |
+| LG supply power at code 15 | at most 24 mW | 22.20 mW | tt |
+| BP gain from v(rfin) | at least -6 dB | -4.25 dB | ss_hot |
+| BP noise figure | at most 10 dB | 10.82 dB, missed | ss_hot |
+| BP return loss | at least 8 dB | 8.34 dB | ff_cold |
+| BP IIP3, BP input 1 dB compression | at least 10, -3 dBm | 20.64, 6.53 dBm | tt |
+| BP supply power, the 50 uA reference included | at most 0.2 mW | 0.060 mW | tt |
+| Settling after a mode change, to 1% | at most 1000 ns | SETTLE_WORST | SETTLE_WHERE |
+
+The trim picked codes 5 to 8 at the four corners and 3 to 11 over the mismatch samples. The mode switches take about 4 dB of HG gain at 2.5 GHz, an aim of the design review that is missed, as `doc/design_review.rst` shows (R14). The crossings of the ranges are in `doc/crossings.rst`, and the figures before and after extraction in `doc/design_review.rst`. Rows and aims that are not met are listed, with their reasons, in `signoff/pending`, which `make test` prints.
 
 ## Layout
 
 ![lna_core layout](doc/lna_core_layout.png)
 
-`layout/lna_core.tcl` places the kit's generators and wires them, taking every size from `netlist/lna_core.spice`. The core is 240 um by 186.85 um (44,844 um2). `signoff run signoff/lna_core.toml --only drc,lvs` finds no DRC error in it and matches all 53 devices and 12 ports. M1 and M2 form one row of 52 two-finger units at a 1.6 um pitch, ten of M1 and forty of M2 interleaved symmetrically about the centre, with a dummy unit at each end whose every terminal is on vss, all inside a substrate ring. The bypass NMOS closes the row on the left in a ring of its own, so rfin's source strap runs straight on into its drains and it is the only device on rfin. The gate buses run under the row and the drain buses above it. Cdc sits below the row with CS to its left and CG to its right, and the coupling capacitors are above it. A1 and A2, with their loads, bias feeds and output shunt capacitors, are mirrored about the centre line, and the shunt resistors of d1 and d2 stand beside R1 and R2.
+`layout/lna_core.tcl` places the kit's generators and wires them, taking every size from `netlist/lna_core.spice`. The core is 242 um by 182 um (43,935 um2). `signoff run signoff/lna_core.toml` finds no DRC error in it and matches every device and all 12 ports. M1 and M2 form one row of 52 two-finger units at a 1.6 um pitch, ten of M1 and forty of M2 interleaved symmetrically about the centre, with a dummy unit at each end whose every terminal is on vss, all inside a substrate ring. The bypass NMOS closes the row on the left in a ring of its own, so rfin's source strap runs straight on into its drains and it is the only device on rfin. The gate buses run under the row and the drain buses above it. Cdc sits below the row with CS to its left and CG to its right, and the coupling capacitors are above it. A1 and A2, with their loads, bias feeds and output shunt capacitors, are mirrored about the centre line, and the shunt resistors of d1 and d2 stand beside R1 and R2.
 
 The six PMOS switches share one n-well row under the vdd strap, tapped along its lower edge. XMLG3 and XMLG4 sit either side of the centre line over their shunt resistors, XMBPN and XMBP are mirrored next to them over A1 and A2, and XMLG1 and XMLG2 sit over the shunt resistors of d1 and d2. The Cbp units form the top row, with Rbc at its right end. bpb climbs the left edge from the bypass NMOS to the first bottom plate, and bpc rises from XMBP's source to the top plate above it. Every large capacitor is a set of cap_cmim units written the same way in the netlist, and every resistor is a straight rppd.
 
@@ -83,15 +104,15 @@ Every bias and control pin is on the left edge, which faces the bias and DAC blo
 
 | Command | What it does |
 |---|---|
-| `make run` | The amplifier at tt with the core extracted: trim, op, tone and model benches, then a short table of the picked code, gain, NF, return loss, power, tone gain and model error |
+| `make run` | The amplifier at tt with the core extracted: trim, op, tone and model benches, then a short table of the picked code, gain, NF, return loss, power, tone gain and model error in high gain, and the step, NF, return loss, trim penalty and power of low gain and the gain, NF, return loss and power of bypass |
 | `make test` | What CI runs: the Python tests, the choke's Q deck, the layout, and `signoff run` on every configuration in `signoff/` |
 | `make layout` | The core's GDS from `layout/lna_core.tcl`, under `build/layout/` |
-| `make cosim` | The register compiled for ngspice's d_cosim, and the include of the kit's standard cells that `lna_top` needs |
+| `make cosim` | The register compiled for ngspice's d_cosim, the include of the kit's standard cells that `lna_top` needs, and the op bench's lone copies of the core's loads |
 | `make model` | The model's NF against code at 0.7, 1.5 and 2.5 GHz and its imbalance at tt, beside the transistors' `.noise` |
 | `make logic` | The register's Icarus benches and the stock OpenROAD flow |
 | `make noise` | Noise contributors at code 8 at 0.7, 1.5 and 2.5 GHz, at tt and ss_hot, on the schematic |
 | `make branches` | Power and RF branch currents at every corner |
-| `make crossings` | The short benches of the amplifier and its blocks at the crossings of the ranges, outside CI |
+| `make crossings` | The short benches of the amplifier (its modes included) and of its blocks at the crossings of the ranges, outside CI, with the table from `bench/crossings_table.py` |
 | `make plots` | The datasheet's curves and model plot from the last `signoff run` (needs matplotlib, which CI does not install) |
 
 `.ci/run` installs what the project needs (make, pytest, numpy, klayout) and runs `make test`. The project also needs ngspice 45 with d_cosim, Icarus Verilog 13, Magic, KLayout, OpenROAD-flow-scripts under `FLOW_HOME`, the IHP SG13G2 kit under `PDK_ROOT` and the machine's `signoff` command. `signoff` is the project's sign-off: only a last line of SIGNOFF PASS is signed off, and a row on the pending list would leave it at SIGNOFF OPEN. In that run both configurations ended SIGNOFF PASS.
@@ -101,7 +122,7 @@ Every bias and control pin is on the left edge, which faces the bias and DAC blo
 | Folder | Contents |
 |---|---|
 | `netlist/` | `lna_core`, `lna_bias`, `lna_dac`, the top `lna`, and `lna_top` with the register in d_cosim, hand-written SPICE |
-| `rtl/`, `tb/` | the trim register `lna_ctrl` in SystemVerilog, its self-checking testbench and reset test |
+| `rtl/`, `tb/` | the mode and trim register `lna_ctrl` in SystemVerilog, its self-checking testbench and reset test |
 | `flow/` | the stock OpenROAD flow on `lna_ctrl`, with its constraints and the STA script |
 | `layout/` | the core's Magic script, the EXTBlock step for its rppd resistors and the picture script |
 | `bench/` | ngspice decks and command benches, the bench-side choke and mixer load |
@@ -112,8 +133,8 @@ Every bias and control pin is on the left edge, which faces the bias and DAC blo
 
 ## Trim procedure
 
-The tester applies a 1 GHz tone at 27 C and 1.2 V with 50 uA into ibias. For each of the 16 codes it writes {en = 1, code} to the register, reads the amplitudes of outp and outn, and writes one line per code (`code a_outp a_outn`). Then
+The tester applies a 1 GHz tone at 27 C and 1.2 V with 50 uA into ibias. For each of the 16 codes it writes {mode = 00, en = 1, code} to the register, reads the amplitudes of outp and outn, and writes one line per code (`code a_outp a_outn`). Then
 
     python3 -m listen_pair.trim SWEEP --tone VOLTS --expected-gain-db DB
 
-prints the code with the least imbalance, which the tester writes with en = 1 and keeps. It refuses a sweep that is short, garbled, or whose amplitudes lie more than 20 dB under the expected gain, as an amplifier that is off would give.
+prints the code with the least imbalance, which the tester writes with mode = 00 and en = 1 and keeps. Low gain and bypass are written later with the same code. It refuses a sweep that is short, garbled, or whose amplitudes lie more than 20 dB under the expected gain, as an amplifier that is off would give.

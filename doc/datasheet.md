@@ -1,8 +1,8 @@
 # listen-pair datasheet
 
-listen-pair is a wideband noise-cancelling low-noise amplifier for 0.7 to 2.5 GHz on IHP SG13G2, for a receiver that takes the sub-GHz and 2.4 GHz bands from one 50 ohm input. A common-gate stage (M1) and a resistive-feedback common-source stage (M2) share the input. Each drives an amplitude-adjusting amplifier (A1, A2), and the two paths recombine differentially on outp and outn. When the two path gains balance, the channel noise of M1 cancels at the output and that of M2 partly cancels. A 4-bit current DAC sets A2's gain, and a production trim at 1 GHz picks the code that balances the outputs. The register `lna_ctrl` holds the code, the enable and the mode.
+listen-pair is a wideband noise-cancelling low-noise amplifier for 0.7 to 2.5 GHz on IHP SG13G2, for a receiver that takes the sub-GHz and 2.4 GHz bands from one 50 ohm input. A common-gate stage (M1) and a resistive-feedback common-source stage (M2) share the input. Each drives an amplitude-adjusting amplifier (A1, A2), and the two paths recombine differentially on outp and outn. When the two path gains balance, the channel noise of M1 cancels at the output and that of M2 partly cancels. A 4-bit current DAC sets A2's gain, and a production trim at 1 GHz picks the code that balances the outputs. For strong blockers the amplifier has two more modes, low gain (about 10 dB less gain) and bypass (a passive path from rfin to outp with the amplifier off). The register `lna_ctrl` holds the code, the enable and the mode.
 
-The core (`lna_core`: both input stages, Rf, A1 and A2) is a hard macro of 240 um by 156 um drawn in Magic. The bias block `lna_bias` and the DAC `lna_dac` are on the schematic, and the choke and the mixer load are on the bench side.
+The core (`lna_core`: both input stages, Rf, A1 and A2, and the switches of the two modes) is a hard macro of 242 um by 182 um drawn in Magic. The bias block `lna_bias` and the DAC `lna_dac` are on the schematic, and the choke and the mixer load are on the bench side.
 
 ## Design
 
@@ -14,8 +14,13 @@ The core (`lna_core`: both input stages, Rf, A1 and A2) is a hard macro of 240 u
 | M3 (A1) | 20 fingers, load R3 170 ohm | 2.2 mA | CG path's amplifier |
 | M4 (A2) | 28 fingers, load R4 170 ohm | 3.5 mA at code 15 | CS path's amplifier, gain set by the DAC |
 | Cdc, Cc1, Cc2 | cap_cmim units, 6 pF, 3 pF, 3 pF | | coupling |
+| XMLG1, XMLG2 with XRLG1, XRLG2 | PMOS 80 and 400 um, rppd 94 and 24 ohm | | LG shunts on d1 and d2, on when lg_n is low |
+| XMLG3, XMLG4 with XRLG3, XRLG4 | PMOS 80 um, rppd 25 ohm, behind 0.88 pF | | LG shunts on outn and outp |
+| XMBN | NMOS 56 um | | bypass switch on rfin, gate bp |
+| XRBT, Cbp, XRBC | rppd 65 ohm to vss, 8 pF, 10 kohm to vdd | | bypass termination, coupling and bias |
+| XMBP, XMBPN | PMOS 320 um each | | bypass switch onto outp, and outn's twin onto vdd, gates on bp_n |
 
-Every current is mirrored from the 50 uA reference at ibias. M1 and M2 share one finger and run at one current density from gate-voltage replicas, so their gains track over process, supply and temperature, and the trim only takes up what is left. With en low every branch is off.
+Every current is mirrored from the 50 uA reference at ibias. M1 and M2 share one finger and run at one current density from gate-voltage replicas, so their gains track over process, supply and temperature, and the trim only takes up what is left. With en low every branch is off, and in bypass the amplifier's bias is off too.
 
 ## Ports
 
@@ -29,7 +34,7 @@ The amplifier with its register (`lna_top`):
 | clk | in | register clock, 10 MHz on the tester |
 | rst_n | in | asynchronous reset, active low |
 | we | in | write enable, sampled on clk's rising edge |
-| wdata[4:0] | in | {en, code[3:0]} |
+| wdata[6:0] | in | {mode[1:0], en, code[3:0]} |
 | vdd, vss | supply | 1.2 V |
 
 The mode and trim register (`lna_ctrl`), with its ports in the order that ngspice's d_cosim connects them (inputs, then outputs, each bus most significant bit first):
@@ -62,7 +67,7 @@ A write loads all seven bits together, so every write must carry the mode, en an
 | 1 | 10 or 11 | bypass | 0 | 1 | 0 | 1 |
 | 0 | any | off | 0 | 1 | 1 | 0 |
 
-The hard macro `lna_core` has the pins rfin, outp, outn, vbcg, vbcs, vba1, vba2, vdd and vss, labelled on metal in its top cell.
+The hard macro `lna_core` has the pins rfin, outp, outn, vbcg, vbcs, vba1, vba2, lg_n, bp_n, bp, vdd and vss, labelled on metal in its top cell. The bias and control pins lie on its left edge, outp and outn on its top edge (README, Layout).
 
 ## Operating conditions
 
@@ -77,36 +82,80 @@ The hard macro `lna_core` has the pins rfin, outp, outn, vbcg, vbcs, vba1, vba2,
 
 ## Results at each corner
 
-From `signoff run signoff/listen_pair.toml` run by `.ci/run` on a clean clone at commit 2de778e, with `lna_core` extracted from its drawn layout in the same run, `lna_bias` and `lna_dac` on the schematic. The code is picked at the tester's condition (27 C, 1.2 V, 50 uA) with the corner's process and passives, then held while every figure is taken at the corner's own condition. Gain, NF and return loss are the worst from 0.7 to 2.5 GHz.
+From `signoff run signoff/listen_pair.toml` on this machine at commit 7f5ef9a, with `lna_core` extracted from its drawn layout in the same run, `lna_bias` and `lna_dac` on the schematic. The code is picked at the tester's condition (27 C, 1.2 V, 50 uA) with the corner's process and passives, then held while every figure is taken at the corner's own condition. Gain, NF and return loss are the worst from 0.7 to 2.5 GHz. These are high gain's figures; the modes follow below.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | Corner (process, vdd, temp) | | tt, 1.2 V, 27 C | ss, 1.08 V, 105 C | ss, 1.08 V, -40 C | ff, 1.32 V, -40 C |
-| Picked code | | 8 | 7 | 7 | 10 |
-| Differential gain | at least 14 dB | 23.63 dB | 20.30 dB | 24.50 dB | 26.38 dB |
-| Noise figure | at most 5.0 dB | 2.81 dB | 3.84 dB | 2.14 dB | 2.10 dB |
-| Input return loss | at least 8 dB | 9.99 dB | 10.57 dB | 9.75 dB | 9.28 dB |
-| Trim penalty against the best code | at most 0.3 dB | 0.041 dB | 0.090 dB | 0.029 dB | 0.011 dB |
-| Stability factor mu, 0.1 to 10 GHz | above 1 | 1.302 | 1.325 | 1.268 | 1.282 |
-| Tone gain, -40 dBm at 1.5 GHz, written through the register | at least 14 dB | 25.71 dB | 22.35 dB | 27.00 dB | 28.45 dB |
-| Start-up after en, to 1% | at most 1000 ns | 573 ns | 519 ns | 739 ns | 630 ns |
-| Model against transistors, NF at 1.5 GHz | within 0.5 dB | 0.087 dB | 0.070 dB | 0.060 dB | 0.083 dB |
-| Input R and C at 0.7 GHz, net of the choke | | 56.4 ohm, 1.41 pF | 63.0 ohm, 1.21 pF | 55.3 ohm, 1.52 pF | 51.7 ohm, 1.63 pF |
+| Picked code | | 7 | 6 | 5 | 8 |
+| Differential gain | at least 14 dB | 19.51 dB | 16.18 dB | 19.93 dB | 22.20 dB |
+| Gain at 0.7 GHz | | 26.25 dB | 22.69 dB | 27.52 dB | 29.17 dB |
+| Noise figure | at most 5.0 dB | 2.83 dB | 4.03 dB | 2.16 dB | 2.12 dB |
+| Input return loss | at least 8 dB | 10.25 dB | 10.81 dB | 10.05 dB | 9.56 dB |
+| Trim penalty against the best code | at most 0.3 dB | 0.036 dB | 0.161 dB | 0.027 dB | 0.004 dB |
+| Stability factor mu, 0.1 to 10 GHz, codes 0 to 15 and en low | above 1 | 1.183 | 1.189 | 1.164 | 1.177 |
+| Tone gain, -40 dBm at 1.5 GHz, written through the register | at least 14 dB | 23.45 dB | 20.16 dB | 24.46 dB | 26.12 dB |
+| Start-up after en, to 1% | at most 1000 ns | 574 ns | 519 ns | 739 ns | 630 ns |
+| Model against transistors, NF at 1.5 GHz | within 0.5 dB | 0.064 dB | 0.082 dB | 0.044 dB | 0.049 dB |
+| Model against transistors, NF at 0.7, 1.5 and 2.5 GHz | within 0.3 dB | 0.065 dB | 0.082 dB | 0.052 dB | 0.059 dB |
+| Input R and C at 0.7 GHz, net of the choke | | 55.0 ohm, 1.49 pF | 61.7 ohm, 1.29 pF | 53.8 ohm, 1.58 pF | 50.2 ohm, 1.70 pF |
 
-The worst gain, NF and return loss lie at the band edges: gain and return loss at 2.5 GHz, NF at 0.7 GHz. At typical only, from the same run:
+The worst gain and return loss lie at 2.5 GHz, and the worst NF at 0.7 GHz except at ss_hot, where it lies at 2.5 GHz. The mode switches cost high gain about 4 dB at 2.5 GHz and under 1 dB at 0.7 GHz (`doc/design_review.rst`, R14). At typical only, from the same run:
 
 | Figure | Limit | Value |
 |---|---|---|
 | Supply power at code 15, written through the register | at most 24 mW | 20.01 mW |
 | Branch currents at code 15 (M1, M2, M3, M4) | | 2.01, 8.07, 2.21, 3.55 mA |
-| Noise figure (stretch) | at most 3.5 dB | 2.81 dB |
-| IIP3, two tones at 1.50 and 1.52 GHz (stretch) | at least -8 dBm | -5.96 dBm |
+| Noise figure (stretch) | at most 3.5 dB | 2.83 dB |
+| IIP3, two tones at 1.50 and 1.52 GHz (stretch) | at least -8 dBm | -5.01 dBm |
 
-Over ten mismatch samples at tt the trim picked codes 4 to 13, the worst NF was 2.88 dB, the worst penalty 0.086 dB and the least gain 22.73 dB.
+Over ten mismatch samples at tt the trim picked codes 3 to 11, the worst NF was 2.94 dB, the worst penalty 0.123 dB and the least gain 18.47 dB.
 
-The IIP3 is taken at -30 and at -25 dBm a tone. The third-order product rises 3.00 dB for each dB of input between the two levels and the fundamental 0.97 dB, so both levels lie in the 3 : 1 region. The intercept reads -5.86 dBm from the lower level and -5.96 dBm from the upper, which is the figure given. The same bench with the core on its schematic (`signoff sim` with `--schematic`, at tt) read -7.06 dBm, with an IM3 slope of 3.05.
+The IIP3 is taken at -30 and at -25 dBm a tone. The third-order product rises 2.96 dB for each dB of input between the two levels and the fundamental 0.98 dB, so both levels lie in the 3 : 1 region. The intercept reads -5.05 dBm from the lower level and -5.01 dBm from the upper, which is the figure given.
 
 ![NF, gain and return loss against frequency](curves.png)
+
+## Modes for strong blockers
+
+The mode is written with the code and en, in bits 6:5 of the register (table under Ports). Low gain (01) switches a shunt to vdd onto each of the four loads. The d1 and d2 shunts take most of the step, so A1 and A2 see a smaller swing and IIP3 rises. Their node impedances fall by one ratio, so the code picked in high gain still balances the paths. The output shunts reach outn and outp through 0.88 pF, which keeps the step flat across the band. Bypass (10 or 11) turns the amplifier's bias off and closes a passive path: rfin, an NMOS switch, a 65 ohm termination to vss, 8 pF and a PMOS switch onto outp, while a PMOS twin puts outn on vdd. Low gain is held at the code picked in high gain. Bypass does not use the code.
+
+From the same sign-off run as above, worst from 0.7 to 2.5 GHz:
+
+| Low gain | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Step from HG at the same code, least | at least 8 dB | 9.44 dB | 9.49 dB | 9.35 dB | 9.21 dB |
+| Step from HG at the same code, most | at most 14 dB | 10.57 dB | 10.63 dB | 10.52 dB | 10.22 dB |
+| Gain | | 9.58 dB | 6.42 dB | 10.57 dB | 12.48 dB |
+| Noise figure | at most 8 dB | 5.69 dB | 7.79 dB | 4.51 dB | 4.11 dB |
+| Input return loss | at least 8 dB | 12.54 dB | 12.86 dB | 12.05 dB | 11.68 dB |
+| NF at the HG code less LG's best code (15) | at most 0.3 dB | 0.249 dB | 0.404 dB (missed) | 0.272 dB | 0.061 dB |
+| Stability factor mu, all 16 codes | above 1 | 1.446 | 1.482 | 1.402 | 1.414 |
+
+Over the ten mismatch samples the step ran from 9.30 to 10.73 dB, and LG's trim penalty from 0.096 to 0.497 dB (sample 5, picked code 3), which misses 0.3 dB in four samples. LG's noise figure falls by about 0.047 dB a code up to code 15 at every corner, so a low pick costs it, as `doc/failures/low-gain-trim-penalty.md` explains.
+
+| Bypass | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Gain from v(rfin) | at least -6 dB | -3.16 dB | -4.25 dB | -3.30 dB | -2.66 dB |
+| Noise figure | at most 10 dB | 8.25 dB | 10.82 dB (missed) | 7.69 dB | 6.17 dB |
+| Input return loss | at least 8 dB | 8.94 dB | 9.87 dB | 8.77 dB | 8.34 dB |
+
+Bypass has no stability row, since with the amplifier off both ports see a passive network. Its noise figure and its return loss trade against each other through the termination (`doc/failures/bypass-noise-against-match.md`).
+
+At tt, through the register, from the linearity benches of the same run (IIP3 from two tones at 1.50 and 1.52 GHz at two levels, compression from a 1.5 GHz tone stepped by 2 dB from at least 10 dB under it):
+
+| Mode | IIP3 | Limit | IM3 slope | Input 1 dB compression | Limit | Tone levels | Supply power | Limit |
+|---|---|---|---|---|---|---|---|---|
+| High gain | HG_IIP3 | at least -8 dBm (stretch) | HG_SLOPE | HG_P1DB | | -30 and -25 dBm | 20.01 mW (code 15) | at most 24 mW |
+| Low gain | -1.17 dBm | at least -2 dBm | 2.96 | -8.96 dBm | at least -14 dBm | -27 and -22 dBm | 22.20 mW (code 15) | at most 24 mW |
+| Bypass | 20.64 dBm | at least 10 dBm | 3.29 | 6.53 dBm | at least -3 dBm | -12 and -7 dBm | 0.060 mW | at most 0.2 mW |
+
+Low gain draws 2.2 mW more than high gain, because the shunts raise d1 and d2 and M2's output conductance then passes more current. The bypass power is the bench's 50 uA reference, which the bias block clamps to vss while it is off.
+
+A tone at 0.7 GHz runs through writes of HG, the other mode and HG again, 1.2 us apart, and the output amplitude is taken over each period:
+
+| Write | Settling to 1% | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+SETTLE_ROWS
 
 ## Trim procedure
 
@@ -123,11 +172,11 @@ The procedure refuses a sweep that is short, garbled, or whose amplitudes lie mo
 
 `listen_pair/model.py` predicts the noise figure against trim code and gain imbalance from the nodal noise equations of the two input stages (Deng et al., "A 22.9-38.2-GHz Dual-Path Noise-Canceling LNA With 2.65-4.62-dB NF in 28-nm CMOS", Section II.A, equations (1) to (16), with resistive loads in place of that paper's inductive ones). Zs is the choke in parallel with the source, and Zf is Rf with its parasitic capacitance, in series with Cf. Where the paper holds M1's gate at AC ground, here it is the node vbcg, held by its 2 pF decap and the bias block's feed. The model refers to the output, through the signed path gains, the channel noise of M1 and M2, the noise current of vbcg's feed, the thermal noise of R1, R2, Rf and Rbg, the noise of A1 and A2 with their loads and the mixer load, the bias feeds Rb1 and Rb2, and the choke.
 
-Its parameters come from block simulations run by the `model` bench at the same corner: the extracted amplifier's node voltages (vbcg's among them) and path gains at each code, one unit finger of M1 to M4 at those node voltages (gm, gmb, gds, Cgd and drain noise), lone rppd resistors of each resistor's geometry, the cap_cmim units of each capacitor and of the vbcg decap, and the amplifier's netlist without its core, for the admittance and noise current of vbcg's feed. The finger counts are the design's. The model is never fitted to the amplifier's `.noise`. The same bench runs `.noise` on the transistors at 0.7, 1.5 and 2.5 GHz at all 16 codes. The largest difference at 1.5 GHz is the model_nf figure in the table above, and the largest of the three is the project's own row model_nf_band (at most 0.3 dB). The table and the plot below come from the sign-off run, made before the model had vbcg as a node (`doc/failures/model-gate-impedance.md`).
+Its parameters come from block simulations run by the `model` bench at the same corner: the extracted amplifier's node voltages (vbcg's among them) and path gains at each code, one unit finger of M1 to M4 at those node voltages (gm, gmb, gds, Cgd and drain noise), lone rppd resistors of each resistor's geometry, the cap_cmim units of each capacitor and of the vbcg decap, and the amplifier's netlist without its core, for the admittance and noise current of vbcg's feed. The finger counts are the design's. The model is never fitted to the amplifier's `.noise`. The same bench runs `.noise` on the transistors at 0.7, 1.5 and 2.5 GHz at all 16 codes. The largest difference at 1.5 GHz is the model_nf figure in the table above, and the largest of the three is the project's own row model_nf_band (at most 0.3 dB). The table above and the plot below come from the sign-off run at commit 7f5ef9a. Before vbcg was a node of the model, it read up to 0.36 dB low at 0.7 GHz (`doc/failures/model-gate-impedance.md`).
 
 ![NF at 1.5 GHz against code, model and transistors](model_nf.png)
 
-In `signoff sim signoff/listen_pair.toml model --corner tt --samples 0` with the present model, at code 8 and 1.5 GHz, the model splits F - 1 of 0.75 into R1 0.21, M2 0.20, A1 0.10, A2 0.11, R2 0.04, Rf 0.03, the choke 0.03, M1 0.016, Rbg 0.01, Rb1 and Rb2 0.01, and vbcg's feed 0.004. The transistors read 2.36 dB against the model's 2.44 dB. Above the balanced code the noise figure at 1.5 GHz still falls slowly, by 0.02 dB from code 8 to code 15. The model shows why. A larger A2 gives the CS path more weight, so from code 8 to code 15 the share of R1 falls from 0.21 to 0.19 and that of A1 and A2 from 0.21 to 0.19, while that of M2, which the CS path carries, rises from 0.20 to 0.23. M1's share also keeps falling past the balance, from 0.038 at code 0 and 0.016 at code 8 to 0.013 at code 15, since vbcg swings with rfin and d1 and moves the code at which M1's noise cancels. At 0.7 GHz M1 and vbcg's feed take 0.16 of F - 1 at code 8. Over the codes and the four corners the model reads 0.05 to 0.16 dB above the transistors, most at 2.5 GHz. `make model` prints the table of codes at tt and the three frequencies.
+In `signoff sim signoff/listen_pair.toml model --corner tt --samples 0` with the present model, on the core before its modes (commit 4218931), at code 8 and 1.5 GHz, the model splits F - 1 of 0.75 into R1 0.21, M2 0.20, A1 0.10, A2 0.11, R2 0.04, Rf 0.03, the choke 0.03, M1 0.016, Rbg 0.01, Rb1 and Rb2 0.01, and vbcg's feed 0.004. The transistors read 2.36 dB against the model's 2.44 dB. Above the balanced code the noise figure at 1.5 GHz still falls slowly, by 0.02 dB from code 8 to code 15. The model shows why. A larger A2 gives the CS path more weight, so from code 8 to code 15 the share of R1 falls from 0.21 to 0.19 and that of A1 and A2 from 0.21 to 0.19, while that of M2, which the CS path carries, rises from 0.20 to 0.23. M1's share also keeps falling past the balance, from 0.038 at code 0 and 0.016 at code 8 to 0.013 at code 15, since vbcg swings with rfin and d1 and moves the code at which M1's noise cancels. At 0.7 GHz M1 and vbcg's feed take 0.16 of F - 1 at code 8. Over the codes and the four corners that core's model read 0.05 to 0.16 dB above the transistors, most at 2.5 GHz. On the core with its modes, in the sign-off run, the largest difference over the codes and the three frequencies is 0.052 to 0.082 dB. `make model` prints the table of codes at tt and the three frequencies.
 
 ## Mode and trim register and its flow
 
@@ -148,20 +197,26 @@ We ran both benches with `signoff sim signoff/listen_pair.toml ctrl flow --corne
 | Routing DRC, antenna and electrical violations | 0, 0, 0 |
 | Errors from the kit's KLayout DRC | 0 |
 
-In `lna_top` the register runs in Icarus through ngspice's d_cosim. Its outputs reach en and the code pins through the kit's sg13g2_buf_1 in transistor form, and its inputs come in the same way from the tester's sources through 50 ohm. The tone and op benches reset the register and write en and the code once before they measure.
+In `lna_top` the register runs in Icarus through ngspice's d_cosim. Its outputs reach lna's en pin (from amp_en), lg_n, bp_n, bp and the code pins through the kit's sg13g2_buf_1 in transistor form, and its inputs come in the same way from the tester's sources through 50 ohm. The tone, op, linearity and mode-change benches reset the register and write the mode, en and the code before they measure.
 
 ## Layout
 
 ![lna_core layout](lna_core_layout.png)
 
-M1 and M2 form one row of 52 two-finger units, ten of M1 and forty of M2 interleaved symmetrically about the centre, with a dummy unit at each end. A1 and A2 with their loads are mirrored about the centre line. The caps are cap_cmim units of 25.6 um (Cf two of 22.1 um), every resistor is a straight rppd, and vdd and vss run on TopMetal2. In that run the core passed DRC and LVS, and the tone gain with the core extracted was 22.35 dB or more at every corner (`signoff run signoff/lna_core.toml`).
+M1 and M2 form one row of 52 two-finger units, ten of M1 and forty of M2 interleaved symmetrically about the centre, with a dummy unit at each end. The bypass NMOS closes the row on the left, the one device on rfin. A1 and A2 with their loads and output shunts are mirrored about the centre line, and the six PMOS switches share one n-well row under the vdd strap, the two bypass PMOS mirrored about the centre. The caps are cap_cmim units (25.6 um for Cdc, Cc1, Cc2, the decaps and Cbp, 22.1 um for Cf, 24 um for the output shunts), every resistor is a straight rppd, and vdd and vss run on TopMetal2. The bias and control pins (vbcg, vbcs, vba1, vba2, lg_n, bp_n, bp) lie on the left edge, which will face the bias and DAC blocks, and outp and outn on the top edge. The README's Layout section gives every pin's place. In the sign-off run the core passed DRC and LVS (`signoff run signoff/lna_core.toml`).
 
 ## Open items
 
-The aims of the design review that are not met, with their reasons, stand in `signoff/pending`. Every row of the specification is met.
+The rows and aims that are not met, with their reasons, stand in `signoff/pending`, which `make test` prints. Every row of the specification is met.
 
-| Aim | Figure |
+| Row or aim | Figure |
 |---|---|
+| Bypass noise figure at most 10 dB (own row) | 10.82 dB at ss_hot |
+| LG noise figure at the HG code within 0.3 dB of LG's best (own row, and over the samples) | 0.404 dB at ss_hot, 0.497 dB at sample 5 |
+| The switches cost HG at most 0.5 dB of gain and 0.1 dB of NF | 4.1 to 4.6 dB of gain at 2.5 GHz, 0.19 dB of NF at ss_hot |
+| The switches add at most 40 fF at rfin | 61 to 74 fF at 0.7 GHz |
 | M1's current within 10% of 40 times iref | 11.5% low at ss_cold, 11.3% high at the crossing xff_hot (ff, 1.32 V, 105 C) |
-| Input capacitance at most 1.0 pF after extraction | 1.21 to 1.63 pF at 0.7 GHz, 1.01 to 1.22 pF at 2.5 GHz |
-| Extraction costs at most 1 dB of gain | 1.12 to 1.32 dB at 2.5 GHz |
+| Input capacitance at most 1.0 pF after extraction | 1.29 to 1.70 pF at 0.7 GHz, 1.00 to 1.17 pF at 2.5 GHz |
+| Extraction costs at most 1 dB of gain (core before its modes) | 1.12 to 1.32 dB at 2.5 GHz |
+
+The whole macro, with `lna_bias` and `lna_dac` drawn, is not built yet.
