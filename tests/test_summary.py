@@ -38,34 +38,39 @@ def test_complete_run(capsys):
     assert main([str(RUN)]) == 0
     out = capsys.readouterr().out.splitlines()
     rows = table_lines(out)
-    assert rows["picked code"] == ["8", "-", "-"]
-    assert rows["gain"] == ["23.63", "dB", "at", "least", "14", "yes"]
-    assert rows["NF"] == ["2.81", "dB", "at", "least", "0,", "at", "most", "5", "yes"]
-    assert rows["return loss"] == ["9.99", "dB", "at", "least", "8", "yes"]
+    assert rows["picked code"] == ["7", "-", "-"]
+    assert rows["gain"] == ["19.51", "dB", "at", "least", "14", "yes"]
+    assert rows["NF"] == ["2.83", "dB", "at", "least", "0,", "at", "most", "5", "yes"]
+    assert rows["return loss"] == ["10.25", "dB", "at", "least", "8", "yes"]
     assert rows["power"] == ["20.01", "mW", "at", "most", "24", "yes"]
-    assert rows["tone gain"] == ["25.71", "dB", "at", "least", "14", "yes"]
-    assert rows["model error"] == ["0.12", "dB", "at", "least", "0,", "at", "most", "0.5", "yes"]
-    assert out[-1] == "Netlists: lna_core extracted from the layout; lna_bias, lna_dac on the schematic"
+    assert rows["tone gain"] == ["23.45", "dB", "at", "least", "14", "yes"]
+    assert rows["model error"] == ["0.06", "dB", "at", "least", "0,", "at", "most", "0.5", "yes"]
+    assert rows["LG step, least"] == ["9.44", "dB", "at", "least", "8", "yes"]
+    assert rows["BP NF"] == ["8.25", "dB", "at", "least", "0,", "at", "most", "10", "yes"]
+    assert out[-1] == "Netlists: lna_core extracted from the layout; lna_bias, lna_dac, sg13g2_buf_1 on the schematic"
 
 
-def test_own_row_after_the_locked_ones_is_read(run, capsys):
-    table = run / "spec" / "table.md"
-    own = ("| model against transistors, noise figure at 0.7, 1.5 and 2.5 GHz over all 16 codes "
-           "| at least 0, at most 0.3 | 0.1329 | dB | tt | 0.1329 | 0.1329 | met on the schematic |\n")
-    table.write_text(table.read_text() + own)
+def test_own_rows_after_the_locked_ones_are_read(run, capsys):
+    # the run's table holds the locked rows, then the project's own: model_nf_band and the modes
+    text = (run / "spec" / "table.md").read_text()
+    assert text.index("noise figure at 1.5 GHz") < text.index("at 0.7, 1.5 and 2.5 GHz") < text.index("LG noise figure")
     assert main([str(run)]) == 0
-    assert table_lines(capsys.readouterr().out.splitlines())["model error"][0] == "0.12"
+    rows = table_lines(capsys.readouterr().out.splitlines())
+    assert rows["model error"][0] == "0.06"
+    assert rows["BP power"] == ["0.06", "mW", "at", "most", "0.2", "yes"]
 
 
 def test_run_without_model_fails_and_shows_the_rest(run, capsys):
     # as signoff sim leaves a run of trim, op and tone alone
-    drop_lines(run / "spec" / "table.md", "| model against transistors")
+    drop_lines(run / "spec" / "table.md", "| model against transistors, noise figure at 1.5 GHz")
+    drop_lines(run / "spec" / "table.md", "| model against transistors, noise figure at 0.7")
     drop_lines(run / "spec" / "values.csv", "model_nf,")
+    drop_lines(run / "spec" / "values.csv", "model_nf_band,")
     assert main([str(run)]) == 1
     captured = capsys.readouterr()
     rows = table_lines(captured.out.splitlines())
     assert rows["model error"] == ["-", "at", "least", "0,", "at", "most", "0.5", "not", "run"]
-    assert rows["gain"][0] == "23.63" and rows["power"][0] == "20.01"
+    assert rows["gain"][0] == "19.51" and rows["power"][0] == "20.01"
     assert "missing model error (row model_nf, model.nf_error_db): not run" in captured.err
 
 
@@ -78,7 +83,7 @@ def test_row_not_measured_is_missing(run, capsys):
 
 
 def test_missed_row_reads_no(run, capsys):
-    edit(run / "spec" / "values.csv", "power,tt,20.008848", "power,tt,25.5")
+    edit(run / "spec" / "values.csv", "power,tt,20.00892", "power,tt,25.5")
     edit(run / "spec" / "table.md", "| 20.009 | mW | tt | 20.009 | 20.009 | met on the schematic |",
          "| 25.5 | mW | tt | 25.5 | 25.5 | missed on the schematic |")
     assert main([str(run)]) == 0
@@ -88,7 +93,7 @@ def test_missed_row_reads_no(run, capsys):
 def test_core_on_the_schematic(run):
     (run / "netlists" / "lna_core.spice").rename(run / "netlists" / "lna_core.schematic.spice")
     lines, missing = summarise(run)
-    assert lines[-1] == "Netlists: lna_bias, lna_core, lna_dac on the schematic"
+    assert lines[-1] == "Netlists: lna_bias, lna_core, lna_dac, sg13g2_buf_1 on the schematic"
     assert not missing
 
 
@@ -101,7 +106,7 @@ def test_missing_code_is_missing(run, capsys):
 @pytest.mark.parametrize("case, fault", [
     ("no command log", "command.log: cannot read"),
     ("garbled code", r"command.log:1: code is not a number \('eight'\)"),
-    ("garbled value", r"values.csv:2: gain is not a number \('23.6x'\)"),
+    ("garbled value", r"values.csv:2: gain is not a number \('19.5x'\)"),
     ("short line", "values.csv:2: garbled line"),
     ("unknown row", "table.md:3: 'differential gain' is no row"),
     ("no table", "table.md: cannot read"),
@@ -113,11 +118,11 @@ def test_refuses(run, capsys, case, fault):
     if case == "no command log":
         (spec / "trim" / "tt" / "command.log").unlink()
     elif case == "garbled code":
-        edit(spec / "trim" / "tt" / "command.log", "code = 8\n", "code = eight\n")
+        edit(spec / "trim" / "tt" / "command.log", "code = 7\n", "code = eight\n")
     elif case == "garbled value":
-        edit(spec / "values.csv", "gain,tt,23.6284", "gain,tt,23.6x")
+        edit(spec / "values.csv", "gain,tt,19.5061", "gain,tt,19.5x")
     elif case == "short line":
-        edit(spec / "values.csv", "gain,tt,23.6284,dB,schematic", "gain,tt")
+        edit(spec / "values.csv", "gain,tt,19.5061,dB,schematic", "gain,tt")
     elif case == "unknown row":
         edit(spec / "table.md", "| differential voltage gain, least from 0.7 to 2.5 GHz, at the picked code |",
              "| differential gain |")
@@ -126,7 +131,7 @@ def test_refuses(run, capsys, case, fault):
     elif case == "no netlists":
         shutil.rmtree(run / "netlists")
     else:
-        edit(spec / "table.md", "| 23.628 | dB | tt |", "| 23.628 | dB | ss_hot |")
+        edit(spec / "table.md", "| 19.506 | dB | tt |", "| 19.506 | dB | ss_hot |")
     with pytest.raises(RunError, match=fault):
         summarise(run)
     assert main([str(run)]) == 1

@@ -1,3 +1,2 @@
 * lna_dac
-.subckt lna_dac code0 code1 code2 code3 en vbdac vba2 vdd vss
-.ends
+.subckt lna_dac_cell vbdac on_b out vdd

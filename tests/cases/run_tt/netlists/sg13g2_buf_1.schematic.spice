@@ -1,0 +1,2 @@
+* sg13g2_buf_1
+.subckt sg13g2_buf_1 X A VDD VSS
