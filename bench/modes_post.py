@@ -8,7 +8,7 @@ from listen_pair import measure  # noqa: E402
 
 # Timing of bench/modes.inc
 TONE_HZ = 0.7e9
-FIRST, SPACING, END = 130e-9, 1.2e-6, 3730e-9
+FIRST, SPACING, END = 130e-9, 1.0e-6, 3130e-9
 
 
 def main():

@@ -42,14 +42,14 @@ def corner_control():
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def code_curves(folder, code):
+def code_curves(folder, name):
     """Frequencies, and NF, gain, return loss and input R and C of one run (a code, lg_<code> or bp),
     from its AC and noise files."""
-    ac = measure.read_wrdata(folder / f"ac_{code}.txt", ["v(src)", "v(rfin)", "v(outp)", "v(outn)", "i(vin)"])
-    noise = measure.read_wrdata(folder / f"noise_{code}.txt", ["inoise_spectrum"])
+    ac = measure.read_wrdata(folder / f"ac_{name}.txt", ["v(src)", "v(rfin)", "v(outp)", "v(outn)", "i(vin)"])
+    noise = measure.read_wrdata(folder / f"noise_{name}.txt", ["inoise_spectrum"])
     freqs = ac["frequency"]
     if not np.allclose(noise["frequency"], freqs, rtol=1e-9):
-        raise ValueError(f"{folder}: ac_{code}.txt and noise_{code}.txt differ in frequency")
+        raise ValueError(f"{folder}: ac_{name}.txt and noise_{name}.txt differ in frequency")
     zin = ac["v(rfin)"] / ((ac["v(src)"] - ac["v(rfin)"]) / 50.0)
     return freqs, {
         "nf": measure.noise_figure_db(noise["inoise_spectrum"]),

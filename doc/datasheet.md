@@ -141,11 +141,11 @@ Over the ten mismatch samples the step ran from 9.30 to 10.73 dB, and LG's trim 
 
 Bypass has no stability row, since with the amplifier off both ports see a passive network. Its noise figure and its return loss trade against each other through the termination (`doc/failures/bypass-noise-against-match.md`).
 
-At tt, through the register, from the linearity benches of the same run (IIP3 from two tones at 1.50 and 1.52 GHz at two levels, compression from a 1.5 GHz tone stepped by 2 dB from at least 10 dB under it):
+At tt, through the register, from the linearity benches (`signoff sim signoff/listen_pair.toml linearity_hg --corner tt` at commit 74ce117 for high gain, the sign-off run for the others; IIP3 from two tones at 1.50 and 1.52 GHz at two levels, compression from a 1.5 GHz tone stepped by 2 dB from at least 10 dB under it):
 
 | Mode | IIP3 | Limit | IM3 slope | Input 1 dB compression | Limit | Tone levels | Supply power | Limit |
 |---|---|---|---|---|---|---|---|---|
-| High gain | HG_IIP3 | at least -8 dBm (stretch) | HG_SLOPE | HG_P1DB | | -30 and -25 dBm | 20.01 mW (code 15) | at most 24 mW |
+| High gain | -5.05 dBm | at least -8 dBm (stretch) | 2.95 | -14.12 dBm | printed | -30 and -25 dBm | 20.01 mW (code 15) | at most 24 mW |
 | Low gain | -1.17 dBm | at least -2 dBm | 2.96 | -8.96 dBm | at least -14 dBm | -27 and -22 dBm | 22.20 mW (code 15) | at most 24 mW |
 | Bypass | 20.64 dBm | at least 10 dBm | 3.29 | 6.53 dBm | at least -3 dBm | -12 and -7 dBm | 0.060 mW | at most 0.2 mW |
 
