@@ -3,13 +3,13 @@ Crossings of the ranges
 
 The four locked corners pair process, supply, temperature and the passives in the combinations that bound the design: least gain and most noise (ss_hot), least headroom (ss_cold) and most gain and current (ff_cold). The ranges allow other combinations that no locked corner holds. We call them crossings, and before the corners are closed every block's short benches run once at each of them.
 
-``bench/crossings.toml`` includes ``signoff/listen_pair.toml`` and adds one corner per crossing. It lies outside ``signoff/``, so CI never runs it. ``make crossings`` is the one command that runs everything and prints one table (``build/crossings/summary.txt``):
+``bench/crossings.toml`` includes ``signoff/listen_pair.toml`` and adds one corner per crossing. It lies outside ``signoff/``, so CI never runs it. ``make crossings`` is the one command that runs everything and prints one table (``build/crossings/summary.txt``, written by ``bench/crossings_table.py``):
 
-- the trim, stability, start-up and tone benches of the whole amplifier, through ``signoff sim bench/crossings.toml``, four runs at a time,
-- the op bench for M1's current and the supply power,
+- the trim (high gain, low gain at every code, bypass), stability (high and low gain), start-up and tone benches of the whole amplifier, through ``signoff sim bench/crossings.toml``, four runs at a time,
+- the op bench for M1's current and the supply power in each mode,
 - the block benches of ``lna_bias`` (``bench/bias_op.sp``) and ``lna_dac`` (``bench/dac_sweep.sp``), each fed the header that signoff wrote for the same crossing.
 
-Every figure below comes from ``make crossings`` with ``lna_core`` extracted from its drawn layout in the same run, ``lna_bias`` and ``lna_dac`` on the schematic with the estimated wire loads of ``lna``, the 18 nH choke, no mismatch sample and seed 1. ``make crossings`` builds the layout first.
+Every figure below comes from ``make crossings`` at commit 365f198, with ``lna_core`` (its modes included) extracted from its drawn layout in the same run, ``lna_bias`` and ``lna_dac`` on the schematic with the estimated wire loads of ``lna``, the 18 nH choke, no mismatch sample and seed 1. ``make crossings`` builds the layout first.
 
 Crossings
 ---------
@@ -121,101 +121,212 @@ As in every trim run, the code is picked at the tester's condition and held at t
      - at least 14
      - within 10% (aim)
    * - xss_cold_rbcs
-     - 7 (15)
-     - 23.38 (2.5)
-     - 2.32 (0.7)
-     - 10.08 (2.5)
-     - 0.037
-     - 1.331 (10, en low)
-     - 563 (outp)
-     - 25.50
+     - 6 (15)
+     - 19.38 (2.5)
+     - 2.34 (0.7)
+     - 10.31 (2.5)
+     - 0.033
+     - 1.195 (10, en low)
+     - 564 (outp)
+     - 23.35
      - 1.898 (-9.6%)
    * - xff_hot_low
-     - 10 (15)
-     - 22.17 (2.5)
-     - 3.53 (0.7)
-     - 9.94 (2.5)
-     - 0.032
-     - 1.276 (10, en low)
+     - 8 (15)
+     - 17.83 (2.5)
+     - 3.61 (2.5)
+     - 10.22 (2.5)
+     - 0.075
+     - 1.172 (10, en low)
      - 565 (outp)
-     - 24.14
+     - 21.75
      - 1.875 (-1.3%)
    * - xff_hot
-     - 10 (15)
-     - 23.58 (2.5)
-     - 3.38 (0.7)
-     - 9.98 (2.5)
-     - 0.030
-     - 1.277 (10, en low)
-     - 573 (outp)
-     - 25.59
+     - 8 (15)
+     - 19.24 (2.5)
+     - 3.42 (0.7)
+     - 10.26 (2.5)
+     - 0.034
+     - 1.173 (10, en low)
+     - 574 (outp)
+     - 23.18
      - 2.115 (+11.3%)
    * - xff_cold_rbcs
-     - 9 (15)
-     - 25.23 (2.5)
-     - 2.25 (0.7)
-     - 9.58 (2.5)
-     - 0.017
-     - 1.349 (10, en low)
+     - 7 (14)
+     - 21.44 (2.5)
+     - 2.28 (0.7)
+     - 9.79 (2.5)
+     - 0.013
+     - 1.210 (10, en low)
      - 479 (outp)
-     - 27.00
+     - 25.03
      - 2.285 (+8.8%)
    * - xtt_rbcs_cbcs
-     - 8 (15)
-     - 22.96 (2.5)
-     - 2.99 (0.7)
-     - 10.23 (2.5)
-     - 0.050
-     - 1.346 (10, en low)
-     - 454 (outp)
-     - 24.77
+     - 7 (15)
+     - 19.12 (2.5)
+     - 3.01 (0.7)
+     - 10.46 (2.5)
+     - 0.048
+     - 1.206 (10, en low)
+     - not measured
+     - 22.75
      - 2.037 (+1.8%)
    * - xtt_rwcs_cwcs
-     - 7 (15)
-     - 24.02 (2.5)
-     - 2.68 (0.7)
-     - 9.77 (2.5)
+     - 6 (15)
+     - 19.64 (2.5)
+     - 2.71 (2.5)
+     - 10.07 (2.5)
      - 0.041
-     - 1.267 (10, en low)
-     - 710 (outp)
-     - 26.46
+     - 1.164 (10, en low)
+     - 711 (outp)
+     - 23.98
      - 1.983 (-0.8%)
    * - xtt_rbcs_cwcs
-     - 7 (15)
-     - 22.91 (2.5)
-     - 2.89 (0.7)
-     - 10.12 (2.5)
-     - 0.051
-     - 1.330 (10, en low)
-     - 543 (outp)
-     - 24.98
+     - 6 (15)
+     - 18.98 (2.5)
+     - 2.92 (2.5)
+     - 10.35 (2.5)
+     - 0.059
+     - 1.194 (10, en low)
+     - not measured
+     - 22.88
      - 2.037 (+1.8%)
    * - xtt_rwcs_cbcs
-     - 9 (15)
-     - 24.19 (2.5)
-     - 2.77 (0.7)
-     - 9.88 (2.5)
-     - 0.032
-     - 1.279 (10, en low)
+     - 7 (15)
+     - 19.80 (2.5)
+     - 2.80 (0.7)
+     - 10.18 (2.5)
+     - 0.034
+     - 1.174 (10, en low)
      - 593 (outp)
-     - 26.27
+     - 23.88
      - 1.983 (-0.8%)
 
-Every row of the specification holds at every crossing. The crossings come closest to the limits with these figures:
+Every row of the specification holds at every crossing where it was measured. The start-up bench did not finish in 30 minutes at xtt_rbcs_cbcs and xtt_rbcs_cwcs, where a node of the output shunts with no DC path holds ngspice to steps of about 55 ps once the amplifier has settled (``doc/failures/output-shunt-floating-node.md``). Those two cases stand on the pending list (``x_startup_rbcs``). The crossings come closest to the limits with these figures:
 
-- gain 22.17 dB and NF 3.53 dB at xff_hot_low, at 2.5 and 0.7 GHz,
-- return loss 9.58 dB at xff_cold_rbcs (2.5 GHz),
-- mu 1.267 at xtt_rwcs_cwcs (10 GHz, en low),
-- penalty 0.051 dB at xtt_rbcs_cwcs,
-- start-up 710 ns at xtt_rwcs_cwcs (outp).
+- gain 17.83 dB and NF 3.61 dB at xff_hot_low, both at 2.5 GHz,
+- return loss 9.79 dB at xff_cold_rbcs (2.5 GHz),
+- mu 1.164 at xtt_rwcs_cwcs (10 GHz, en low),
+- penalty 0.075 dB at xff_hot_low,
+- start-up 711 ns at xtt_rwcs_cwcs (outp).
 
-None of these is worse than the worst of the locked corners in ``signoff run signoff/listen_pair.toml`` on the same extracted core (gain 20.31 dB and NF 3.84 dB at ss_hot, return loss 9.28 dB at ff_cold, penalty 0.090 dB, start-up 739 ns), and mu matches their least (1.268 at ss_cold) to 0.001. The crossing with the least Rin, xff_cold_rbcs, keeps 9.58 dB of return loss, so ff_cold with res wcs stays the corner that bounds that row. The tt-only stretch row nf_typical, which ``signoff sim`` also prints at each crossing, reads 3.53 dB at xff_hot_low, and it binds at tt alone.
+The gain at xff_hot_low is 1.65 dB over that of ss_hot in ``signoff run signoff/listen_pair.toml`` on the same extracted core (16.18 dB), and so is every other figure against the worst of the locked corners (NF 4.03 dB at ss_hot, return loss 9.56 dB at ff_cold, penalty 0.161 dB, start-up 739 ns), while mu comes within 0.001 of their least (1.164 at ss_cold). The crossing with the least Rin, xff_cold_rbcs, keeps 9.79 dB of return loss, so ff_cold with res wcs stays the corner that bounds that row. The tt-only stretch row nf_typical, which ``signoff sim`` also prints at each crossing, reads 3.61 dB at xff_hot_low, and it binds at tt alone.
 
-The trim picks codes 7 to 10, inside the aim of 1 to 14. At every crossing code 15 gives the least NF, and the picked code costs at most 0.051 dB against it.
+The trim picks codes 6 to 8, inside the aim of 1 to 14. At every crossing but xff_cold_rbcs (code 14) code 15 gives the least NF, and the picked code costs at most 0.075 dB against it.
 
 M1's current ranges from -9.6% (xss_cold_rbcs) to +11.3% (xff_hot) of 40 times iref, so xff_hot misses the 10% aim on the high side, as ss_cold (-11.5% in ``make branches``) misses it on the low side. Both come from the drain voltage of M1 against that of its replica, as given under R7 in ``doc/design_review.rst``.
 
 The supply power at code 15 ranges from 16.78 mW (xff_hot_low) to 25.15 mW (xff_cold_rbcs), and from 19.64 to 20.38 mW at the typical crossings. The power row binds at tt alone, so the figure over 24 mW at xff_cold_rbcs only informs.
+
+Modes
+-----
+
+The same runs give the low-gain and bypass figures, since the trim bench measures LG at every code and BP once, and the stability bench covers LG at every code. LG is held at the code picked in high gain. Power is at code 15, from the op bench, in each mode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - LG step, least and most (dB)
+     - LG NF (dB)
+     - LG return loss (dB)
+     - LG trim penalty (dB)
+     - LG mu
+     - BP gain (dB)
+     - BP NF (dB)
+     - BP return loss (dB)
+     - Power HG, LG, BP (mW)
+   * - Limit
+     - 8 to 14
+     - at most 8
+     - at least 8
+     - at most 0.3
+     - above 1
+     - at least -6
+     - at most 10
+     - at least 8
+     - HG and LG at most 24, BP at most 0.2 (tt)
+   * - xss_cold_rbcs
+     - 9.52, 10.67
+     - 5.00
+     - 12.37
+     - 0.281
+     - 1.485
+     - -3.64
+     - 8.22
+     - 9.50
+     - 17.06, 18.51, 0.057
+   * - xff_hot_low
+     - 8.93, 9.96
+     - 6.76
+     - 12.68
+     - 0.216
+     - 1.413
+     - -3.59
+     - 9.21
+     - 8.95
+     - 16.78, 19.09, 0.055
+   * - xff_hot
+     - 9.30, 10.33
+     - 6.44
+     - 12.74
+     - 0.204
+     - 1.409
+     - -3.13
+     - 8.51
+     - 8.67
+     - 23.10, 26.08, 0.068
+   * - xff_cold_rbcs
+     - 9.34, 10.55
+     - 4.63
+     - 11.94
+     - 0.117
+     - 1.496
+     - -2.94
+     - 6.73
+     - 8.99
+     - 25.15, 27.53, 0.070
+   * - xtt_rbcs_cbcs
+     - 9.13, 10.30
+     - 6.00
+     - 12.80
+     - 0.267
+     - 1.493
+     - -3.39
+     - 8.67
+     - 9.39
+     - 20.38, 22.37, 0.060
+   * - xtt_rwcs_cwcs
+     - 9.76, 10.79
+     - 5.47
+     - 12.29
+     - 0.275
+     - 1.408
+     - -2.97
+     - 7.95
+     - 8.52
+     - 19.64, 22.03, 0.060
+   * - xtt_rbcs_cwcs
+     - 9.72, 11.01
+     - 6.09
+     - 12.61
+     - 0.328
+     - 1.491
+     - -3.27
+     - 8.51
+     - 9.22
+     - 20.38, 22.37, 0.060
+   * - xtt_rwcs_cbcs
+     - 9.09, 10.06
+     - 5.40
+     - 12.48
+     - 0.222
+     - 1.411
+     - -3.08
+     - 8.04
+     - 8.67
+     - 19.64, 22.03, 0.060
+
+Every mode row holds at every crossing but the LG trim penalty, which reads 0.328 dB at xtt_rbcs_cwcs, as it misses at ss_hot and over the mismatch samples (``doc/failures/low-gain-trim-penalty.md``). The step stays between 8.93 dB (xff_hot_low) and 11.01 dB (xtt_rbcs_cwcs), and LG's NF reaches 6.76 dB at xff_hot_low. The bypass noise figure, which misses at ss_hot, holds at every crossing (9.21 dB at most, xff_hot_low), and the bypass return loss comes closest at xtt_rwcs_cwcs (8.52 dB). LG power reaches 27.53 mW at xff_cold_rbcs, which, like HG's 25.15 mW there, only informs.
 
 Bias and DAC
 ------------

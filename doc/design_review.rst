@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reviewers who saw only the requirements and the plan, and its layout, model and logic sections were reviewed again once the whole amplifier met its rows on the schematic. Each finding below is a failing case worked through by hand, with the fix taken into the plan and the test or run that now covers it. R1 to R7 come from the first review, R8 to R12 and the cases C1 and C2 from the second, and R13 to R16 from the review of the low-gain and bypass modes. The state column says what the design shows today. Unless a line names another run, every figure in it comes from ``signoff run signoff/listen_pair.toml`` with ``lna_core`` extracted from its drawn layout in the same run, ``lna_bias`` and ``lna_dac`` on the schematic, the 18 nH choke, all four corners and ten mismatch samples at tt.
+The plan was reviewed before any design work, by reviewers who saw only the requirements and the plan, and its layout, model and logic sections were reviewed again once the whole amplifier met its rows on the schematic. Each finding below is a failing case worked through by hand, with the fix taken into the plan and the test or run that now covers it. R1 to R7 come from the first review, R8 to R12 and the cases C1 and C2 from the second, and R13 to R16 from the review of the low-gain and bypass modes. The state column says what the design shows today. Unless a line names another run, every figure in it comes from ``signoff run signoff/listen_pair.toml`` at commit 7f5ef9a (for R1 to R3, R5 and R13 to R16; the other rows keep the run of their own review) with ``lna_core`` extracted from its drawn layout in the same run, ``lna_bias`` and ``lna_dac`` on the schematic, the 18 nH choke, all four corners and ten mismatch samples at tt.
 
 Findings
 --------
@@ -321,7 +321,7 @@ Noise figure and return loss stay inside their budgets. The gain loses 0.12 to 0
 Cost of the mode switches to high gain (R14)
 --------------------------------------------
 
-Each corner before and after the LG and BP devices were drawn into the core, at the code that the trim picks. Before is ``signoff sim signoff/listen_pair.toml trim`` at the four corners at commit 4757f1a, the core without its modes, extracted. After is the sign-off run of the core with its modes, also extracted. Gain and return loss are the least and NF the most from 0.7 to 2.5 GHz. Every gain lies at 2.5 GHz, and so does every return loss; the NF lies at 0.7 GHz except at ss_hot after, where it lies at 2.5 GHz. The input capacitance is net of the choke, at 0.7 and 2.5 GHz.
+Each corner before and after the LG and BP devices were drawn into the core, at the code that the trim picks. Before is ``signoff sim signoff/listen_pair.toml trim`` at the four corners at commit 4757f1a, the core without its modes, extracted. After is ``signoff run signoff/listen_pair.toml`` at commit 7f5ef9a, the core with its modes, also extracted. Gain and return loss are the least and NF the most from 0.7 to 2.5 GHz. Every gain lies at 2.5 GHz, and so does every return loss; the NF lies at 0.7 GHz except at ss_hot after, where it lies at 2.5 GHz. The input capacitance is net of the choke, at 0.7 and 2.5 GHz.
 
 .. list-table::
    :header-rows: 1

@@ -69,9 +69,9 @@ The project's own rows, of the model across the band and of the two modes:
 | BP return loss | at least 8 dB | 8.34 dB | ff_cold |
 | BP IIP3, BP input 1 dB compression | at least 10, -3 dBm | 20.64, 6.53 dBm | tt |
 | BP supply power, the 50 uA reference included | at most 0.2 mW | 0.060 mW | tt |
-| Settling after a mode change, to 1% | at most 1000 ns | SETTLE_WORST | SETTLE_WHERE |
+| Settling after a mode change, to 1% (HG to LG, LG to HG, HG to BP, BP to HG) | at most 1000 ns | 599 ns, BP to HG | ss_cold |
 
-The trim picked codes 5 to 8 at the four corners and 3 to 11 over the mismatch samples. The mode switches take about 4 dB of HG gain at 2.5 GHz, an aim of the design review that is missed, as `doc/design_review.rst` shows (R14). The crossings of the ranges are in `doc/crossings.rst`, and the figures before and after extraction in `doc/design_review.rst`. Rows and aims that are not met are listed, with their reasons, in `signoff/pending`, which `make test` prints.
+The settling figures come from `signoff sim signoff/listen_pair.toml modes_lg modes_bp` at the four corners with the decks of commit 337aee8, since those decks were shortened after the sign-off run. The trim picked codes 5 to 8 at the four corners and 3 to 11 over the mismatch samples. The mode switches take about 4 dB of HG gain at 2.5 GHz, an aim of the design review that is missed, as `doc/design_review.rst` shows (R14). The crossings of the ranges are in `doc/crossings.rst`, and the figures before and after extraction in `doc/design_review.rst`. Rows and aims that are not met are listed, with their reasons, in `signoff/pending`, which `make test` prints.
 
 ## Layout
 

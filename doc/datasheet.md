@@ -151,11 +151,14 @@ At tt, through the register, from the linearity benches (`signoff sim signoff/li
 
 Low gain draws 2.2 mW more than high gain, because the shunts raise d1 and d2 and M2's output conductance then passes more current. The bypass power is the bench's 50 uA reference, which the bias block clamps to vss while it is off.
 
-A tone at 0.7 GHz runs through writes of HG, the other mode and HG again, 1.2 us apart, and the output amplitude is taken over each period:
+A -40 dBm tone at 0.7 GHz runs through writes of HG, the other mode and HG again, 1 us apart, and the output amplitude is taken over each period. The figures come from `signoff sim signoff/listen_pair.toml modes_lg modes_bp` at the four corners with the decks of commit 337aee8. Leaving bypass takes longest, since the whole bias starts again:
 
-| Write | Settling to 1% | Limit | tt | ss_hot | ss_cold | ff_cold |
+| Write | Settling to 1% of | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-SETTLE_ROWS
+| HG to LG | tone amplitude | at most 1000 ns | 252 ns | 252 ns | 303 ns | 257 ns |
+| LG to HG | tone amplitude | at most 1000 ns | 300 ns | 269 ns | 367 ns | 328 ns |
+| HG to BP | tone amplitude | at most 1000 ns | 73 ns | 75 ns | 74 ns | 75 ns |
+| BP to HG | tone amplitude | at most 1000 ns | 487 ns | 457 ns | 599 ns | 506 ns |
 
 ## Trim procedure
 
