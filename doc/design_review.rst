@@ -39,7 +39,7 @@ Findings
      - medium
      - M2 biased from its replica at M1's current density (one 4 um finger, 1 : 4); a fixed leg of 11 units plus 1-2-4-8.
      - The trim bench prints the picked code at every corner and sample; trim_penalty and trim_mismatch rows.
-     - Met: picks 7 to 10 at the corners, 7 to 10 at the crossings and 4 to 13 over the samples, never 0 or 15; penalty at most 0.090 dB. The DAC's own range is in ``doc/failures/dac-linear-range.md``.
+     - Met: picks 5 to 8 at the corners, 6 to 8 at the crossings and 3 to 11 over the samples, never 0 or 15; penalty at most 0.161 dB (ss_hot). Before the mode switches the picks were 7 to 10 at the corners and 4 to 13 over the samples. The DAC's own range is in ``doc/failures/dac-linear-range.md``.
    * - R5
      - The recombination equations lost their signs, so a model written to them predicts almost no gain.
      - medium
@@ -51,7 +51,7 @@ Findings
      - medium
      - ``lna_top`` with ``lna_ctrl`` in Icarus; every write carries en and code; the trim refuses an amplifier that is off.
      - ``tests/test_trim.py`` (sweep_off must fail); the logic bench; whole-circuit runs through lna_top.
-     - Met: the tone and op benches run through ``lna_top``, with ``lna_ctrl`` in Icarus through d_cosim and the kit's buffers in transistor form on en and the code. They reset it and write en and the code once, so the function, function_tt and power rows see it act at every corner. In scratch runs of the tone bench at tt a write of code 1 in place of 8 read 24.95 dB against 25.71 dB, and reset with no write left the amplifier off at -50 dB. The register's bench writes and reads back all 32 values.
+     - Met: the tone and op benches run through ``lna_top``, with ``lna_ctrl`` in Icarus through d_cosim and the kit's buffers in transistor form on en and the code. They reset it and write en and the code once, so the function, function_tt and power rows see it act at every corner. In scratch runs of the tone bench at tt a write of code 1 in place of 8 read 24.95 dB against 25.71 dB, and reset with no write left the amplifier off at -50 dB. The register's bench writes and reads back all 128 values of the seven-bit register, and the linearity and mode-change benches write the mode through it too.
    * - R7
      - A fixed 3.7 kohm across the coil gave Q = 21 at 0.7 GHz and 6 at 2.5 GHz. The coil's DC drop shifts M1's current.
      - medium
