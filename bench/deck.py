@@ -23,7 +23,7 @@ IREF vdd ibias {{iref}}
 VEN en 0 {{amp_en*vdd}}
 VLG lg_n 0 {{lg_n*vdd}}
 VBP bp 0 {{bp*vdd}}
-VBPN bp_n 0 {{(1-bp)*vdd}}
+VLGH lg 0 {{(1-lg_n)*vdd}}
 VC0 code0 0 {{c0*vdd}}
 VC1 code1 0 {{c1*vdd}}
 VC2 code2 0 {{c2*vdd}}
@@ -33,7 +33,7 @@ VS src 0 dc 0 ac 1 sin(0 {SOURCE_PEAK} {tone_hz})
 RS src rfin 50 noisy=0
 XCHOKE rfin 0 lna_choke
 VIN rfin pin 0
-XDUT pin outp outn ibias en code0 code1 code2 code3 lg_n bp_n bp vdd 0 lna
+XDUT pin outp outn ibias en code0 code1 code2 code3 lg_n lg bp vdd 0 lna
 XMIX outp outn 0 mixer_load
 """
 

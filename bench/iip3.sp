@@ -13,14 +13,14 @@ VC2 code2 0 0
 VC3 code3 0 {vdd}
 VLG lg_n 0 {vdd}
 VBP bp 0 0
-VBPN bp_n 0 {vdd}
+VLGH lg 0 0
 
 * TWO TONES IN SERIES, PEAK OPEN CIRCUIT EACH
 VS1 src1 0 dc 0 sin(0 {tone_peak} 1.50g)
 VS2 src src1 dc 0 sin(0 {tone_peak} 1.52g)
 RS src rfin 50
 XCHOKE rfin 0 lna_choke
-XDUT rfin outp outn ibias en code0 code1 code2 code3 lg_n bp_n bp vdd 0 lna
+XDUT rfin outp outn ibias en code0 code1 code2 code3 lg_n lg bp vdd 0 lna
 XMIX outp outn 0 mixer_load
 
 * -30 DBM, THEN -25 DBM

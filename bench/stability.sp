@@ -12,12 +12,12 @@ VC2 code2 0 {c2*vdd}
 VC3 code3 0 {c3*vdd}
 VLG lg_n 0 {(1-low)*vdd}
 VBP bp 0 0
-VBPN bp_n 0 {vdd}
+VLGH lg 0 {low*vdd}
 
 * TWO PORTS, OPEN, DRIVEN BY UNIT AC CURRENTS
 * Port 1 is rfin with the choke, port 2 is outp less outn with the mixer in place.
 XCHOKE rfin 0 lna_choke
-XDUT rfin outp outn ibias en code0 code1 code2 code3 lg_n bp_n bp vdd 0 lna
+XDUT rfin outp outn ibias en code0 code1 code2 code3 lg_n lg bp vdd 0 lna
 XMIX outp outn 0 mixer_load
 I1 0 rfin dc 0 ac {port1}
 I2 outn outp dc 0 ac {port2}

@@ -12,12 +12,12 @@ VC2 code2 0 0
 VC3 code3 0 pwl(0 0 1u {vdd})
 VLG lg_n 0 pwl(0 0 1u {vdd})
 VBP bp 0 0
-VBPN bp_n 0 pwl(0 0 1u {vdd})
+VLGH lg 0 0
 
 VS src 0 0
 RS src rfin 50
 XCHOKE rfin 0 lna_choke
-XDUT rfin outp outn ibias en code0 code1 code2 code3 lg_n bp_n bp vdd 0 lna
+XDUT rfin outp outn ibias en code0 code1 code2 code3 lg_n lg bp vdd 0 lna
 XMIX outp outn 0 mixer_load
 
 .control

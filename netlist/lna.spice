@@ -1,7 +1,7 @@
-.subckt lna rfin outp outn ibias en code0 code1 code2 code3 lg_n bp_n bp vdd vss
+.subckt lna rfin outp outn ibias en code0 code1 code2 code3 lg_n lg bp vdd vss
 XBIAS ibias en vbcg vbcs vba1 vbdac vdd vss lna_bias
 XDAC code0 code1 code2 code3 en vbdac vba2 vdd vss lna_dac
-XCORE rfin outp outn vbcg vbcs vba1 vba2 lg_n bp_n bp vdd vss lna_core
+XCORE rfin outp outn vbcg vbcs vba1 vba2 lg_n lg bp vdd vss lna_core
 
 * WIRE LOADS BETWEEN BLOCKS (ESTIMATES, FOLLOW THE CAP CORNER)
 XCWVBCG vbcg vss cparasitic c=5f

@@ -1,4 +1,4 @@
-.subckt lna_core rfin outp outn vbcg vbcs vba1 vba2 lg_n bp_n bp vdd vss
+.subckt lna_core rfin outp outn vbcg vbcs vba1 vba2 lg_n lg bp vdd vss
 
 * COMMON-GATE PATH
 * M1 and M2 share one unit finger (4u x 0.13u) at 100 uA a finger, so gm1/gm2 tracks 1 : 4
@@ -38,42 +38,58 @@ XM4 outp g4 vss vss sg13_lv_nmos w=112u l=0.13u ng=28  ; A2, 28 times the DAC cu
 XR4 vdd outp vss rppd w=6u l=3.8u b=0                  ; about 170 ohm
 
 * LOW-GAIN SHUNTS
-* Each load gets a shunt to vdd through a PMOS switch, on when lg_n is low. The first stage takes
-* most of the step, since A1 and A2's gate swing sets IIP3 in HG. The d2 shunt is the d1 shunt
-* scaled five times in switch width and four in resistor width, so the node impedances of
-* d1 and d2 fall by one ratio and the code picked in HG still balances the paths.
-XMLG1 lg1 lg_n vdd vdd sg13_lv_pmos w=80u l=0.13u ng=20    ; 25 ohm on, about a fifth of the shunt, so the step holds over corners
-XRLG1 lg1 d1 vss rppd w=3.5u l=1u b=0                        ; 94 ohm, d1 node from about 260 to 95 ohm, enough off the first stage for IIP3
-XMLG2 lg2 lg_n vdd vdd sg13_lv_pmos w=400u l=0.13u ng=100  ; five times XMLG1
+* Each path load gets a shunt to vdd through a PMOS switch, on when lg_n is low. The first stage
+* takes most of the step, since A1 and A2's gate swing sets IIP3 in HG. The d2 shunt is the d1
+* shunt scaled five times in switch width and four in resistor width, so the node impedances of
+* d1 and d2 fall by one ratio and the code picked in HG still balances the paths. The switches
+* use 8 um fingers: they carry no RF gain, and half the fingers halve their cost in simulation.
+XMLG1 lg1 lg_n vdd vdd sg13_lv_pmos w=80u l=0.13u ng=10    ; 25 ohm on, about a fifth of the shunt, so the step holds over corners
+XRLG1 lg1 d1 vss rppd w=3.5u l=1u b=0                       ; 94 ohm, d1 node from about 260 to 95 ohm, enough off the first stage for IIP3
+XMLG2 lg2 lg_n vdd vdd sg13_lv_pmos w=400u l=0.13u ng=50   ; five times XMLG1
 XRLG2 lg2 d2 vss rppd w=14u l=1u b=0                       ; 24 ohm, trimmed for the HG code's balance in LG
 * The output shunts reach outn and outp through a series MIM, so they shunt less at 0.7 GHz,
-* where the HG gain is highest, and the step stays flat across the band. They carry no DC.
-XMLG3 lg3 lg_n vdd vdd sg13_lv_pmos w=80u l=0.13u ng=20    ; matched pair with XMLG4
+* where the HG gain is highest, and the step stays flat across the band. They carry no DC, so
+* each closes to vss through an NMOS on lg, at a third of a PMOS's width for the same resistance.
+* Off, lg3 and lg4 follow the outputs through the MIM; each is held at vdd, where its NMOS stays
+* off at the full swing.
+XMLG3 lg3 lg vss vss sg13_lv_nmos w=32u l=0.13u ng=4       ; matched pair with XMLG4, about 25 ohm on
 XRLG3 lg3 lg3c vss rppd w=8u l=0.5u b=0                    ; 25 ohm, the MIM sets the shunt: A1 and A2 lose 3 dB at 2.5 GHz
 XCLG3 outn lg3c cap_cmim w=24u l=24u                       ; 0.88 pF, 260 ohm at 0.7 GHz and 72 ohm at 2.5 GHz; bottom plate away from outn
-XMLG4 lg4 lg_n vdd vdd sg13_lv_pmos w=80u l=0.13u ng=20
+XRLH3 lg3 vdd vss rppd w=0.5u l=57.4u b=0                  ; 30 kohm hold, 0.04 dB of HG gain, 0.12 us to settle after LG
+XMLG4 lg4 lg vss vss sg13_lv_nmos w=32u l=0.13u ng=4
 XRLG4 lg4 lg4c vss rppd w=8u l=0.5u b=0
 XCLG4 outp lg4c cap_cmim w=24u l=24u
+XRLH4 lg4 vdd vss rppd w=0.5u l=57.4u b=0
 
 * BYPASS
-* rfin, NMOS, bpb, Cbp, bpc, PMOS, outp, with the amplifier off. The NMOS is the one device on
-* rfin, and its gate has the full supply, since rfin sits at 0 V through the choke.
+* rfin, NMOS, bpb, NMOS, bpc, Cbp, outp, with the amplifier off. Both switches are NMOS whose
+* channels sit near 0 V in BP, so each has the full gate drive. XMBN is the one device on rfin.
 XMBN rfin bp bpb vss sg13_lv_nmos w=56u l=0.13u ng=14      ; 11 ohm on; off, about 35 fF on rfin
-XRBT bpb vss vss rppd w=4u l=0.73u b=0                     ; 65 ohm termination: with the capacitive path onward, return loss holds 8 dB at ff_cold
-XCBP1 bpc bpb cap_cmim w=25.6u l=25.6u                     ; 8 pF in eight units, 28 ohm at 0.7 GHz where the BP noise figure is worst
-XCBP2 bpc bpb cap_cmim w=25.6u l=25.6u
-XCBP3 bpc bpb cap_cmim w=25.6u l=25.6u
-XCBP4 bpc bpb cap_cmim w=25.6u l=25.6u
-XCBP5 bpc bpb cap_cmim w=25.6u l=25.6u
-XCBP6 bpc bpb cap_cmim w=25.6u l=25.6u
-XCBP7 bpc bpb cap_cmim w=25.6u l=25.6u
-XCBP8 bpc bpb cap_cmim w=25.6u l=25.6u
-XRBC bpc vdd vss rppd w=0.5u l=19u b=0                     ; 10 kohm holds bpc at vdd: full drive in BP, off in HG and LG
-XMBP outp bp_n bpc vdd sg13_lv_pmos w=320u l=0.13u ng=80   ; 6 ohm on, its noise and XMBPN's set the BP noise figure at ss_hot
-* outn's twin closes outn straight onto vdd, an AC ground through its on resistance alone, so R3
-* and the mixer's n side put no noise on the output with no signal against it. A MIM in series,
-* as on the outp side, would add its reactance to that impedance. Off, it loads outn as XMBP
-* loads outp.
-XMBPN outn bp_n vdd vdd sg13_lv_pmos w=320u l=0.13u ng=80
+XRBT bpb vss vss rppd w=4u l=1.6u b=0                      ; 121 ohm termination: BP noise figure under 10 dB at ss_hot, return loss over 8 dB at ss_cold
+XMBS bpb bp bpc vss sg13_lv_nmos w=64u l=0.13u ng=8        ; about 6 ohm on; bpc on the four inner shared drains, the least junction on outp's side
+XCBP1 outp bpc cap_cmim w=25.6u l=25.6u                    ; 6 pF in six units, top plates on outp: 38 ohm at 0.7 GHz, where the BP noise figure is worst
+XCBP2 outp bpc cap_cmim w=25.6u l=25.6u
+XCBP3 outp bpc cap_cmim w=25.6u l=25.6u
+XCBP4 outp bpc cap_cmim w=25.6u l=25.6u
+XCBP5 outp bpc cap_cmim w=25.6u l=25.6u
+XCBP6 outp bpc cap_cmim w=25.6u l=25.6u
+* outn's twin closes outn to vss through its own Cbp, so in BP outn sits at a few tens of ohms
+* and R3 and the mixer's n side put little noise on the output, and in HG and LG outn carries
+* the same off capacitance as outp.
+XMBG bpcn bp vss vss sg13_lv_nmos w=64u l=0.13u ng=8       ; twin of XMBS, bpcn on the inner drains
+XCBN1 outn bpcn cap_cmim w=25.6u l=25.6u                   ; twin of Cbp
+XCBN2 outn bpcn cap_cmim w=25.6u l=25.6u
+XCBN3 outn bpcn cap_cmim w=25.6u l=25.6u
+XCBN4 outn bpcn cap_cmim w=25.6u l=25.6u
+XCBN5 outn bpcn cap_cmim w=25.6u l=25.6u
+XCBN6 outn bpcn cap_cmim w=25.6u l=25.6u
+* In HG and LG bpc and bpcn follow the outputs through Cbp, so each is held at vdd, where its off
+* NMOS sits at Vgs = -1.2 V with room for the swing. The PMOS opens the hold in BP, which then draws
+* no current. Through Cbp the hold sits across the output in HG, so it is weak, yet it moves Cbp's
+* voltage by 1.7 V within the settling time after a write that leaves BP.
+XRHP bpc hpc vss rppd w=0.5u l=28.6u b=0                   ; 15 kohm, sets the hold against the PMOS's spread: 0.44 us after BP, 0.09 dB of HG gain
+XMHP hpc bp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1         ; about 1 kohm on, small against the resistor at every corner
+XRHN bpcn hpcn vss rppd w=0.5u l=28.6u b=0                 ; twin of XRHP
+XMHN hpcn bp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 .ends lna_core

@@ -8,6 +8,7 @@ module lna_ctrl (
     input  logic [6:0] wdata,   // {mode[1:0], en, code[3:0]}
     output logic       amp_en,
     output logic       lg_n,
+    output logic       lg,
     output logic       bp_n,
     output logic       bp,
     output logic [3:0] code,
@@ -35,7 +36,8 @@ module lna_ctrl (
     // MODE DECODE
     // 00 high gain, 01 low gain, 10 and 11 bypass
     assign amp_en = en & ~mode[1];
-    assign lg_n = ~(en & (mode == 2'b01));
+    assign lg = en & (mode == 2'b01);
+    assign lg_n = ~lg;
     assign bp = en & mode[1];
     assign bp_n = ~bp;
 

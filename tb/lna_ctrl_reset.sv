@@ -11,6 +11,7 @@ module lna_ctrl_reset;
     logic [6:0] wdata = 7'bx;
     logic       amp_en;
     logic       lg_n;
+    logic       lg;
     logic       bp_n;
     logic       bp;
     logic [3:0] code;
@@ -32,10 +33,10 @@ module lna_ctrl_reset;
     task automatic sample(input string event_name);
         samples++;
         // Icarus 13 gives $isunknown of a concatenation as 1 even when every bit is known
-        if ((^{amp_en, lg_n, bp_n, bp, code, rdata}) === 1'bx) begin
+        if ((^{amp_en, lg_n, lg, bp_n, bp, code, rdata}) === 1'bx) begin
             unknown_outputs++;
-            $display("UNKNOWN %0t after %s: amp_en %b lg_n %b bp_n %b bp %b code %b rdata %b",
-                     $time, event_name, amp_en, lg_n, bp_n, bp, code, rdata);
+            $display("UNKNOWN %0t after %s: amp_en %b lg_n %b lg %b bp_n %b bp %b code %b rdata %b",
+                     $time, event_name, amp_en, lg_n, lg, bp_n, bp, code, rdata);
         end
     endtask
 

@@ -16,6 +16,7 @@ module lna_ctrl_tb;
     logic [6:0] wdata = 7'b0;
     logic       amp_en;
     logic       lg_n;
+    logic       lg;
     logic       bp_n;
     logic       bp;
     logic [3:0] code;
@@ -34,26 +35,26 @@ module lna_ctrl_tb;
         $fatal(1, "watchdog: the sequence did not finish in 1000 clocks");
     end
 
-    // Expected {amp_en, lg_n, bp_n, bp}, written out as a table rather than from the RTL's expressions
-    function automatic logic [3:0] decoded(input logic [6:0] value);
+    // Expected {amp_en, lg_n, lg, bp_n, bp}, written out as a table rather than from the RTL's expressions
+    function automatic logic [4:0] decoded(input logic [6:0] value);
         if (!value[4])
-            return 4'b0110;                     // off
+            return 5'b01010;                    // off
         case (value[6:5])
-            2'b00:        return 4'b1110;       // high gain
-            2'b01:        return 4'b1010;       // low gain
-            2'b10, 2'b11: return 4'b0101;       // bypass
+            2'b00:        return 5'b11010;      // high gain
+            2'b01:        return 5'b10110;      // low gain
+            2'b10, 2'b11: return 5'b01001;      // bypass
         endcase
     endfunction
 
     task automatic check(input logic [6:0] expected, input string step);
-        logic [3:0] lines;
+        logic [4:0] lines;
 
         lines = decoded(expected);
         checks++;
-        if (rdata !== expected || code !== expected[3:0] || {amp_en, lg_n, bp_n, bp} !== lines) begin
+        if (rdata !== expected || code !== expected[3:0] || {amp_en, lg_n, lg, bp_n, bp} !== lines) begin
             failures++;
-            $display("FAIL %0t %s: amp_en %b lg_n %b bp_n %b bp %b code %0d rdata %b, expected rdata %b lines %b",
-                     $time, step, amp_en, lg_n, bp_n, bp, code, rdata, expected, lines);
+            $display("FAIL %0t %s: amp_en %b lg_n %b lg %b bp_n %b bp %b code %0d rdata %b, expected rdata %b lines %b",
+                     $time, step, amp_en, lg_n, lg, bp_n, bp, code, rdata, expected, lines);
         end
     endtask
 
