@@ -233,7 +233,9 @@ proc pmos_switch {device cx source bus leads risers} {
         via 3 $a [expr {$band_y + 0.5}] $b [expr {$band_y + 1.6}]
     }
 
-    # source pads up to a Metal5 bar, and on to TopMetal1 for vdd
+    # source pads up to a Metal5 bar, and on to TopMetal1 for vdd. A narrow device whose lead
+    # leaves no room on the regular pitch gets one pad, as far from the lead as the bar allows.
+    set pads 0
     for {set x [expr {$cx - $half + 0.6}]} {$x < $cx + $half - 0.5} {set x [expr {$x + 2.0}]} {
         set clear 1
         foreach other [concat $leads $risers] {
@@ -241,11 +243,24 @@ proc pmos_switch {device cx source bus leads risers} {
         }
         if {$clear} {
             stack 3 5 [expr {$x - 0.5}] [expr {$band_y - 1.5}] [expr {$x + 0.5}] [expr {$band_y - 0.5}]
+            incr pads
         }
+    }
+    if {!$pads && $source eq "vdd"} {
+        set best {}
+        set room 0.0
+        for {set x [expr {$cx - $half + 0.2}]} {$x <= $cx + $half - 0.2 + 1e-6} {set x [expr {$x + 0.05}]} {
+            set gap 1000.0
+            foreach other [concat $leads $risers] {set gap [expr {min($gap, abs($x - $other))}]}
+            if {$gap > $room} {set room $gap; set best $x}
+        }
+        if {$room < 1.4} {error "$device: no room for a source pad clear of its leads"}
+        stack 3 5 [expr {$best - 0.5}] [expr {$band_y - 1.5}] [expr {$best + 0.5}] [expr {$band_y - 0.5}]
     }
     rect m5 $x1 [expr {$band_y - 1.55}] $x2 [expr {$band_y - 0.45}]
     if {$source eq "vdd"} {
-        via 5 [expr {$cx - $half}] [expr {$band_y - 1.5}] [expr {$cx + $half}] [expr {$band_y - 0.5}]
+        set reach [expr {max($half, 0.35)}]
+        via 5 [expr {$cx - $reach}] [expr {$band_y - 1.5}] [expr {$cx + $reach}] [expr {$band_y - 0.5}]
     }
 
     # gate, up to its bus from the outer fingers, each over its contact pad
@@ -415,49 +430,73 @@ set shunt_top [expr {$shunt_y + $shunt_reach}]
 set shunt_head [expr {[size XRLG3 l] / 2.0 + 0.725}]
 set shunt_r_y [expr {$shunt_top + 0.4 + $shunt_head}]
 
-# Switch row: XMLG3 and XMLG4 either side of x = 0, XMBPN and XMBP next out, XMLG1 and XMLG2
-# over their shunt resistors beside R1 and R2, moved out as far as XMBP's width needs
+# Switch row: the NMOS output shunts XMLG3 and XMLG4 either side of x = 0 in a gap of the n-well,
+# their holds laid across the row outwards from them, XMLG1 and XMLG2 over their shunt resistors
+# beside R1 and R2, and the PMOS of the bypass holds at the ends, under their resistors
 proc switch_width {device} {
     return [expr {[size $device ng] * 0.51 + 0.3}]
 }
+foreach {a b} {XMLG3 XMLG4 XRLG3 XRLG4 XCLG3 XCLG4 XRLH3 XRLH4 XMHP XMHN XRHP XRHN XMBS XMBG} {
+    foreach key {w l ng} {
+        if {[dict exists $sizes $a $key] && [size $a $key] != [size $b $key]} {error "$a and $b must be a matched pair"}
+    }
+}
 set band_half 0.0
-foreach device {XMLG1 XMLG2 XMLG3 XMLG4 XMBP XMBPN} {
+foreach device {XMLG1 XMLG2 XMLG3 XMLG4 XMHP XMHN} {
     set width [expr {[size $device w] / [size $device ng]}]
     if {$width < 3.6} {error "$device: fingers under 3.6 um leave no room for the source and drain bars"}
     set band_half [expr {max($band_half, $width / 2.0)}]
 }
-set lg_x [expr {1.75 + [switch_width XMLG4] / 2.0}]
-set bypass_p_x [expr {$lg_x + [switch_width XMLG4] / 2.0 + 2.5 + [switch_width XMBP] / 2.0}]
-set bypass_p_half [expr {[switch_width XMBP] / 2.0}]
+set lg_x [expr {max(1.75 + [switch_width XMLG4] / 2.0, [size XRLG4 w] / 2.0 + 1.5)}]
+set island [expr {$lg_x + [switch_width XMLG4] / 2.0 + 1.7}]
 set load_x [expr {$cc_inner + 2 * $pitch}]
 set band_edge 0.0
+set well_inner 1000.0
 foreach {load shunt device} {XR1 XRLG1 XMLG1 XR2 XRLG2 XMLG2} {
     set x [expr {$load_x + [size $load w] / 2.0 + 1.5 + [size $shunt w] / 2.0}]
-    set half [expr {[switch_width $device] / 2.0}]
     set shunt_at($shunt) $x
-    set switch_at($device) [expr {max($x, $bypass_p_x + $bypass_p_half + 2.5 + $half)}]
-    if {$switch_at($device) - $x > $half - 1.0} {error "$device no longer reaches over its shunt resistor"}
-    set band_edge [expr {max($band_edge, $switch_at($device) + $half + 1.0)}]
+    set switch_at($device) [expr {$x + 1.6}]
+    set band_edge [expr {max($band_edge, $switch_at($device) + [switch_width $device] / 2.0 + 1.0)}]
+    set well_inner [expr {min($well_inner, $switch_at($device) - [switch_width $device] / 2.0 - 1.0)}]
 }
-set edge_x [expr {max(120.0, $band_edge + 6.65)}]
+set hold_x [expr {$band_edge + 2.5}]
+set band_edge [expr {$hold_x + [switch_width XMHP] / 2.0 + 1.0}]
+set edge_x [expr {max(120.0, $band_edge + 14.5)}]
 
 set band_y [expr {$shunt_r_y + $shunt_head + 1.0 + $band_half + 2.0}]
 set rail [list [expr {$band_y - $band_half - 1.9}] [expr {$band_y - $band_half - 0.75}]]
 set bus_y [expr {$band_y + $band_half + 0.9}]
-foreach net {lg_n bp_n vba1 vba2} {
+foreach net {lg_n lg bp vba1 vba2} {
     set line($net) [list $bus_y [expr {$bus_y + 0.5}]]
     set bus_y [expr {$bus_y + 1.0}]
 }
+set hold_across_y [expr {$band_y + 2.2}]
+if {$island + [size XRLH4 l] + 3.0 > $well_inner} {error "the output shunt holds reach into the n-well of XMLG1 and XMLG2"}
 
+# Bypass capacitors: Cbn and Cbp in blocks of three by two over the row, mirrored, so the output
+# risers pass over their middle column. XMBG and XMBS stand outside them, each with its hold
+# resistor further out over its PMOS.
 set bypass_units [unit_names XCBP]
+set twin_units [unit_names XCBN]
+if {[llength $bypass_units] != 6 || [llength $twin_units] != 6} {error "Cbp and Cbn are drawn as six units each"}
+if {[size [lindex $bypass_units 0] w] != [size [lindex $twin_units 0] w]} {error "Cbp and Cbn units must match"}
 set bypass_unit [size [lindex $bypass_units 0] w]
 set bypass_pitch [expr {$bypass_unit + 2.8}]
 set bypass_reach [expr {$bypass_unit / 2.0 + 0.6}]
-set cbp_y [expr {$band_y + $band_half + 0.8 + $bypass_reach}]
-set top_y [expr {$cbp_y + $bypass_reach}]
-set cbp_last [expr {$edge_x - 6.5 - $bypass_reach}]
-set cbp_first [expr {$cbp_last - ([llength $bypass_units] - 1) * $bypass_pitch}]
-if {$cbp_first - $bypass_reach < 1.0 - $edge_x} {error "the bypass capacitors do not fit in one row"}
+set block_x [expr {$bypass_reach + 1.0}]
+set block_outer [expr {$block_x + 2 * $bypass_pitch + $bypass_reach}]
+if {abs($riser_x - $block_x - $bypass_pitch) > $bypass_unit / 2.0 - 2.0} {error "the output risers miss the middle column of Cbp and Cbn"}
+set block_low [expr {$bus_y + 0.8}]
+set block_y [expr {$block_low + $bypass_reach + $bypass_pitch}]
+set block_top [expr {$block_y + $bypass_reach}]
+set hold_head [expr {[size XRHP l] / 2.0 + 0.725}]
+set hold_y [expr {$block_low + 1.0 + $hold_head}]
+set plate_y [expr {$hold_y + $hold_head + 0.4}]
+set switch_x [expr {$block_outer + 2.0 + [switch_width XMBS] / 2.0 + 1.2}]
+if {$switch_x + [switch_width XMBS] / 2.0 + 2.5 > $hold_x - 1.0} {error "XMBS reaches into its hold resistor"}
+set switch_y [expr {$plate_y - 1.05}]
+set b_y [expr {$block_top + 1.8}]
+set top_y [expr {$b_y + 2.6}]
 
 # EDGES AND SUPPLY STRAPS
 # Straps stay under 5 um wide, or TopMetal2 wants 5 um between them.
@@ -669,89 +708,195 @@ foreach {cap shunt side} {XCLG3 XRLG3 -1 XCLG4 XRLG4 1} {
 }
 
 # SWITCH ROW
-# One n-well under the vdd strap, tapped along its lower edge. Under the strap a TopMetal1 plate
-# carries vdd, open over XMBP so its source (bpc) can rise to the bypass capacitors. R4's vdd
-# stack stands alone in the opening.
-set band_left [expr {-$band_edge}]
-set xmbp_left [expr {$bypass_p_x - $bypass_p_half}]
-set xmbp_right [expr {$bypass_p_x + $bypass_p_half}]
-rect nwell $band_left [expr {$band_y - $band_half - 2.0}] $band_edge [expr {$band_y + $band_half + 0.3}]
-well_tap [expr {$band_left + 0.4}] [expr {$band_y - $band_half - 1.52}] [expr {$band_edge - 0.4}] [expr {$band_y - $band_half - 1.02}]
-via 1 [expr {$band_left + 0.4}] [expr {$band_y - $band_half - 1.47}] [expr {$band_edge - 0.4}] [expr {$band_y - $band_half - 1.07}]
-rect m2 [expr {$band_left + 0.3}] [lindex $rail 0] [expr {$band_edge - 0.3}] [lindex $rail 1]
-stack 2 6 -0.6 [expr {[lindex $rail 0] + 0.1}] 0.6 [expr {[lindex $rail 1] - 0.1}]
-foreach {x1 x2} [list [expr {1.0 - $edge_x}] [expr {$xmbp_left - 2.0}] [expr {max($xmbp_right + 2.0, $amp_x + 4.0)}] [expr {$edge_x - 1.0}]] {
-    rect m6 $x1 [lindex $vdd_strap 0] $x2 [lindex $vdd_strap 1]
-    foreach {a b} $strap_pieces {
-        set a [expr {max($a, $x1) + 0.5}]
-        set b [expr {min($b, $x2) - 0.5}]
-        if {$b - $a > 1.0} {
-            via 6 $a [expr {[lindex $vdd_strap 0] + 0.5}] $b [expr {[lindex $vdd_strap 1] - 0.5}]
-        }
-    }
+# Two n-well pieces under the vdd strap, each tapped along its lower edge, with a TopMetal1 plate
+# for vdd under the strap and up over the PMOS source bars. Between the pieces the NMOS output
+# shunts stand in tap rings, their sources on a Metal4 column down to the high vss strap.
+rect m6 [expr {1.0 - $edge_x}] [lindex $vdd_strap 0] [expr {$edge_x - 1.0}] [expr {max([lindex $vdd_strap 1], $band_y)}]
+foreach {a b} $strap_pieces {
+    via 6 [expr {$a + 0.5}] [expr {[lindex $vdd_strap 0] + 0.5}] [expr {$b - 0.5}] [expr {[lindex $vdd_strap 1] - 0.5}]
+}
+foreach side {-1 1} {
+    set x1 [expr {$side * $well_inner}]
+    set x2 [expr {$side * $band_edge}]
+    set left [expr {min($x1, $x2)}]
+    set right [expr {max($x1, $x2)}]
+    rect nwell $left [expr {$band_y - $band_half - 2.0}] $right [expr {$band_y + $band_half + 0.3}]
+    well_tap [expr {$left + 0.4}] [expr {$band_y - $band_half - 1.52}] [expr {$right - 0.4}] [expr {$band_y - $band_half - 1.02}]
+    via 1 [expr {$left + 0.4}] [expr {$band_y - $band_half - 1.47}] [expr {$right - 0.4}] [expr {$band_y - $band_half - 1.07}]
+    rect m2 [expr {$left + 0.3}] [lindex $rail 0] [expr {$right - 0.3}] [lindex $rail 1]
+    set x [expr {$side * ($hold_x - 2.5)}]
+    stack 2 6 [expr {$x - 0.6}] [expr {[lindex $rail 0] + 0.1}] [expr {$x + 0.6}] [expr {[lindex $rail 1] - 0.1}]
 }
 
-set leads [list [expr {$amp_x - 4.0}] [expr {$amp_x + 4.0}]]
-pmos_switch XMLG3 [expr {-$lg_x}] vdd $line(lg_n) [list [expr {-$lg_x}]] {}
-pmos_switch XMLG4 $lg_x vdd $line(lg_n) [list $lg_x] {}
-pmos_switch XMBPN [expr {-$bypass_p_x}] vdd $line(bp_n) [lmap x $leads {expr {-$x}}] [list [expr {-$feed_x}]]
-pmos_switch XMBP $bypass_p_x bpc $line(bp_n) $leads [list $feed_x]
 pmos_switch XMLG1 [expr {-$switch_at(XMLG1)}] vdd $line(lg_n) [list [expr {-$shunt_at(XRLG1)}]] {}
 pmos_switch XMLG2 $switch_at(XMLG2) vdd $line(lg_n) [list $shunt_at(XRLG2)] {}
+pmos_switch XMHN [expr {-$hold_x}] vdd $line(bp) {} {}
+pmos_switch XMHP $hold_x vdd $line(bp) {} {}
 
-# XMBP and XMBPN drains down onto outp and outn, two leads each
-foreach x [concat $leads [lmap x $leads {expr {-$x}}]] {
-    rect m4 [expr {$x - 0.5}] [expr {$amp_y + 0.45}] [expr {$x + 0.5}] [expr {$band_y + 1.65}]
-    via 3 [expr {$x - 0.3}] [expr {$amp_y + 0.5}] [expr {$x + 0.3}] [expr {$amp_y + 1.6}]
+# An NMOS switch in its own tap ring: sources on the lower bar, drains on the upper one, both on
+# Metal3, the gate contacted on the side given (1 top, -1 bottom). Returns the ring's box.
+proc nmos_switch {device cx cy gate_side} {
+    set fingers [expr {int([size $device ng])}]
+    set finger [expr {[size $device w] / $fingers}]
+    set half [expr {$fingers / 2.0 * 0.51}]
+    place [string tolower $device] sg13_lv_nmos $cx $cy w $finger l 0.13 nf $fingers guard 0 \
+        botc [expr {$gate_side < 0}] topc [expr {$gate_side > 0}] conn_gates 1
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set column [expr {$cx + ($k - $fingers / 2.0) * 0.51 - 0.1}]
+        if {$k % 2} {
+            column_via 2 $column [expr {$cy + 0.5}] [expr {$cy + 1.6}]
+        } else {
+            column_via 2 $column [expr {$cy - 1.5}] [expr {$cy - 0.5}]
+        }
+    }
+    rect m3 [expr {$cx - $half - 0.2}] [expr {$cy - 1.6}] [expr {$cx + $half + 0.2}] [expr {$cy - 0.4}]
+    rect m3 [expr {$cx - $half - 0.2}] [expr {$cy + 0.4}] [expr {$cx + $half + 0.2}] [expr {$cy + 1.7}]
+    set rx [expr {$half + 1.2}]
+    set ry [expr {$finger / 2.0 + 1.2}]
+    set ring [list [expr {$cx - $rx}] [expr {$cy - $ry}] [expr {$cx + $rx}] [expr {$cy + $ry}]]
+    lassign $ring x1 y1 x2 y2
+    tap $x1 $y1 $x2 [expr {$y1 + 0.5}]
+    tap $x1 [expr {$y2 - 0.5}] $x2 $y2
+    tap $x1 $y1 [expr {$x1 + 0.5}] $y2
+    tap [expr {$x2 - 0.5}] $y1 $x2 $y2
+
+    # gate out past the ring on Metal2, over the whole contact bar
+    set edge [expr {$cy + $gate_side * ($finger / 2.0 + 0.025)}]
+    set far [expr {$cy + $gate_side * ($ry + 0.5)}]
+    rect m2 [expr {$cx - $half}] [expr {min($edge, $far)}] [expr {$cx + $half}] [expr {max($edge, $far)}]
+    return $ring
+}
+
+# Output shunts: sources and the ring onto one bar, down to the high vss strap; drains on a
+# Metal4 overlay that meets the shunt resistors' risers; gates up to lg
+foreach {device side} {XMLG3 -1 XMLG4 1} {
+    set x [expr {$side * $lg_x}]
+    lassign [nmos_switch $device $x $band_y 1] x1 y1 x2 y2
+    stack 1 3 [expr {$x - 0.15 - $side * ($x - $x1 - 0.25)}] [expr {$band_y - 1.5}] [expr {$x + 0.15 - $side * ($x - $x1 - 0.25)}] [expr {$band_y - 0.5}]
+    via 3 [expr {$x - 1.0}] [expr {$band_y + 0.5}] [expr {$x + 1.0}] [expr {$band_y + 1.6}]
+    rect m2 [expr {$x - 0.15}] $y2 [expr {$x + 0.15}] [lindex $line(lg) 1]
+    via 2 [expr {$x - 0.1}] [expr {[lindex $line(lg) 0] + 0.1}] [expr {$x + 0.1}] [expr {[lindex $line(lg) 1] - 0.1}]
+}
+rect m3 [expr {-$lg_x}] [expr {$band_y - 1.6}] $lg_x [expr {$band_y - 0.4}]
+via 3 -0.6 [expr {$band_y - 1.5}] 0.6 [expr {$band_y - 0.5}]
+rect m4 -1.1 [lindex $vss_high 0] 1.1 [expr {$band_y - 0.4}]
+stack 4 7 -1.0 [expr {[lindex $vss_high 0] + 0.6}] 1.0 [expr {[lindex $vss_high 1] - 0.6}]
+
+# A resistor laid across the row, and the Metal2 pad of its head on one side (-1 left, 1 right)
+proc resistor_across {instance cx cy} {
+    box 0 0 0 0
+    magic::gencell sg13g2::rppd [string tolower $instance] w [size $instance w] l [size $instance l] bar 0 guard 0
+    select cell [string tolower $instance]
+    rotate 90
+    lassign [box values] x1 y1 x2 y2
+    move to [expr {round(($cx - ($x2 - $x1) / 2.0) / 0.005)}]i [expr {round(($cy - ($y2 - $y1) / 2.0) / 0.005)}]i
+    select clear
+}
+
+proc head_across {instance cx cy side} {
+    set half [expr {[size $instance w] / 2.0 - 0.07}]
+    set inner [expr {[size $instance l] / 2.0 + 0.055}]
+    set outer [expr {[size $instance l] / 2.0 + 0.425}]
+    set a [expr {$cx + $side * $inner}]
+    set b [expr {$cx + $side * ($outer + 0.3)}]
+    return [list [expr {min($a, $b)}] [expr {$cy - $half}] [expr {max($a, $b)}] [expr {$cy + $half}]]
+}
+
+# Output shunt holds: inner head onto the switch's drain overlay, outer head down to the vdd plate
+foreach {hold side} {XRLH3 -1 XRLH4 1} {
+    set x [expr {$side * ($island + 1.0 + [size $hold l] / 2.0 + 0.725)}]
+    resistor_across $hold $x $hold_across_y
+    lassign [head_across $hold $x $hold_across_y [expr {-$side}]] x1 y1 x2 y2
+    rect m2 $x1 $y1 $x2 $y2
+    via 2 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
+    via 3 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
+    set inner [expr {$side * ($lg_x + 1.0)}]
+    rect m4 [expr {min($inner, $x1)}] [expr {$band_y + 0.45}] [expr {max($inner, $x2)}] [expr {$band_y + 1.65}]
+    rect m4 [expr {min($x1, $x2) - 0.05}] [expr {$band_y + 0.45}] [expr {max($x1, $x2) + 0.05}] [expr {$y2 + 0.05}]
+    lassign [head_across $hold $x $hold_across_y $side] x1 y1 x2 y2
+    rect m2 $x1 $y1 $x2 $y2
+    via 2 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
+    set cx [expr {($x1 + $x2) / 2.0}]
+    rect m3 [expr {$cx - 0.6}] [expr {[lindex $vdd_strap 0] + 0.3}] [expr {$cx + 0.6}] [expr {$y2 + 0.05}]
+    stack 3 6 [expr {$cx - 0.5}] [expr {[lindex $vdd_strap 0] + 0.4}] [expr {$cx + 0.5}] [expr {[lindex $vdd_strap 0] + 1.6}]
 }
 
 # CONTROL LINES
-# Every bias and control pin is on the left edge, which faces the bias and DAC blocks.
+# Every bias and control pin is on the left edge, which faces the bias and DAC blocks. bp's pin is
+# on the row's line to XMBN, which climbs the left edge to its bus over the switch row.
 control lg_n m3 {*}$line(lg_n) [expr {$switch_at(XMLG2) + [switch_width XMLG2] / 2.0}]
-control bp_n m3 {*}$line(bp_n) $xmbp_right
+control lg m3 {*}$line(lg) [expr {$lg_x + 0.3}]
 control vba1 m3 {*}$line(vba1) [expr {0.5 - $feed_x}]
 control vba2 m3 {*}$line(vba2) [expr {$feed_x + 0.5}]
 control bp m2 {*}$bp_line [expr {$bypass_x + $gate_half}]
+set x [expr {1.5 - $edge_x}]
+rect m2 [expr {$x - 0.25}] [lindex $bp_line 0] [expr {$x + 0.25}] [lindex $line(bp) 1]
+via 2 [expr {$x - 0.1}] [expr {[lindex $line(bp) 0] + 0.1}] [expr {$x + 0.1}] [expr {[lindex $line(bp) 1] - 0.1}]
+rect m3 [expr {$x - 0.3}] [lindex $line(bp) 0] [expr {$hold_x + 0.3}] [lindex $line(bp) 1]
 
 # BYPASS CAPACITORS
-# Cbp in one row over the switches, ending at the right edge beside Rbc. bpb climbs the left edge
-# from XMBN onto the first bottom plate, and bpc leaves XMBP's source bar for the top plate above.
-set cbp_low [expr {$cbp_y - $bypass_reach}]
-capacitors $bypass_units [llength $bypass_units] $cbp_first $cbp_y $bypass_pitch $bypass_pitch
+# Top plates on the outputs, where the risers cross the middle column; bottom plates (bpc, bpcn)
+# out on a Metal5 strap to the switch's drains and the hold resistor's top head
+foreach {units side} [list $twin_units -1 $bypass_units 1] {
+    set first [expr {$side < 0 ? -$block_outer + $bypass_reach : $block_x}]
+    capacitors $units 3 $first $block_y $bypass_pitch $bypass_pitch
+    foreach y [list $block_y [expr {$block_y - $bypass_pitch}]] {
+        via 6 [expr {$side * $riser_x - 1.0}] [expr {$y - 0.95}] [expr {$side * $riser_x + 1.0}] [expr {$y + 0.95}]
+    }
+}
 
+foreach {switch hold pmos side} {XMBG XRHN XMHN -1 XMBS XRHP XMHP 1} {
+    set x [expr {$side * $switch_x}]
+    set hx [expr {$side * $hold_x}]
+
+    # hold resistor from the PMOS's drains in the row up to the strap
+    resistor $hold $hx $hold_y
+    lassign [head_via $hold $hx $hold_y -1 4] x1 y1 x2 y2
+    rect m4 [expr {$hx - 0.5}] [expr {$band_y + 0.45}] [expr {$hx + 0.5}] $y2
+    lassign [head_via $hold $hx $hold_y 1 5] x1 y1 x2 y2
+    set strap [list [expr {$plate_y - 0.6}] [expr {$plate_y + 0.6}]]
+    rect m5 [expr {min($side * ($block_outer - 1.0), $hx + $side * 0.6)}] [lindex $strap 0] \
+        [expr {max($side * ($block_outer - 1.0), $hx + $side * 0.6)}] [lindex $strap 1]
+    rect m5 [expr {$hx - 0.5}] $y1 [expr {$hx + 0.5}] [lindex $strap 1]
+
+    # switch: the inner shared drains on the upper bar up to the strap, gate down to bp
+    lassign [nmos_switch $switch $x $switch_y -1] x1 y1 x2 y2
+    stack 3 5 [expr {$x + 0.4 * $side - 0.6}] [expr {$switch_y + 0.5}] [expr {$x + 0.4 * $side + 0.6}] [expr {$switch_y + 1.6}]
+    rect m2 [expr {$x - 0.15}] [lindex $line(bp) 0] [expr {$x + 0.15}] $y1
+    via 2 [expr {$x - 0.1}] [expr {[lindex $line(bp) 0] + 0.1}] [expr {$x + 0.1}] [expr {[lindex $line(bp) 1] - 0.1}]
+    set ring($switch) [list $x1 $y1 $x2 $y2]
+}
+
+# XMBG: sources and ring onto the lower bar, out on Metal3 to the vss column at the left edge
+lassign $ring(XMBG) x1 y1 x2 y2
+set x [expr {-$switch_x}]
+stack 1 3 [expr {$x1 + 0.1}] [expr {$switch_y - 1.5}] [expr {$x1 + 0.4}] [expr {$switch_y - 0.5}]
+rect m3 [expr {3.0 - $edge_x - 1.1}] [expr {$switch_y - 1.6}] $x [expr {$switch_y - 0.4}]
+via 3 [expr {3.0 - $edge_x - 0.9}] [expr {$switch_y - 1.5}] [expr {3.0 - $edge_x + 0.9}] [expr {$switch_y - 0.5}]
+
+# XMBS: ring out on Metal2 under the hold resistor's head to the vss column at the right edge,
+# sources from the lower bar up to b beside the strap's stack
+lassign $ring(XMBS) x1 y1 x2 y2
+set y [expr {$switch_y - 3.0}]
+rect m2 [expr {$x2 - 0.4}] [expr {$y - 0.3}] [expr {$edge_x - 3.0 + 1.1}] [expr {$y + 0.3}]
+via 1 [expr {$x2 - 0.35}] [expr {$y - 0.25}] [expr {$x2 - 0.15}] [expr {$y + 0.25}]
+stack 2 4 [expr {$edge_x - 3.0 - 0.9}] [expr {$y - 0.25}] [expr {$edge_x - 3.0 + 0.9}] [expr {$y + 0.25}]
+set x [expr {$switch_x - 1.2}]
+via 3 [expr {$x - 0.6}] [expr {$switch_y - 1.5}] [expr {$x + 0.6}] [expr {$switch_y - 0.5}]
+rect m4 [expr {$x - 0.65}] [expr {$switch_y - 1.55}] [expr {$x + 0.65}] [expr {$b_y + 0.8}]
+
+# vss columns at the edges, from the high vss strap up past the bypass switches
+foreach side {-1 1} {
+    set x [expr {$side * ($edge_x - 3.0)}]
+    rect m4 [expr {$x - 1.1}] [lindex $vss_high 1] [expr {$x + 1.1}] [expr {$switch_y + 2.0}]
+}
+
+# b: up the left edge from XMBN's sources, across the top above the capacitors to XMBS
 set x [expr {9.0 - $edge_x}]
 rect m3 [expr {$x - 0.8}] [lindex $bpb_bus 0] $bpb_end [lindex $bpb_bus 1]
 via 3 [expr {$x - 0.6}] [expr {[lindex $bpb_bus 0] + 0.2}] [expr {$x + 0.6}] [expr {[lindex $bpb_bus 1] - 0.2}]
-rect m4 [expr {$x - 0.8}] [lindex $bpb_bus 0] [expr {$x + 0.8}] [expr {$cbp_low + 2.0}]
-via 4 [expr {$x - 0.6}] [expr {$cbp_low + 0.5}] [expr {$x + 0.6}] [expr {$cbp_low + 1.8}]
-rect m5 [expr {$x - 0.85}] $cbp_low [expr {$cbp_first}] [expr {$cbp_low + 2.0}]
-
-# bpc rises at the first place along XMBP's source bar that lies under a top plate and clear of
-# R4's vdd stack
-set rise {}
-for {set x [expr {$xmbp_left + 2.5}]} {$x < $xmbp_right - 2.5 && $rise eq {}} {set x [expr {$x + 0.5}]} {
-    for {set k 0} {$k < [llength $bypass_units]} {incr k} {
-        set centre [expr {$cbp_first + $k * $bypass_pitch}]
-        if {abs($x - $centre) < $bypass_unit / 2.0 - 2.0 && abs($x - $amp_x) > 4.6} {set rise $x}
-    }
-}
-if {$rise eq {}} {error "no bypass capacitor over XMBP's source bar"}
-set x $rise
-via 5 [expr {$x - 0.8}] [expr {$band_y - 1.5}] [expr {$x + 0.8}] [expr {$band_y - 0.5}]
-rect m6 [expr {$x - 1.22}] [expr {$band_y - 1.92}] [expr {$x + 1.22}] [expr {$cbp_y - $bypass_unit / 2.0 + 1.2}]
-
-# Rbc from vdd up to bpc, beside the last capacitor
-set x [expr {$edge_x - 3.5}]
-set y [expr {[lindex $vdd_strap 1] + 1.0 + [size XRBC l] / 2.0 + 0.725}]
-resistor XRBC $x $y
-lassign [head_via XRBC $x $y -1] x1 y1 x2 y2
-rect m3 [expr {$x - 1.0}] [expr {[lindex $vdd_strap 0] + 0.25}] [expr {$x + 1.0}] $y2
-stack 3 7 [expr {$x - 1.0}] [expr {[lindex $vdd_strap 0] + 0.3}] [expr {$x + 1.0}] [expr {[lindex $vdd_strap 0] + 2.2}]
-lassign [head_via XRBC $x $y 1] x1 y1 x2 y2
-if {$y2 + 1.92 > $cbp_y + $bypass_unit / 2.0 - 0.2} {error "Rbc reaches past the bypass capacitors"}
-rect m3 [expr {$x - 1.0}] $y1 [expr {$x + 1.0}] [expr {$y2 + 1.6}]
-stack 3 6 [expr {$x - 0.8}] [expr {$y2 + 0.1}] [expr {$x + 0.8}] [expr {$y2 + 1.5}]
-rect m6 [expr {$cbp_last + $bypass_unit / 2.0 - 1.2}] [expr {$y2 - 0.32}] [expr {$x + 1.22}] [expr {$y2 + 1.92}]
+rect m4 [expr {$x - 0.8}] [lindex $bpb_bus 0] [expr {$x + 0.8}] [expr {$b_y + 0.8}]
+rect m4 [expr {$x - 0.8}] [expr {$b_y - 0.8}] [expr {$switch_x - 0.55}] [expr {$b_y + 0.8}]
 
 # OUTPUT
 save lna_core

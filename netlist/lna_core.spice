@@ -43,29 +43,31 @@ XR4 vdd outp vss rppd w=6u l=3.8u b=0                  ; about 170 ohm
 * shunt scaled five times in switch width and four in resistor width, so the node impedances of
 * d1 and d2 fall by one ratio and the code picked in HG still balances the paths. The switches
 * use 8 um fingers: they carry no RF gain, and half the fingers halve their cost in simulation.
-XMLG1 lg1 lg_n vdd vdd sg13_lv_pmos w=80u l=0.13u ng=10    ; 25 ohm on, about a fifth of the shunt, so the step holds over corners
-XRLG1 lg1 d1 vss rppd w=3.5u l=1u b=0                       ; 94 ohm, d1 node from about 260 to 95 ohm, enough off the first stage for IIP3
-XMLG2 lg2 lg_n vdd vdd sg13_lv_pmos w=400u l=0.13u ng=50   ; five times XMLG1
-XRLG2 lg2 d2 vss rppd w=14u l=1u b=0                       ; 24 ohm, trimmed for the HG code's balance in LG
+* Each switch takes about half of its shunt: narrower, the step spreads over the corners with
+* the PMOS's on resistance; wider, its junction and finger metal cost HG gain at 2.5 GHz.
+XMLG1 lg1 lg_n vdd vdd sg13_lv_pmos w=40u l=0.13u ng=5     ; about 50 ohm on, half the shunt: its junction and finger metal load d1 in HG
+XRLG1 lg1 d1 vss rppd w=3.5u l=0.5u b=0                     ; 57 ohm, with the switch d1's node falls from about 260 to 95 ohm, enough off the first stage for IIP3
+XMLG2 lg2 lg_n vdd vdd sg13_lv_pmos w=200u l=0.13u ng=25   ; five times XMLG1
+XRLG2 lg2 d2 vss rppd w=14u l=0.58u b=0                    ; 16 ohm, trimmed for the HG code's balance in LG
 * The output shunts reach outn and outp through a series MIM, so they shunt less at 0.7 GHz,
 * where the HG gain is highest, and the step stays flat across the band. They carry no DC, so
 * each closes to vss through an NMOS on lg, at a third of a PMOS's width for the same resistance.
 * Off, lg3 and lg4 follow the outputs through the MIM; each is held at vdd, where its NMOS stays
 * off at the full swing.
-XMLG3 lg3 lg vss vss sg13_lv_nmos w=32u l=0.13u ng=4       ; matched pair with XMLG4, about 25 ohm on
+XMLG3 lg3 lg vss vss sg13_lv_nmos w=24u l=0.13u ng=3       ; matched pair with XMLG4, about 30 ohm on
 XRLG3 lg3 lg3c vss rppd w=8u l=0.5u b=0                    ; 25 ohm, the MIM sets the shunt: A1 and A2 lose 3 dB at 2.5 GHz
 XCLG3 outn lg3c cap_cmim w=24u l=24u                       ; 0.88 pF, 260 ohm at 0.7 GHz and 72 ohm at 2.5 GHz; bottom plate away from outn
-XRLH3 lg3 vdd vss rppd w=0.5u l=57.4u b=0                  ; 30 kohm hold, 0.04 dB of HG gain, 0.12 us to settle after LG
-XMLG4 lg4 lg vss vss sg13_lv_nmos w=32u l=0.13u ng=4
+XRLH3 lg3 vdd vss rppd w=0.5u l=28.6u b=0                  ; 15 kohm hold, the geometry of XRHP: 0.04 dB of HG gain at 0.7 GHz, 60 ns to settle after LG
+XMLG4 lg4 lg vss vss sg13_lv_nmos w=24u l=0.13u ng=3
 XRLG4 lg4 lg4c vss rppd w=8u l=0.5u b=0
 XCLG4 outp lg4c cap_cmim w=24u l=24u
-XRLH4 lg4 vdd vss rppd w=0.5u l=57.4u b=0
+XRLH4 lg4 vdd vss rppd w=0.5u l=28.6u b=0
 
 * BYPASS
 * rfin, NMOS, bpb, NMOS, bpc, Cbp, outp, with the amplifier off. Both switches are NMOS whose
 * channels sit near 0 V in BP, so each has the full gate drive. XMBN is the one device on rfin.
 XMBN rfin bp bpb vss sg13_lv_nmos w=56u l=0.13u ng=14      ; 11 ohm on; off, about 35 fF on rfin
-XRBT bpb vss vss rppd w=4u l=1.6u b=0                      ; 121 ohm termination: BP noise figure under 10 dB at ss_hot, return loss over 8 dB at ss_cold
+XRBT bpb vss vss rppd w=4u l=1.4u b=0                      ; 108 ohm termination, between the BP noise figure at ss_hot and the return loss at ff_cold
 XMBS bpb bp bpc vss sg13_lv_nmos w=64u l=0.13u ng=8        ; about 6 ohm on; bpc on the four inner shared drains, the least junction on outp's side
 XCBP1 outp bpc cap_cmim w=25.6u l=25.6u                    ; 6 pF in six units, top plates on outp: 38 ohm at 0.7 GHz, where the BP noise figure is worst
 XCBP2 outp bpc cap_cmim w=25.6u l=25.6u
@@ -88,8 +90,8 @@ XCBN6 outn bpcn cap_cmim w=25.6u l=25.6u
 * no current. Through Cbp the hold sits across the output in HG, so it is weak, yet it moves Cbp's
 * voltage by 1.7 V within the settling time after a write that leaves BP.
 XRHP bpc hpc vss rppd w=0.5u l=28.6u b=0                   ; 15 kohm, sets the hold against the PMOS's spread: 0.44 us after BP, 0.09 dB of HG gain
-XMHP hpc bp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1         ; about 1 kohm on, small against the resistor at every corner
+XMHP hpc bp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1         ; one 4 um finger, about 0.5 kohm on, small against the resistor at every corner
 XRHN bpcn hpcn vss rppd w=0.5u l=28.6u b=0                 ; twin of XRHP
-XMHN hpcn bp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMHN hpcn bp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 
 .ends lna_core
