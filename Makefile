@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(CONFIGS))
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: run test pytest choke layout picture signoff cosim logic noise model plots branches blocks crossings clean
+.PHONY: run test pytest choke layout picture signoff cosim logic noise model plots branches blocks crossings modes clean
 
 # Trimmed and measured at typical, with the core extracted. The table follows even when a row is missed
 run: layout cosim
@@ -126,6 +126,17 @@ crossings: layout cosim
 	grep '^row ' build/crossings/amp.log >> build/crossings/summary.txt || true
 	cat build/crossings/summary.txt
 	test "$$(cat build/crossings/amp.status)" = 0
+
+# MODE CHANGES UNDER A TONE
+# Run once outside CI, on the drawn core: the tone decks of bench/modes.toml at the four corners,
+# most of an hour each. MODES_FLAGS=--schematic runs them without the layout.
+MODES_CORNERS ?= tt ss_hot ss_cold ff_cold
+MODES_FLAGS ?=
+MODES_JOBS ?= 2
+
+modes: cosim $(if $(filter --schematic,$(MODES_FLAGS)),,layout)
+	signoff sim bench/modes.toml modes_lg modes_bp --corner $(subst $(space),$(comma),$(strip $(MODES_CORNERS))) \
+		--samples 0 -j $(MODES_JOBS) --out build/modes $(MODES_FLAGS)
 
 clean:
 	rm -rf build

@@ -313,8 +313,11 @@ def compression_point(levels_dbm, gains_db, drop_db=1.0):
 
 # SETTLING
 
-def settle_time(t, v, start, tolerance=0.01):
-    """Time from start until v stays within tolerance of its final value (the last sample)."""
+def settle_time(t, v, start, tolerance=0.01, zero_band=None):
+    """Time from start until v stays within tolerance of its final value (the last sample).
+
+    With zero_band (V), a final value within zero_band of 0 takes that absolute band instead.
+    """
     t = _array(t, "t")
     v = _array(v, "v")
     _same_shape(t=t, v=v)
@@ -323,13 +326,17 @@ def settle_time(t, v, start, tolerance=0.01):
     if not t[0] <= start < t[-1]:
         raise ValueError(f"start {start!r} lies outside the record ({t[0]!r} to {t[-1]!r})")
     final = v[-1]
-    if final == 0:
+    if zero_band is not None and abs(final) <= _positive(zero_band, "zero_band"):
+        band = float(zero_band)
+    elif final == 0:
         raise ValueError("the final value is 0, so a relative band is undefined")
-    outside = np.flatnonzero((t >= start) & (np.abs(v - final) > tolerance * abs(final)))
+    else:
+        band = tolerance * abs(final)
+    outside = np.flatnonzero((t >= start) & (np.abs(v - final) > band))
     if outside.size == 0:
         return 0.0
     last = outside[-1]
-    edge = final + math.copysign(tolerance * abs(final), v[last] - final)
+    edge = final + math.copysign(band, v[last] - final)
     fraction = (v[last] - edge) / (v[last] - v[last + 1]) if last + 1 < t.size else 0.0
     settled = t[last] + fraction * (t[min(last + 1, t.size - 1)] - t[last])
 
@@ -337,6 +344,20 @@ def settle_time(t, v, start, tolerance=0.01):
     if settled > start + 0.8 * (t[-1] - start):
         raise ValueError("the record ends before the signal settles: run it longer")
     return float(settled - start)
+
+
+def slowest_settling(t, nodes, start, tolerance=0.01, zero_band=None):
+    """(name, seconds, every node's seconds) of the node of nodes (name to record) that settles last."""
+    if not isinstance(nodes, dict) or not nodes:
+        raise ValueError("nodes must be a dict of one or more records by name")
+    times = {}
+    for name, v in nodes.items():
+        try:
+            times[name] = settle_time(t, v, start, tolerance, zero_band)
+        except ValueError as error:
+            raise ValueError(f"{name}: {error}") from None
+    slowest = max(times, key=times.get)
+    return slowest, times[slowest], times
 
 
 def tone_envelope(t, v, f, start, stop):

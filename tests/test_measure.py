@@ -6,8 +6,8 @@ import pytest
 from listen_pair import measure
 from listen_pair.measure import (
     TwoTone, available_power_dbm, gain_db, iip3_dbm, input_rc, mu, noise_figure_db, read_wrdata,
-    return_loss_db, s11_from_zin, s_from_z, settle_time, slope_db_per_db, tone_amplitude, tone_envelope,
-    two_level_intercept, two_tone, worst, compression_point)
+    return_loss_db, s11_from_zin, s_from_z, settle_time, slope_db_per_db, slowest_settling, tone_amplitude,
+    tone_envelope, two_level_intercept, two_tone, worst, compression_point)
 from simulated import CASES, simulated
 
 KT0 = 1.380649e-23 * 290.0
@@ -424,6 +424,79 @@ def test_settle_time_refuses(case):
             settle_time(None, v, 0)
         else:
             settle_time(t, v, 0)
+
+
+def decay(t, start, initial, final, tau):
+    """initial until start, then an exponential toward final with time constant tau."""
+    return final + (initial - final) * np.exp(-np.clip(t - start, 0, None) / tau)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_settle_time_toward_zero(sign):
+    # 0.5 V falls to 0 with tau = 100 ns: in the 12 mV band after tau ln(0.5 / 0.012)
+    t = np.linspace(0, 3e-6, 30001)
+    v = decay(t, 1e-6, sign * 0.5, 0.0, 100e-9)
+    expected = 100e-9 * math.log(0.5 / 0.012)
+    assert settle_time(t, v, 1e-6, zero_band=0.012) == pytest.approx(expected, rel=1e-3)
+
+    # A final value of 5 mV is near 0 too, so the band is 12 mV about it, not 1% of it
+    v = decay(t, 1e-6, sign * 0.5, sign * 0.005, 100e-9)
+    expected = 100e-9 * math.log(0.495 / 0.012)
+    assert settle_time(t, v, 1e-6, zero_band=0.012) == pytest.approx(expected, rel=1e-3)
+
+
+def test_settle_time_band_above_zero():
+    # 20 mV lies outside the 12 mV band, so the 1% band (0.2 mV) holds
+    t = np.linspace(0, 3e-6, 30001)
+    v = decay(t, 1e-6, 0.5, 0.02, 100e-9)
+    expected = 100e-9 * math.log(0.48 / 0.0002)
+    assert settle_time(t, v, 1e-6, zero_band=0.012) == pytest.approx(expected, rel=1e-3)
+    assert settle_time(t, v, 1e-6) == pytest.approx(expected, rel=1e-3)
+
+
+def test_settle_time_node_at_zero():
+    t = np.linspace(0, 1e-6, 101)
+    assert settle_time(t, np.zeros(101), 0, zero_band=0.012) == 0.0
+    with pytest.raises(ValueError, match="final value is 0"):
+        settle_time(t, np.zeros(101), 0)
+
+
+def test_slowest_settling_both_orders():
+    t = np.linspace(0, 3e-6, 30001)
+    fast = decay(t, 1e-6, 1.2, 0.6, 50e-9)
+    slow = decay(t, 1e-6, 0.0, 0.6, 150e-9)
+    to_zero = decay(t, 1e-6, -0.3, 0.0, 80e-9)
+    expected = 150e-9 * math.log(100)
+    name, seconds, times = slowest_settling(t, {"d1": fast, "g2": slow, "vbcg": to_zero}, 1e-6, zero_band=0.012)
+    assert name == "g2" and seconds == pytest.approx(expected, rel=1e-3)
+    assert times["d1"] == pytest.approx(50e-9 * math.log(100), rel=1e-3)
+    assert times["vbcg"] == pytest.approx(80e-9 * math.log(0.3 / 0.012), rel=1e-3)
+    name, seconds, _ = slowest_settling(t, {"g2": fast, "d1": slow}, 1e-6)
+    assert name == "d1" and seconds == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("case", ["nan", "band", "negative band", "shape", "no nodes", "unsettled", "word"])
+def test_settling_refuses(case):
+    t = np.linspace(0, 3e-6, 301)
+    v = decay(t, 1e-6, 0.5, 0.0, 100e-9)
+    nodes = {"d1": v, "d2": v.copy()}
+    zero_band = 0.012
+    if case == "nan":
+        nodes["d2"][-10] = math.nan
+    elif case == "band":
+        zero_band = "12m"
+    elif case == "negative band":
+        zero_band = -0.012
+    elif case == "shape":
+        nodes["d2"] = v[:-1]
+    elif case == "no nodes":
+        nodes = {}
+    elif case == "unsettled":
+        nodes["d2"] = decay(t, 1e-6, 0.5, 0.0, 1e-6)
+    else:
+        nodes["d2"] = ["0.5"] * t.size
+    with pytest.raises(ValueError):
+        slowest_settling(t, nodes, 1e-6, zero_band=zero_band)
 
 
 # COMPRESSION
