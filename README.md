@@ -71,7 +71,7 @@ The project's own rows, of the model across the band and of the two modes:
 | BP supply power, the 50 uA reference included | at most 0.2 mW | 0.060 mW | tt |
 | Settling after a mode change, to 1% (HG to LG, LG to HG, HG to BP, BP to HG) | at most 1000 ns | 599 ns, BP to HG | ss_cold |
 
-The settling figures come from `signoff sim signoff/listen_pair.toml modes_lg modes_bp` at the four corners with the decks of commit 337aee8, since those decks were shortened after the sign-off run. The trim picked codes 5 to 8 at the four corners and 3 to 11 over the mismatch samples. The mode switches take about 4 dB of HG gain at 2.5 GHz, an aim of the design review that is missed, as `doc/design_review.rst` shows (R14). The crossings of the ranges are in `doc/crossings.rst`, and the figures before and after extraction in `doc/design_review.rst`. Rows and aims that are not met are listed, with their reasons, in `signoff/pending`, which `make test` prints.
+The settling figure above is a tone amplitude from the decks of commit 337aee8 at the four corners, on the core before its present switches. The settling rows now judge every node of the signal path and bias with the short `settle` bench, and the tone decks run in `make modes`. On the schematic of the present core at commit 5f8722a the slowest change is BP to HG, 839 ns at ss_cold (datasheet, settling after a mode change). The trim picked codes 5 to 8 at the four corners and 3 to 11 over the mismatch samples. The mode switches take about 4 dB of HG gain at 2.5 GHz, an aim of the design review that is missed, as `doc/design_review.rst` shows (R14). The crossings of the ranges are in `doc/crossings.rst`, and the figures before and after extraction in `doc/design_review.rst`. Rows and aims that are not met are listed, with their reasons, in `signoff/pending`, which `make test` prints.
 
 ## Layout
 
@@ -112,6 +112,7 @@ Every bias and control pin is on the left edge, which faces the bias and DAC blo
 | `make logic` | The register's Icarus benches and the stock OpenROAD flow |
 | `make noise` | Noise contributors at code 8 at 0.7, 1.5 and 2.5 GHz, at tt and ss_hot, on the schematic |
 | `make branches` | Power and RF branch currents at every corner |
+| `make modes` | The tone decks through the mode changes at the four corners, outside CI (most of an hour a corner), from `bench/modes.toml` |
 | `make crossings` | The short benches of the amplifier (its modes included) and of its blocks at the crossings of the ranges, outside CI, with the table from `bench/crossings_table.py` |
 | `make plots` | The datasheet's curves and model plot from the last `signoff run` (needs matplotlib, which CI does not install) |
 

@@ -133,6 +133,15 @@ From the same sign-off run as above, worst from 0.7 to 2.5 GHz:
 
 Over the ten mismatch samples the step ran from 9.30 to 10.73 dB, and LG's trim penalty from 0.096 to 0.497 dB (sample 5, picked code 3), which misses 0.3 dB in four samples. LG's noise figure falls by about 0.047 dB a code up to code 15 at every corner, so a low pick costs it, as `doc/failures/low-gain-trim-penalty.md` explains.
 
+The `lgstep` bench takes the step at code 8 alone, on the trim bench's 19 points, with the control lines set from sources at lna's pins. Its rows, lg_step_code8_min and lg_step_code8_max, hold it to 8 to 14 dB at every corner. From `signoff sim signoff/listen_pair.toml lgstep --schematic` at the four corners at commit 5f8722a:
+
+| Step at code 8 | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Least | at least 8 dB | 9.52 dB | 9.50 dB | 9.74 dB | 9.38 dB |
+| Most | at most 14 dB | 12.87 dB | 12.86 dB | 12.78 dB | 12.50 dB |
+
+At tt the trim bench (`signoff sim signoff/listen_pair.toml trim --corner tt --schematic`, with the same netlists) picked code 8 and gave the same 9.52 and 12.87 dB.
+
 | Bypass | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | Gain from v(rfin) | at least -6 dB | -3.16 dB | -4.25 dB | -3.30 dB | -2.66 dB |
@@ -151,7 +160,20 @@ At tt, through the register, from the linearity benches (`signoff sim signoff/li
 
 Low gain draws 2.2 mW more than high gain, because the shunts raise d1 and d2 and M2's output conductance then passes more current. The bypass power is the bench's 50 uA reference, which the bias block clamps to vss while it is off.
 
-A -40 dBm tone at 0.7 GHz runs through writes of HG, the other mode and HG again, 1 us apart, and the output amplitude is taken over each period. The figures come from `signoff sim signoff/listen_pair.toml modes_lg modes_bp` at the four corners with the decks of commit 337aee8. Leaving bypass takes longest, since the whole bias starts again:
+### Settling after a mode change
+
+Every node of the signal path and the bias must settle within 1 us of a write that changes the mode. The nodes are d1, d2, g2, g3, g4, outp, outn, bpc, bpcn, vbcg, vbcs, vba1 and vba2, and each must lie within 1% of its final value, or within 12 mV where that final value lies within 12 mV of 0. The `settle` bench resets the register and writes HG at code 8, then LG, HG, BP and HG, 1.5 us apart, with no tone and steps of at most 1 ns. Each change is timed from its write's clock edge, against the last value before the next write. From `signoff sim signoff/listen_pair.toml settle --schematic` at the four corners at commit 5f8722a, on the schematic of the core, whose layout is not yet redrawn for its present switches:
+
+| Write | Limit | tt | ss_hot | ss_cold | ff_cold | Slowest node |
+|---|---|---|---|---|---|---|
+| HG to LG | at most 1000 ns | 430 ns | 407 ns | 537 ns | 447 ns | bpc |
+| LG to HG | at most 1000 ns | 457 ns | 419 ns | 581 ns | 491 ns | bpc |
+| HG to BP | at most 1000 ns | 221 ns | 237 ns | 274 ns | 212 ns | g2 |
+| BP to HG | at most 1000 ns | 669 ns | 653 ns | 839 ns | 685 ns | bpc |
+
+A write into LG pulls the outputs far below their DC levels. lg3 and lg4 fall from vdd as their NMOS close, and the step reaches outp and outn through the 0.88 pF shunt capacitors, so at tt outp falls from 0.70 V to about 0.08 V within 2 ns and is back within 1% after 283 ns. bpc follows outp through Cbp and returns through its 15 kohm hold, so it is the slowest node after every write but the one into BP. In the same run bpc reaches 1.65 V after the write from LG to HG and -0.33 V after the write into BP at tt. Into BP, g2 is the slowest node, since it follows vbcs to 0 through Rbg.
+
+The same writes under a -40 dBm tone at 0.7 GHz, with the output amplitude taken over each period and settled to 1%, are run by `make modes` at the four corners (`bench/modes.toml`, decks `bench/modes_lg.sp` and `bench/modes_bp.sp`). They step at 71 ps and take most of an hour a corner, so CI does not run them. They have not yet been run on the present core. On the core before its present switches, with the decks of commit 337aee8 in `signoff sim`, they gave:
 
 | Write | Settling to 1% of | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
