@@ -14,17 +14,19 @@ listen-pair is a wideband noise-cancelling low-noise amplifier for 0.7 to 2.5 GH
         |               |  gate: Rbg 6k from vbcs |          gate: Rb2 from vba2
         |               +----Cf 1.5 pF--Rf 3k-----+
         |
-        +--XMBN (bp)--bpb--Cbp 8 pF--bpc--XMBP (bp_n)-- outp     bypass; XMBPN (bp_n) puts outn on vdd
-           XRBT 65 to vss            10k to vdd
- low gain: lg_n switches a shunt to vdd onto each of d1, d2 and, through 0.88 pF, outn and outp
+        +--XMBN (bp)--bpb--XMBS (bp)--bpc--Cbp 6 pF-- outp      bypass
+           XRBT 108 to vss                                       outn--Cbn 6 pF--bpcn--XMBG (bp)--vss
+                      bpc and bpcn held at vdd in HG and LG by 15k and a PMOS on bp
+ low gain: lg_n switches a shunt to vdd onto each of d1 and d2, and lg closes outn and outp
+           to vss through 0.88 pF and an NMOS
 
  ibias (50 uA) --> lna_bias --> vbcg vbcs vba1 (replicas of M1, M2, M3), vbdac
  code0..3, en  --> lna_dac  --> vba2 (replica of M4, fed by 11 + 1-2-4-8 units of 5 uA)
  clk rst_n we wdata[6:0] --> lna_ctrl (mode and trim register)
-                         --> amp_en, lg_n, bp_n, bp, code0..3 (lna_top, through buffers)
+                         --> amp_en, lg_n, lg, bp, code0..3 (lna_top, through buffers)
 ```
 
-Every RF device is built from one 4 um by 0.13 um finger. M1 and M2 run at one current density, set by replicas in `lna_bias`, so their gains track over process, supply and temperature and the trim only takes up what is left.
+Every amplifying RF device is built from one 4 um by 0.13 um finger, and the mode switches from 8 um fingers (4 um for XMBN on rfin and the two hold PMOS). M1 and M2 run at one current density, set by replicas in `lna_bias`, so their gains track over process, supply and temperature and the trim only takes up what is left.
 
 ## Results
 
@@ -77,26 +79,26 @@ The settling figure above is a tone amplitude from the decks of commit 337aee8 a
 
 ![lna_core layout](doc/lna_core_layout.png)
 
-`layout/lna_core.tcl` places the kit's generators and wires them, taking every size from `netlist/lna_core.spice`. The core is 242 um by 182 um (43,935 um2). `signoff run signoff/lna_core.toml` finds no DRC error in it and matches every device and all 12 ports. M1 and M2 form one row of 52 two-finger units at a 1.6 um pitch, ten of M1 and forty of M2 interleaved symmetrically about the centre, with a dummy unit at each end whose every terminal is on vss, all inside a substrate ring. The bypass NMOS closes the row on the left in a ring of its own, so rfin's source strap runs straight on into its drains and it is the only device on rfin. The gate buses run under the row and the drain buses above it. Cdc sits below the row with CS to its left and CG to its right, and the coupling capacitors are above it. A1 and A2, with their loads, bias feeds and output shunt capacitors, are mirrored about the centre line, and the shunt resistors of d1 and d2 stand beside R1 and R2.
+`layout/lna_core.tcl` places the kit's generators and wires them, taking every size from `netlist/lna_core.spice`. The core is 240 um by 224.25 um (53,820 um2). M1 and M2 form one row of 52 two-finger units at a 1.6 um pitch, ten of M1 and forty of M2 interleaved symmetrically about the centre, with a dummy unit at each end whose every terminal is on vss, all inside a substrate ring. The bypass NMOS XMBN closes the row on the left in a ring of its own, so rfin's source strap runs straight on into its drains and it is the only device on rfin. The gate buses run under the row and the drain buses above it. Cdc sits below the row with CS to its left and CG to its right, and the coupling capacitors are above it. A1 and A2, with their loads, bias feeds and output shunt capacitors, are mirrored about the centre line, and the shunt resistors of d1 and d2 stand beside R1 and R2.
 
-The six PMOS switches share one n-well row under the vdd strap, tapped along its lower edge. XMLG3 and XMLG4 sit either side of the centre line over their shunt resistors, XMBPN and XMBP are mirrored next to them over A1 and A2, and XMLG1 and XMLG2 sit over the shunt resistors of d1 and d2. The Cbp units form the top row, with Rbc at its right end. bpb climbs the left edge from the bypass NMOS to the first bottom plate, and bpc rises from XMBP's source to the top plate above it. Every large capacitor is a set of cap_cmim units written the same way in the netlist, and every resistor is a straight rppd.
+Under the vdd strap runs the switch row. Its two n-well pieces hold XMLG1 and XMLG2 over their shunt resistors and the hold PMOS XMHN and XMHP at the ends. Between the pieces the NMOS output shunts XMLG3 and XMLG4 stand as a mirrored pair in tap rings, their sources on a Metal4 column down to the high vss strap, and their 15 kohm holds lie across the row outwards from them. Over the row, Cbn and Cbp form two mirrored blocks of three by two units, and the output risers drop onto their middle columns. XMBG and XMBS stand outside the blocks as a mirrored pair, their inner shared drains on a Metal5 strap to the blocks' bottom plates (bpcn, bpc), with each hold resistor further out over its PMOS. bpb climbs the left edge from XMBN and runs across the top, above the blocks, to XMBS, so it crosses no bottom plate. Every large capacitor is a set of cap_cmim units written the same way in the netlist, and every resistor is a straight rppd.
 
-Every bias and control pin is on the left edge, which faces the bias and DAC blocks, so each is reached by a straight wire that crosses no signal net. outp and outn rise on TopMetal2 through gaps in the vdd strap to pins on the top edge. rfin keeps its pin inside the core on TopMetal1, and it can be reached from the bottom edge on that layer over its own Cdc plates. vdd and vss run on TopMetal2 straps. Positions are in um from the core's lower left corner.
+Every bias and control pin is on the left edge, which faces the bias and DAC blocks, so each is reached by a straight wire that crosses no signal net. bp's pin is on the row's line to XMBN, and a Metal2 line climbs the left edge from it to bp's bus over the switch row. outp and outn rise on TopMetal2 through gaps in the vdd strap to pins on the top edge. rfin keeps its pin inside the core on TopMetal1, and it can be reached from the bottom edge on that layer over its own Cdc plates. vdd and vss run on TopMetal2 straps, and two Metal4 columns at the edges carry vss up to the bypass switches. Positions are in um from the core's lower left corner.
 
 | Pin | Edge | Layer | Position |
 |---|---|---|---|
 | vbcs | left | TopMetal1 | y 57.54 to 62.26 |
 | vbcg | left | Metal3 | y 71.4 to 73.4 |
 | bp | left | Metal2 | y 76.1 to 76.6 |
-| lg_n | left | Metal3 | y 160.15 to 160.65 |
-| bp_n | left | Metal3 | y 161.15 to 161.65 |
-| vba1 | left | Metal3 | y 162.15 to 162.65 |
-| vba2 | left | Metal3 | y 163.15 to 163.65 |
+| lg_n | left | Metal3 | y 158.85 to 159.35 |
+| lg | left | Metal3 | y 159.85 to 160.35 |
+| vba1 | left | Metal3 | y 161.85 to 162.35 |
+| vba2 | left | Metal3 | y 162.85 to 163.35 |
 | outn | top | TopMetal2 | x 81.7 to 83.7 |
 | outp | top | TopMetal2 | x 156.3 to 158.3 |
 | rfin | inside | TopMetal1 | x 117 to 123, y 66 to 68 |
 | vss | strap across | TopMetal2 | y 0 to 4.8 |
-| vdd | strap across | TopMetal2 | y 152.25 to 157.05 |
+| vdd | strap across | TopMetal2 | y 146.95 to 151.75 |
 
 `make layout` writes `build/layout/lna_core.gds`, and `make picture` redraws the picture above from it with `layout/picture.py`.
 

@@ -2,7 +2,7 @@
 
 listen-pair is a wideband noise-cancelling low-noise amplifier for 0.7 to 2.5 GHz on IHP SG13G2, for a receiver that takes the sub-GHz and 2.4 GHz bands from one 50 ohm input. A common-gate stage (M1) and a resistive-feedback common-source stage (M2) share the input. Each drives an amplitude-adjusting amplifier (A1, A2), and the two paths recombine differentially on outp and outn. When the two path gains balance, the channel noise of M1 cancels at the output and that of M2 partly cancels. A 4-bit current DAC sets A2's gain, and a production trim at 1 GHz picks the code that balances the outputs. For strong blockers the amplifier has two more modes, low gain (about 10 dB less gain) and bypass (a passive path from rfin to outp with the amplifier off). The register `lna_ctrl` holds the code, the enable and the mode.
 
-The core (`lna_core`: both input stages, Rf, A1 and A2, and the switches of the two modes) is a hard macro of 242 um by 182 um drawn in Magic. The bias block `lna_bias` and the DAC `lna_dac` are on the schematic, and the choke and the mixer load are on the bench side.
+The core (`lna_core`: both input stages, Rf, A1 and A2, and the switches of the two modes) is a hard macro of 240 um by 224.25 um drawn in Magic. The bias block `lna_bias` and the DAC `lna_dac` are on the schematic, and the choke and the mixer load are on the bench side.
 
 ## Design
 
@@ -14,11 +14,14 @@ The core (`lna_core`: both input stages, Rf, A1 and A2, and the switches of the 
 | M3 (A1) | 20 fingers, load R3 170 ohm | 2.2 mA | CG path's amplifier |
 | M4 (A2) | 28 fingers, load R4 170 ohm | 3.5 mA at code 15 | CS path's amplifier, gain set by the DAC |
 | Cdc, Cc1, Cc2 | cap_cmim units, 6 pF, 3 pF, 3 pF | | coupling |
-| XMLG1, XMLG2 with XRLG1, XRLG2 | PMOS 80 and 400 um, rppd 94 and 24 ohm | | LG shunts on d1 and d2, on when lg_n is low |
-| XMLG3, XMLG4 with XRLG3, XRLG4 | PMOS 80 um, rppd 25 ohm, behind 0.88 pF | | LG shunts on outn and outp |
+| XMLG1, XMLG2 with XRLG1, XRLG2 | PMOS 40 and 200 um, rppd 57 and 16 ohm | | LG shunts on d1 and d2 to vdd, on when lg_n is low |
+| XMLG3, XMLG4 with XRLG3, XRLG4 | NMOS 24 um, rppd 25 ohm, behind 0.88 pF | | LG shunts on outn and outp to vss, on when lg is high |
+| XRLH3, XRLH4 | rppd 15 kohm to vdd | | hold lg3 and lg4 at vdd while the shunts are off |
 | XMBN | NMOS 56 um | | bypass switch on rfin, gate bp |
-| XRBT, Cbp, XRBC | rppd 65 ohm to vss, 8 pF, 10 kohm to vdd | | bypass termination, coupling and bias |
-| XMBP, XMBPN | PMOS 320 um each | | bypass switch onto outp, and outn's twin onto vdd, gates on bp_n |
+| XRBT | rppd 108 ohm to vss | | bypass termination on bpb |
+| XMBS, Cbp | NMOS 64 um, 6 pF with its top plates on outp | | bypass switch from bpb to bpc, and the coupling onto outp |
+| XMBG, Cbn | NMOS 64 um to vss, 6 pF with its top plates on outn | | outn's twin, an AC ground for outn in bypass |
+| XRHP, XMHP and XRHN, XMHN | rppd 15 kohm and PMOS 4 um on bp, to vdd | | hold bpc and bpcn at vdd in high and low gain |
 
 Every current is mirrored from the 50 uA reference at ibias. M1 and M2 share one finger and run at one current density from gate-voltage replicas, so their gains track over process, supply and temperature, and the trim only takes up what is left. With en low every branch is off, and in bypass the amplifier's bias is off too.
 
@@ -46,8 +49,9 @@ The mode and trim register (`lna_ctrl`), with its ports in the order that ngspic
 | we | in | write enable, sampled on clk's rising edge |
 | wdata[6:0] | in | {mode[1:0], en, code[3:0]} |
 | amp_en | out | bias and DAC enable |
-| lg_n | out | low-gain shunts on, active low |
-| bp_n | out | complement of bp |
+| lg_n | out | d1 and d2 low-gain shunts on, active low |
+| lg | out | output low-gain shunts on, active high |
+| bp_n | out | complement of bp, not used by the core |
 | bp | out | bypass switches on |
 | code[3:0] | out | A2's DAC code |
 | rdata[6:0] | out | the register, read back |
@@ -60,14 +64,14 @@ The mode and trim register (`lna_ctrl`), with its ports in the order that ngspic
 
 A write loads all seven bits together, so every write must carry the mode, en and the code, and rdata[6:0] reads them back. The control lines are decoded from the stored bits:
 
-| en | mode | Mode | amp_en | lg_n | bp_n | bp |
-|---|---|---|---|---|---|---|
-| 1 | 00 | high gain | 1 | 1 | 1 | 0 |
-| 1 | 01 | low gain | 1 | 0 | 1 | 0 |
-| 1 | 10 or 11 | bypass | 0 | 1 | 0 | 1 |
-| 0 | any | off | 0 | 1 | 1 | 0 |
+| en | mode | Mode | amp_en | lg_n | lg | bp_n | bp |
+|---|---|---|---|---|---|---|---|
+| 1 | 00 | high gain | 1 | 1 | 0 | 1 | 0 |
+| 1 | 01 | low gain | 1 | 0 | 1 | 1 | 0 |
+| 1 | 10 or 11 | bypass | 0 | 1 | 0 | 0 | 1 |
+| 0 | any | off | 0 | 1 | 0 | 1 | 0 |
 
-The hard macro `lna_core` has the pins rfin, outp, outn, vbcg, vbcs, vba1, vba2, lg_n, bp_n, bp, vdd and vss, labelled on metal in its top cell. The bias and control pins lie on its left edge, outp and outn on its top edge (README, Layout).
+The hard macro `lna_core` has the pins rfin, outp, outn, vbcg, vbcs, vba1, vba2, lg_n, lg, bp, vdd and vss, labelled on metal in its top cell. The bias and control pins lie on its left edge, outp and outn on its top edge (README, Layout).
 
 ## Operating conditions
 
@@ -117,7 +121,7 @@ The IIP3 is taken at -30 and at -25 dBm a tone. The third-order product rises 2.
 
 ## Modes for strong blockers
 
-The mode is written with the code and en, in bits 6:5 of the register (table under Ports). Low gain (01) switches a shunt to vdd onto each of the four loads. The d1 and d2 shunts take most of the step, so A1 and A2 see a smaller swing and IIP3 rises. Their node impedances fall by one ratio, so the code picked in high gain still balances the paths. The output shunts reach outn and outp through 0.88 pF, which keeps the step flat across the band. Bypass (10 or 11) turns the amplifier's bias off and closes a passive path: rfin, an NMOS switch, a 65 ohm termination to vss, 8 pF and a PMOS switch onto outp, while a PMOS twin puts outn on vdd. Low gain is held at the code picked in high gain. Bypass does not use the code.
+The mode is written with the code and en, in bits 6:5 of the register (table under Ports). Low gain (01) switches a shunt to vdd onto d1 and onto d2, and closes outn and outp to vss through 0.88 pF and an NMOS each. The d1 and d2 shunts take most of the step, so A1 and A2 see a smaller swing and IIP3 rises. Their node impedances fall by one ratio, so the code picked in high gain still balances the paths. The output shunts reach outn and outp through their series capacitors, which keeps the step flat across the band. Bypass (10 or 11) turns the amplifier's bias off and closes a passive path: rfin, an NMOS switch to bpb, a 108 ohm termination to vss, a second NMOS to bpc and 6 pF onto outp, while outn's twin closes outn to vss through its own 6 pF and an NMOS. Both bypass switches carry their channels near 0 V, so each has the full gate drive. In high and low gain, bpc and bpcn follow the outputs through their capacitors, so each is held at vdd, where its off NMOS stays off at the full swing, by 15 kohm and a PMOS that bypass opens. Low gain is held at the code picked in high gain. Bypass does not use the code.
 
 From the same sign-off run as above, worst from 0.7 to 2.5 GHz:
 
@@ -205,30 +209,30 @@ In `signoff sim signoff/listen_pair.toml model --corner tt --samples 0` with the
 
 ## Mode and trim register and its flow
 
-`rtl/lna_ctrl.sv` is checked by a self-checking testbench and by an Icarus reset test. The testbench writes all 128 values and reads each back, checking the code and the four control lines against the decode table after every write, so every mode is seen with en high and with en low. It also takes every change from one mode to another with en high, resets in the middle of a write sequence, and holds with we low while wdata moves. The reset test samples every output after each clock and reset edge, and every 10 ns once reset is asserted, and fails on any unknown bit.
+`rtl/lna_ctrl.sv` is checked by a self-checking testbench and by an Icarus reset test. The testbench writes all 128 values and reads each back, checking the code and the five control lines against the decode table after every write, so every mode is seen with en high and with en low. It also takes every change from one mode to another with en high, resets in the middle of a write sequence, and holds with we low while wdata moves. The reset test samples every output after each clock and reset edge, and every 10 ns once reset is asserted, and fails on any unknown bit.
 
 The stock OpenROAD flow takes the register to a routed block of 141 um by 147 um with a 10 MHz clock, timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a 5% derate. The deck's density rules are not run on this block, because its density is set by the fill of the chip that places it.
 
-We ran both benches with `signoff sim signoff/listen_pair.toml ctrl flow --corner tt --samples 0` at commit 3d2e761. The figures below come from that run.
+We ran both benches with `make logic` (`signoff sim signoff/listen_pair.toml ctrl flow --corner tt`) on the register of commit 81419a6, with its lg output. The figures below come from that run.
 
 | Figure | Value |
 |---|---|
 | Testbench checks, failures | 293, 0 |
 | Reset test samples, unknown outputs | 190, 0 |
-| Cells from synthesis | 25 (579 um2, 7 of them flip-flops) |
-| Cells after the flow, fill excluded | 55 (842 um2, of which 31 are timing repair buffers) |
+| Cells from synthesis | 26 (591 um2, 7 of them flip-flops) |
+| Cells after the flow, fill excluded | 57 (862 um2, of which 32 are timing repair buffers) |
 | Setup slack, slow and fast corners | 78.64 ns, 79.32 ns |
 | Hold slack, slow and fast corners | 0.85 ns, 0.24 ns |
 | Routing DRC, antenna and electrical violations | 0, 0, 0 |
 | Errors from the kit's KLayout DRC | 0 |
 
-In `lna_top` the register runs in Icarus through ngspice's d_cosim. Its outputs reach lna's en pin (from amp_en), lg_n, bp_n, bp and the code pins through the kit's sg13g2_buf_1 in transistor form, and its inputs come in the same way from the tester's sources through 50 ohm. The tone, op, linearity and mode-change benches reset the register and write the mode, en and the code before they measure.
+In `lna_top` the register runs in Icarus through ngspice's d_cosim. Its outputs reach lna's en pin (from amp_en), lg_n, lg, bp and the code pins through the kit's sg13g2_buf_1 in transistor form, and bp_n, which no switch of the core takes, ends on a digital node, and its inputs come in the same way from the tester's sources through 50 ohm. The tone, op, linearity and settling benches reset the register and write the mode, en and the code before they measure.
 
 ## Layout
 
 ![lna_core layout](lna_core_layout.png)
 
-M1 and M2 form one row of 52 two-finger units, ten of M1 and forty of M2 interleaved symmetrically about the centre, with a dummy unit at each end. The bypass NMOS closes the row on the left, the one device on rfin. A1 and A2 with their loads and output shunts are mirrored about the centre line, and the six PMOS switches share one n-well row under the vdd strap, the two bypass PMOS mirrored about the centre. The caps are cap_cmim units (25.6 um for Cdc, Cc1, Cc2, the decaps and Cbp, 22.1 um for Cf, 24 um for the output shunts), every resistor is a straight rppd, and vdd and vss run on TopMetal2. The bias and control pins (vbcg, vbcs, vba1, vba2, lg_n, bp_n, bp) lie on the left edge, which will face the bias and DAC blocks, and outp and outn on the top edge. The README's Layout section gives every pin's place. In the sign-off run the core passed DRC and LVS (`signoff run signoff/lna_core.toml`).
+M1 and M2 form one row of 52 two-finger units, ten of M1 and forty of M2 interleaved symmetrically about the centre, with a dummy unit at each end. The bypass NMOS XMBN closes the row on the left, the one device on rfin. A1 and A2 with their loads and output shunt capacitors are mirrored about the centre line. The switch row under the vdd strap holds the d1 and d2 shunt PMOS and the hold PMOS in two n-well pieces, with the NMOS output shunts as a mirrored pair between them. Over it, Cbn and Cbp form mirrored blocks of three by two units under the output risers, with XMBG and XMBS outside them as a mirrored pair. The caps are cap_cmim units (25.6 um for Cdc, Cc1, Cc2, the decaps, Cbp and Cbn, 22.1 um for Cf, 24 um for the output shunts), every resistor is a straight rppd, and vdd and vss run on TopMetal2. The bias and control pins (vbcg, vbcs, vba1, vba2, lg_n, lg, bp) lie on the left edge, which will face the bias and DAC blocks, and outp and outn on the top edge. The README's Layout section gives every pin's place.
 
 ## Open items
 

@@ -20,4 +20,15 @@ The path is passive, so its noise figure is its loss. The termination takes most
 
 ## Fix
 
-None that meets both. We kept the return loss, which the receiver's filter needs, with a 65 ohm termination. The bypass noise figure stays on the pending list as `listen_pair:spec:bp_nf`, with its best figure and the attempts above. The output switches were not made wider, because their capacitance already costs high gain most of its gain at 2.5 GHz (`mode-switches-cost-high-gain.md`).
+None met both with the PMOS switches. We kept the return loss, which the receiver's filter needs, with a 65 ohm termination, and the output switches were not made wider, because their capacitance already cost high gain most of its gain at 2.5 GHz (`mode-switches-cost-high-gain.md`).
+
+In the next step both bypass switches became NMOS behind Cbp, with their channels near 0 V in BP (XMBN 56 um on rfin, XMBS 64 um from bpb to bpc, 6 pF of Cbp, and outn's twin XMBG 64 um behind its own 6 pF). They have the full gate drive at a third of a PMOS's width, so the path loses less and loads the input less, and the termination could rise. On the extracted core as first drawn, in scratch AC and noise runs at code 8 with the termination's length changed in the extracted netlist:
+
+| XRBT | BP NF at ss_hot | BP RL at ff_cold | BP RL at ss_cold |
+|---|---|---|---|
+| 83 ohm | 10.33 dB | 9.31 dB | 9.40 dB |
+| 96 ohm | 9.94 dB | 8.69 dB | 8.78 dB |
+| 108 ohm | 9.64 dB | 8.19 dB | 8.28 dB |
+| 121 ohm, first drawn | 9.39 dB | 7.77 dB | 7.87 dB |
+
+We kept 108 ohm. At the picked codes the trim bench reads 9.64 dB of NF at ss_hot and 8.24 dB of return loss at ff_cold (`signoff sim signoff/listen_pair.toml trim` at the four corners at d6ae6f9), so both rows are met, with about 0.3 dB to spare on each. The noise figure at 0.7 GHz is set by Cbp's reactance (38 ohm) and the termination's share of the power, and the return loss at 2.5 GHz by the capacitance of rfin, bpb and the on switches.

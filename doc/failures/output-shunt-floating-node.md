@@ -10,4 +10,4 @@ With its PMOS off, each output shunt leaves a node with no DC path: lg3 (and lg4
 
 ## Fix
 
-Not made in this step. A bleeder from lg3 and lg4 to vdd (a 10 kohm rppd, as XRBC holds bpc) gives both nodes a DC path, at about 2% of R3's noise on the outputs, and needs room beside the switch row in the drawn core. Until then the two crossings stand unmeasured for start-up in `doc/crossings.rst` and on the pending list as `x_startup_rbcs`.
+The output shunts became NMOS to vss on an active-high lg line, and each of lg3 and lg4 is held at vdd by a 15 kohm rppd, where its NMOS stays off at the output's full swing. The hold costs about 0.04 dB of HG gain at 0.7 GHz (scratch AC runs on the schematic at ss_hot with holds of 7.5, 15 and 30 kohm) and settles in well under the 1 us after a write that leaves LG. Every other node behind an off switch (bpc, bpcn, bpb and the nodes between each hold resistor and its PMOS) has a DC path too. The crossings' start-up results are in `doc/crossings.rst`.
