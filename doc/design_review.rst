@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reviewers who saw only the requirements and the plan, and its layout, model and logic sections were reviewed again once the whole amplifier met its rows on the schematic. Each finding below is a failing case worked through by hand, with the fix taken into the plan and the test or run that now covers it. R1 to R7 come from the first review, R8 to R12 and the cases C1 and C2 from the second, and R13 to R16 from the review of the low-gain and bypass modes. The state column says what the design shows today. Unless a line names another run, every figure in it comes from ``signoff run signoff/listen_pair.toml`` at commit 7f5ef9a (for R1 to R3, R5 and R13 to R16; the other rows keep the run of their own review) with ``lna_core`` extracted from its drawn layout in the same run, ``lna_bias`` and ``lna_dac`` on the schematic, the 18 nH choke, all four corners and ten mismatch samples at tt.
+The plan was reviewed before any design work, by reviewers who saw only the requirements and the plan, and its layout, model and logic sections were reviewed again once the whole amplifier met its rows on the schematic. Each finding below is a failing case worked through by hand, with the fix taken into the plan and the test or run that now covers it. R1 to R7 come from the first review, R8 to R12 and the cases C1 and C2 from the second, R13 to R16 from the review of the low-gain and bypass modes, and R22 to R24 from the review of the switches' move off the high-gain outputs (R17 to R21 belong to the whole macro, which is not drawn yet). The state column says what the design shows today. Unless a line names another run, every figure in R1 to R3, R5, R13 to R16 and R22 to R24 comes from ``signoff sim signoff/listen_pair.toml`` at commit d6ae6f9 (the trim, stability, op, tone, startup, model, settle and lgstep benches at the four corners, no mismatch sample), and the other rows keep the run of their own review. Each run has ``lna_core`` extracted from its drawn layout, ``lna_bias`` and ``lna_dac`` on the schematic and the 18 nH choke.
 
 Findings
 --------
@@ -21,19 +21,19 @@ Findings
      - high
      - A1 and A2 with larger loads, M2 at 8 mA, Rin near 40 ohm, the budget referred through v(X)/v(s) and taken at 378 K.
      - nf row at every corner; the noise contributors below (``make noise``).
-     - Met on the extracted core: worst NF 4.03 dB at ss_hot (2.5 GHz). Before the mode switches it was 3.84 dB there, at 0.7 GHz, and extraction had moved it by 0.02 dB or less at every corner (see below).
+     - Met on the extracted core: worst NF 3.86 dB at ss_hot (2.5 GHz). Before the mode switches it was 3.84 dB there, at 0.7 GHz, and extraction had moved it by 0.02 dB or less at every corner (see below).
    * - R2
      - Substrate and cold corners pulled Rin to 20 to 24 ohm at ff_cold, with about 1 pF at the input: 7.5 dB return loss.
      - high
      - M1 sized on gm1 + gmb1, Zin,cs raised (Rf now 3 kohm), the input capacitance resonated by the choke.
      - return_loss row at every corner, reading both band edges; the crossing ff, 1.32 V, -40 C with res bcs.
-     - Met on the extracted core: least 9.56 dB at ff_cold (2.5 GHz). The crossings are in ``doc/crossings.rst`` (``make crossings``).
+     - Met on the extracted core: least 9.26 dB at ff_cold (2.5 GHz). The crossings are in ``doc/crossings.rst`` (``make crossings``).
    * - R3
      - At ss_hot each gm R stage lost 2.5 to 3.3 dB and the d1 pole 2.2 dB at 2.5 GHz, leaving 12.5 to 15 dB against 14 dB.
      - high
      - Gain referred to v(rfin), 26 dB at tt mid-band, allowances of 6.5 dB over corners, 2.5 dB at the band edges and 1 dB from extraction.
      - gain row at every corner (both band edges printed); function row at every corner.
-     - Met on the extracted core: least gain 16.18 dB at ss_hot (2.5 GHz); tone gain 20.16 to 26.12 dB. On the core before its modes extraction took 1.12 to 1.32 dB, over its 1 dB allowance (see below), and the mode switches now take another 4.1 to 4.6 dB at 2.5 GHz (R14).
+     - Met on the extracted core: least gain 18.24 dB at ss_hot (2.5 GHz); tone gain 21.26 to 27.27 dB. On the core before its modes extraction took 1.12 to 1.32 dB, over its 1 dB allowance (see below), and the mode switches now take another 2.1 to 2.3 dB at 2.5 GHz (R22).
    * - R4
      - Equal binary steps could not span the trim range, and a self-biased M2 pinned the trim at code 15 at ss_cold.
      - medium
@@ -103,28 +103,45 @@ Findings
    * - R13
      - In bypass outn sat at about 152 ohm through R3 and the mixer's n side, with no signal against its noise, so the bypass noise figure could not come under 11 dB.
      - high
-     - A PMOS twin of the outp switch, on bp_n, closes outn in bypass. We close it straight onto vdd rather than onto a capacitor to vss: on the schematic at ss_hot, with 200 um switches, the twin onto 8 pF read 11.04 dB and the twin onto vdd 10.99 dB, and the direct one needs no capacitor. Both twins are 320 um.
+     - outn's twin XMBG (NMOS 64 um, gate bp) closes outn to vss through its own Cbn of 6 pF, so outn sits at a few tens of ohms in bypass and carries the same off capacitance as outp in high and low gain.
      - bp_nf row at every corner.
-     - Missed at ss_hot: 10.82 dB against 10 dB, met at the other corners (6.17 to 8.25 dB). The path is passive and its termination, which holds the return loss, takes most of the power, so the noise figure and the return loss trade against each other; five sizings are in ``doc/failures/bypass-noise-against-match.md``. On the pending list as ``listen_pair:spec:bp_nf``.
+     - Met: 6.03 to 9.64 dB (ss_hot). With the PMOS twins of the first drawing it missed at ss_hot (10.82 dB); the attempts are in ``doc/failures/bypass-noise-against-match.md``.
    * - R14
      - A bypass branch on rfin (a switch, its inner node and the holding resistor) would add 150 to 250 fF at the input and take the return loss at ff_cold under its 9.0 dB aim or its 8 dB row.
      - high
-     - One NMOS (XMBN, 56 um) is the only bypass device on rfin. The termination (65 ohm) sits behind it on bpb, then Cbp (8 pF), bpc held at vdd by 10 kohm, and the PMOS onto outp, so Cbp never loads outp in HG and LG.
+     - One NMOS (XMBN, 56 um) is the only bypass device on rfin. The termination (108 ohm) sits behind it on bpb, then XMBS and Cbp, so Cbp never loads outp in HG and LG (R22).
      - return_loss row at every corner; the input capacitance printed by the trim bench, in the table below.
-     - HG return loss met and over the aim: least 9.56 dB at ff_cold. rfin's input capacitance grew by 61 to 74 fF at 0.7 GHz and fell by 13 to 43 fF at 2.5 GHz, where the HG gain and with it the Miller part of the input fell. The capacitance added at 0.7 GHz is over the 40 fF aim, and the switches take 4.1 to 4.6 dB of HG gain at 2.5 GHz and 0.19 dB of NF at ss_hot, against 0.5 and 0.1 dB (``doc/failures/mode-switches-cost-high-gain.md``). On the pending list as the aims ``r14_hg_cost`` and ``r14_input_capacitance``.
+     - HG return loss met and over the aim: least 9.26 dB at ff_cold. XMBN and its drawn metal add 55 fF at rfin (scratch AC runs with it left out of the extracted netlist at tt and ss_hot), and the switches add 67 to 73 fF at 0.7 GHz in all, over the 40 fF aim, which stays on the pending list as ``r14_input_capacitance``. The switches' cost to HG gain is under R22.
    * - R15
      - Shunts that halve each load give about 10 dB of step and unbalance the paths, since d1 and d2 differ in node impedance. A 0 dBm LG IIP3 needed 7.3 dB off the first stage, which took the LG noise figure to about 7.8 dB at ss_hot.
      - medium
-     - Shunts chosen by node impedance: the d2 shunt is the d1 shunt scaled five times in switch width and four in resistor width, trimmed so that the HG code still balances LG. Most of the step is on the first stage, and the output shunts reach outn and outp through 0.88 pF, so the step stays flat across the band. Rows of 8 to 14 dB for the step, -2 dBm for IIP3, -14 dBm for compression and 8 dB for NF.
-     - The LG rows at every corner, the step and trim rows over the mismatch samples, the linearity bench at tt.
-     - Step 9.21 to 10.63 dB at the corners and 9.30 to 10.73 dB over the samples; NF at most 7.79 dB (ss_hot); return loss at least 11.68 dB; IIP3 and compression in the table of the datasheet. The trim row misses: LG's noise figure falls by about 0.047 dB a code at every corner, so the HG picks (5 to 8 at the corners, 3 to 11 over the samples) lie 0.06 to 0.40 dB over LG's best code, 15 (``doc/failures/low-gain-trim-penalty.md``). On the pending list as ``listen_pair:spec:lg_trim_penalty`` and ``listen_pair:spec:lg_trim_mismatch``.
+     - Shunts chosen by node impedance: the d2 shunt is the d1 shunt scaled five times in switch width and four in resistor width, each switch about half of its shunt, so that the HG code still balances LG. Most of the step is on the first stage, and the output shunts reach outn and outp through 0.88 pF, so the step stays flat across the band. Rows of 8 to 14 dB for the step, -2 dBm for IIP3, -14 dBm for compression and 8 dB for NF.
+     - The LG rows at every corner, the step and trim rows over the mismatch samples, the lgstep bench at code 8, the linearity bench at tt.
+     - Step 8.87 to 11.98 dB at the corners (8.86 to 11.98 dB at code 8 in the lgstep bench); NF at most 7.48 dB (ss_hot); return loss at least 11.85 dB; IIP3 and compression in the datasheet. The trim row misses: LG's noise figure falls by about 0.047 dB a code at every corner, so the HG picks (6 to 8 at the corners) lie 0.09 to 0.36 dB over LG's best code, 15 (``doc/failures/low-gain-trim-penalty.md``). On the pending list as ``listen_pair:spec:lg_trim_penalty`` and ``listen_pair:spec:lg_trim_mismatch``.
    * - R16
      - In bypass M1 to M4 and the bias are off, so both ports see a passive, lossy network whose mu exceeds 1 by construction. A mu row there cannot fail.
      - medium
      - No mu row in bypass. LG keeps its own row at all 16 codes.
      - lg_mu row at every corner.
-     - Met: mu in LG at least 1.402 (ss_cold). In HG it reads 1.164 or more (ss_cold), down from 1.268 before the switches.
-
+     - Met: mu in LG at least 1.407 (ss_cold). In HG it reads 1.213 or more (ss_cold), against 1.268 before the switches.
+   * - R22
+     - With the bypass NMOS behind Cbp, outp still sees bpc's own capacitance through Cbp, and drawn without care bpc carries about 150 fF (Cbp's bottom plates, the switch's junction and finger metal, the hold): 1.5 dB of HG gain at 2.5 GHz, 2 to 2.5 dB with the LG switches, against the 0.5 dB aim.
+     - high
+     - bpc budgeted from the drawn cell: Cbp at 6 pF, the least that keeps BP's noise figure at ss_hot under 10 dB (on the schematic at tt with a 65 ohm termination, 4 pF read 9.40 dB against 7.51 dB with 8 pF); bpc on XMBS's inner shared drains; bpb's wiring up the left edge and above the capacitor blocks, away from bpc; XMBS and its twin at 64 um and the termination at 108 ohm, set on the extracted core for BP's noise figure at ss_hot and return loss at ff_cold. The d1 and d2 shunt switches halved and the output shunts made NMOS of 24 um on the lg line.
+     - The HG cost table below; the project's row hg_gain_floor (18 dB) at every corner; bp_nf and bp_return_loss at every corner.
+     - Met where it binds: least HG gain 18.24 dB (ss_hot), up from 16.18 dB; bp_nf 9.64 dB and bp_return_loss 8.24 dB at their worst. Drawn, bpc carries 66 fF to AC ground in HG (42 fF to vss, 22 fF to bpb), and the bypass group costs 0.86 to 0.94 dB of HG gain at 2.5 GHz. The 0.5 dB aim is missed, 2.1 to 2.3 dB for every switch, and stays on the pending list as ``r14_hg_cost`` (``doc/failures/mode-switches-cost-high-gain.md``, ``doc/failures/bypass-nmos-first-draw.md``).
+   * - R23
+     - A pull-up on bpc sits across the output through Cbp in HG, so it must be weak, yet leaving BP it must move Cbp's voltage by 1.7 V within 1 us, and a PMOS alone spreads 2 : 1 over the corners.
+     - medium
+     - A 15 kohm rppd in series with a 4 um PMOS on bp, on bpc and on bpcn, open in BP. With 6 pF of Cbp, 4.9 R Cbp is 0.44 us.
+     - The settle rows after BP to HG at every corner, with bpc and bpcn among the nodes; the HG cost table.
+     - Met: after BP to HG every node settles within 644 to 835 ns (ss_cold), bpc the slowest. The holds cost 0.04 to 0.05 dB of HG gain at 2.5 GHz.
+   * - R24
+     - A node behind a series MIM follows the output, so a hold at vdd behind an off PMOS output shunt lets it conduct on every positive peak of 0.3 V or more, and lg3 and lg4 had no DC path at all.
+     - medium
+     - The output shunts are NMOS to vss on an active-high lg line, lg3 and lg4 are held at vdd by 15 kohm, and every node behind an off switch has a DC path on the rail that keeps its switch off.
+     - HG's compression at tt (hg_p1db, printed), the start-up at xtt_rbcs_cbcs and xtt_rbcs_cwcs, the settle rows after LG to HG.
+     - Met: the start-up finishes at both crossings (457 and 547 ns, ``make crossings``), and after LG to HG every node settles within 409 to 577 ns. HG's compression point is in the datasheet.
 
 M1's current over the corners (R7)
 ----------------------------------
@@ -318,43 +335,93 @@ Each corner before and after extraction, at the code that the trim picks. Before
 
 Noise figure and return loss stay inside their budgets. The gain loses 0.12 to 0.32 dB more than its 1 dB allowance, and the gain row still holds with 6.3 dB to spare at ss_hot. The extracted netlist puts 120 fF from d2 to vss, 19 fF from d1 to vss and 12 fF between d1 and d2, which load the two path outputs at 2.5 GHz. We have not yet broken these down by layer. The input capacitance was over its budget before the layout, as ``doc/failures/core-input-capacitance.md`` explains. Both misses stay on the pending list as aims of this review (``r8_extraction_gain``, ``r8_input_capacitance``).
 
-Cost of the mode switches to high gain (R14)
---------------------------------------------
+Cost of the mode switches to high gain (R14, R22)
+-------------------------------------------------
 
-Each corner before and after the LG and BP devices were drawn into the core, at the code that the trim picks. Before is ``signoff sim signoff/listen_pair.toml trim`` at the four corners at commit 4757f1a, the core without its modes, extracted. After is ``signoff run signoff/listen_pair.toml`` at commit 7f5ef9a, the core with its modes, also extracted. Gain and return loss are the least and NF the most from 0.7 to 2.5 GHz. Every gain lies at 2.5 GHz, and so does every return loss; the NF lies at 0.7 GHz except at ss_hot after, where it lies at 2.5 GHz. The input capacitance is net of the choke, at 0.7 and 2.5 GHz.
+Each corner at the code that the trim picks, on the extracted core: without modes (``signoff sim signoff/listen_pair.toml trim`` at the four corners at commit 4757f1a), with the first modes' PMOS bypass on outp and outn (the same at commit a3d6884), and with the bypass behind Cbp (the same at commit d6ae6f9). Gain and return loss are the least and NF the most from 0.7 to 2.5 GHz. Every least gain and every least return loss lies at 2.5 GHz, and every worst NF at 0.7 GHz but at ss_hot with the modes, where it lies at 2.5 GHz. The input capacitance is net of the choke, at 0.7 and 2.5 GHz. The aims are for the switches against the core without modes.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Gain (dB)
-     - NF (dB)
-     - Return loss (dB)
-     - Input capacitance (pF)
+     - Least gain (dB): none, a3d6884, d6ae6f9
+     - Gain at 0.7 GHz (dB): a3d6884, d6ae6f9
+     - Worst NF (dB): none, a3d6884, d6ae6f9
+     - Least return loss (dB): none, a3d6884, d6ae6f9
+     - Input C at 0.7 and 2.5 GHz (pF): none, a3d6884, d6ae6f9
    * - Aim
-     - 0.5 dB lost
+     - 0.5 dB lost; 18 dB or more (hg_gain_floor)
+     -
      - 0.1 dB added
      - at least 9.0
      - 40 fF added
    * - tt
-     - 23.63 to 19.51 (-4.12)
-     - 2.81 to 2.83
-     - 9.99 to 10.25
-     - 1.413, 1.117 to 1.486, 1.088
+     - 23.63, 19.51, 21.55
+     - 26.25, 26.54
+     - 2.81, 2.83, 2.82
+     - 9.99, 10.25, 9.92
+     - 1.413 and 1.117, 1.486 and 1.088, 1.486 and 1.128
    * - ss_hot
-     - 20.30 to 16.18 (-4.12)
-     - 3.84 to 4.03
-     - 10.57 to 10.81
-     - 1.213, 1.013 to 1.287, 1.000
+     - 20.30, 16.18, 18.24
+     - 22.69, 22.95
+     - 3.84, 4.03, 3.86
+     - 10.57, 10.81, 10.44
+     - 1.213 and 1.013, 1.287 and 1.000, 1.285 and 1.034
    * - ss_cold
-     - 24.50 to 19.93 (-4.57)
-     - 2.14 to 2.16
-     - 9.75 to 10.05
-     - 1.518, 1.151 to 1.579, 1.114
+     - 24.50, 19.93, 22.24
+     - 27.52, 27.99
+     - 2.14, 2.16, 2.15
+     - 9.75, 10.05, 9.71
+     - 1.518 and 1.151, 1.579 and 1.114, 1.585 and 1.157
    * - ff_cold
-     - 26.38 to 22.20 (-4.18)
-     - 2.10 to 2.12
-     - 9.28 to 9.56
-     - 1.630, 1.216 to 1.697, 1.173
+     - 26.38, 22.20, 24.23
+     - 29.17, 29.49
+     - 2.10, 2.12, 2.11
+     - 9.28, 9.56, 9.26
+     - 1.630 and 1.216, 1.696 and 1.173, 1.702 and 1.218
 
-The return loss improves, because the lower gain at 2.5 GHz lowers M2's Miller capacitance. The gain aim is missed by a wide margin. The two bypass PMOS of 320 um load outp and outn in HG with their junctions and with about 105 fF each of interdigitated finger metal, and the drawn core adds about 137 fF on each output against the core without modes (``signoff extract``). Those widths are set by the bypass noise figure, which still misses, so we left them. The gain row keeps 2.18 dB at ss_hot and the tone gain at 1.5 GHz is 20.16 dB there. The NF aim is missed at ss_hot alone, where the lower gain at 2.5 GHz moves the worst NF from 0.7 to 2.5 GHz.
+With the bypass behind Cbp the switches cost 2.06 to 2.26 dB of HG gain at 2.5 GHz, against 4.12 to 4.57 dB with the PMOS bypass, and at most 0.02 dB of NF. The gain aim of 0.5 dB is missed by a wide margin, the NF and return-loss aims are met, and the input capacitance grows by 67 to 73 fF at 0.7 GHz, 55 fF of it XMBN's, against 40 fF. The least gain now holds the project's row hg_gain_floor with 0.24 dB to spare at ss_hot.
+
+The cost of each group of switches, from scratch AC runs at code 8 on the extracted core of d6ae6f9 with the group's devices and the wiring on its own nets left out of the extracted netlist (for the holds, each hold replaced by 1.5 Mohm), at 2.5 GHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Every switch
+     - Bypass path (XMBN, XRBT, XMBS, XMBG, Cbp, Cbn, holds)
+     - d1 and d2 shunts
+     - Output shunts
+     - Holds of bpc and bpcn alone
+   * - Aim
+     - 0.5 dB
+     -
+     -
+     -
+     -
+   * - tt
+     - 1.72 dB
+     - 0.87 dB
+     - 0.46 dB
+     - 0.38 dB
+     - 0.04 dB
+   * - ss_hot
+     - 1.70 dB
+     - 0.86 dB
+     - 0.46 dB
+     - 0.38 dB
+     - 0.05 dB
+   * - ss_cold
+     - 1.86 dB
+     - 0.94 dB
+     - 0.50 dB
+     - 0.41 dB
+     - 0.04 dB
+   * - ff_cold
+     - 1.74 dB
+     - 0.89 dB
+     - 0.46 dB
+     - 0.39 dB
+     - 0.05 dB
+
+The groups add up to what every switch costs together at code 8. Against the core without modes at the picked code the cost is 0.3 to 0.4 dB more; we have not broken that remainder down, and the riser's length over the capacitor blocks is not it (under 1 fF on outp in a scratch extraction with the riser cut short). Every drawn switch carries about 0.3 fF of source-to-drain finger metal per um of width, and Cbp's six bottom plates put about 45 fF on bpc, so narrower switches or a smaller Cbp would trade HG gain against the bypass noise figure and the LG step's spread, both of which now hold with about 0.3 dB to spare (``doc/failures/bypass-nmos-first-draw.md``).

@@ -84,6 +84,19 @@ proc column_via {level x y1 y2} {
     via $level $x $y1 [expr {$x + 0.2}] $y2 0 0.05
 }
 
+# Via columns of a multi-finger device centred on (cx, cy): drains (odd columns) up to the upper
+# bar, sources (even columns, the outer ones) down to the lower bar
+proc columns {cx cy fingers} {
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set column [expr {$cx + ($k - $fingers / 2.0) * 0.51 - 0.1}]
+        if {$k % 2} {
+            column_via 2 $column [expr {$cy + 0.5}] [expr {$cy + 1.6}]
+        } else {
+            column_via 2 $column [expr {$cy - 1.5}] [expr {$cy - 0.5}]
+        }
+    }
+}
+
 proc pin {net layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $net c $layer
@@ -210,14 +223,7 @@ proc pmos_switch {device cx source bus leads risers} {
     set finger [expr {[size $device w] / $fingers}]
     set half [expr {$fingers / 2.0 * 0.51}]
     pmos [string tolower $device] $cx $band_y $fingers $finger
-    for {set k 0} {$k <= $fingers} {incr k} {
-        set column [expr {$cx + ($k - $fingers / 2.0) * 0.51 - 0.1}]
-        if {$k % 2} {
-            column_via 2 $column [expr {$band_y + 0.5}] [expr {$band_y + 1.6}]
-        } else {
-            column_via 2 $column [expr {$band_y - 1.5}] [expr {$band_y - 0.5}]
-        }
-    }
+    columns $cx $band_y $fingers
     set x1 [expr {$cx - $half - 0.2}]
     set x2 [expr {$cx + $half + 0.2}]
     rect m3 $x1 [expr {$band_y - 1.6}] $x2 [expr {$band_y - 0.4}]
@@ -613,14 +619,7 @@ proc amplifier {device load feed out side} {
     tap [expr {$cx + $ring - 0.5}] [expr {$cy - 3.2}] [expr {$cx + $ring}] [expr {$cy + 3.2}]
 
     # sources and drains on alternate columns
-    for {set k 0} {$k <= $fingers} {incr k} {
-        set column [expr {$cx + ($k - $fingers / 2.0) * 0.51 - 0.1}]
-        if {$k % 2} {
-            column_via 2 $column [expr {$cy + 0.5}] [expr {$cy + 1.6}]
-        } else {
-            column_via 2 $column [expr {$cy - 1.5}] [expr {$cy - 0.5}]
-        }
-    }
+    columns $cx $cy $fingers
     rect m3 [expr {$cx - $half - 2.4}] [expr {$cy - 1.6}] [expr {$cx + $half + 2.4}] [expr {$cy - 0.4}]
     pin $out m3 [expr {$cx - $half - 0.2}] [expr {$cy + 0.4}] [expr {$cx + $half + 0.2}] [expr {$cy + 1.7}]
 
@@ -741,14 +740,7 @@ proc nmos_switch {device cx cy gate_side} {
     set half [expr {$fingers / 2.0 * 0.51}]
     place [string tolower $device] sg13_lv_nmos $cx $cy w $finger l 0.13 nf $fingers guard 0 \
         botc [expr {$gate_side < 0}] topc [expr {$gate_side > 0}] conn_gates 1
-    for {set k 0} {$k <= $fingers} {incr k} {
-        set column [expr {$cx + ($k - $fingers / 2.0) * 0.51 - 0.1}]
-        if {$k % 2} {
-            column_via 2 $column [expr {$cy + 0.5}] [expr {$cy + 1.6}]
-        } else {
-            column_via 2 $column [expr {$cy - 1.5}] [expr {$cy - 0.5}]
-        }
-    }
+    columns $cx $cy $fingers
     rect m3 [expr {$cx - $half - 0.2}] [expr {$cy - 1.6}] [expr {$cx + $half + 0.2}] [expr {$cy - 0.4}]
     rect m3 [expr {$cx - $half - 0.2}] [expr {$cy + 0.4}] [expr {$cx + $half + 0.2}] [expr {$cy + 1.7}]
     set rx [expr {$half + 1.2}]

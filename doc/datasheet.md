@@ -166,16 +166,16 @@ Low gain draws 2.2 mW more than high gain, because the shunts raise d1 and d2 an
 
 ### Settling after a mode change
 
-Every node of the signal path and the bias must settle within 1 us of a write that changes the mode. The nodes are d1, d2, g2, g3, g4, outp, outn, bpc, bpcn, vbcg, vbcs, vba1 and vba2, and each must lie within 1% of its final value, or within 12 mV where that final value lies within 12 mV of 0. The `settle` bench resets the register and writes HG at code 8, then LG, HG, BP and HG, 1.5 us apart, with no tone and steps of at most 1 ns. Each change is timed from its write's clock edge, against the last value before the next write. From `signoff sim signoff/listen_pair.toml settle --schematic` at the four corners at commit 5f8722a, on the schematic of the core, whose layout is not yet redrawn for its present switches:
+Every node of the signal path and the bias must settle within 1 us of a write that changes the mode. The nodes are d1, d2, g2, g3, g4, outp, outn, bpc, bpcn, vbcg, vbcs, vba1 and vba2, and each must lie within 1% of its final value, or within 12 mV where that final value lies within 12 mV of 0. The `settle` bench resets the register and writes HG at code 8, then LG, HG, BP and HG, 1.5 us apart, with no tone and steps of at most 1 ns. Each change is timed from its write's clock edge, against the last value before the next write. From `signoff sim signoff/listen_pair.toml settle` at the four corners at commit d6ae6f9, with the core extracted:
 
 | Write | Limit | tt | ss_hot | ss_cold | ff_cold | Slowest node |
 |---|---|---|---|---|---|---|
-| HG to LG | at most 1000 ns | 430 ns | 407 ns | 537 ns | 447 ns | bpc |
-| LG to HG | at most 1000 ns | 457 ns | 419 ns | 581 ns | 491 ns | bpc |
-| HG to BP | at most 1000 ns | 221 ns | 237 ns | 274 ns | 212 ns | g2 |
-| BP to HG | at most 1000 ns | 669 ns | 653 ns | 839 ns | 685 ns | bpc |
+| HG to LG | at most 1000 ns | 428 ns | 400 ns | 533 ns | 447 ns | bpc |
+| LG to HG | at most 1000 ns | 456 ns | 409 ns | 577 ns | 498 ns | bpc |
+| HG to BP | at most 1000 ns | 226 ns | 242 ns | 280 ns | 217 ns | g2 |
+| BP to HG | at most 1000 ns | 667 ns | 644 ns | 835 ns | 689 ns | bpc |
 
-A write into LG pulls the outputs far below their DC levels. lg3 and lg4 fall from vdd as their NMOS close, and the step reaches outp and outn through the 0.88 pF shunt capacitors, so at tt outp falls from 0.70 V to about 0.08 V within 2 ns and is back within 1% after 283 ns. bpc follows outp through Cbp and returns through its 15 kohm hold, so it is the slowest node after every write but the one into BP. In the same run bpc reaches 1.65 V after the write from LG to HG and -0.33 V after the write into BP at tt. Into BP, g2 is the slowest node, since it follows vbcs to 0 through Rbg.
+A write into LG pulls the outputs far below their DC levels. lg3 and lg4 fall from vdd as their NMOS close, and the step reaches outp and outn through the 0.88 pF shunt capacitors, so on the schematic at tt (commit 5f8722a) outp fell from 0.70 V to about 0.08 V within 2 ns and was back within 1% after 283 ns. bpc follows outp through Cbp and returns through its 15 kohm hold, so it is the slowest node after every write but the one into BP. In that run bpc reached 1.65 V after the write from LG to HG and -0.33 V after the write into BP. Into BP, g2 is the slowest node, since it follows vbcs to 0 through Rbg.
 
 The same writes under a -40 dBm tone at 0.7 GHz, with the output amplitude taken over each period and settled to 1%, are run by `make modes` at the four corners (`bench/modes.toml`, decks `bench/modes_lg.sp` and `bench/modes_bp.sp`). They step at 71 ps and take most of an hour a corner, so CI does not run them. They have not yet been run on the present core. On the core before its present switches, with the decks of commit 337aee8 in `signoff sim`, they gave:
 
