@@ -20,10 +20,13 @@ POINTS = 19
 TESTER = {"temp": 27.0, "vdd": 1.2, "iref": 50e-6}
 
 
+# Five periods of the tone after 2 ns, on steps of 10 ps. Against ten periods on 5 ps steps the
+# imbalance of every code moves by 0.002 dB or less and the pick is the same at the four corners
+# on the schematic, and at tt and ss_hot on the extracted core, in a third of the time.
 def tone_control():
     lines = [".control", "set wr_singlescale", "set wr_vecnames"]
     for code in CODES:
-        lines += [set_code(code), "tran 5p 12n 2n", f"wrdata tone_{code}.txt v(outp) v(outn) v(rfin)"]
+        lines += [set_code(code), "tran 10p 7n 2n", f"wrdata tone_{code}.txt v(outp) v(outn) v(rfin)"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
