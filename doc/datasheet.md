@@ -186,7 +186,7 @@ The same writes under a -40 dBm tone at 0.7 GHz, with the output amplitude taken
 | HG to BP | tone amplitude | at most 1000 ns | 73 ns | 73 ns | 73 ns | 76 ns |
 | BP to HG | tone amplitude | at most 1000 ns | 486 ns | 454 ns | 594 ns | 500 ns |
 
-The output amplitude settles sooner than the slowest node, because bpc's slow return through its hold moves outp only by the hold's share of the output's load.
+The amplitude settles within 594 ns at the worst (BP to HG at ss_cold), ahead of the slowest node in the settle bench there (bpc, 835 ns).
 
 ## Trim procedure
 
