@@ -12,6 +12,7 @@ The LG noise figure at the code picked in HG lies 0.37 to 0.43 dB above LG's bes
 | output shunts of 25 ohm behind 1.25 pF | 0.43 dB | 6 |
 | output shunts of 25 ohm behind 0.88 pF (kept) | 0.40 dB | 6 |
 | the kept one with a lighter first stage, d1 and d2 shunt resistors of 132 and 33 ohm | 0.37 dB | 6 |
+| the d1 and d2 shunt switches halved (40 and 200 um) with resistors of 57 and 16 ohm, output shunts NMOS of 24 um (kept, with the bypass behind Cbp, at d6ae6f9) | 0.36 dB | 6 |
 
 ## Cause
 
@@ -19,4 +20,4 @@ It is not the balance. In LG the noise figure falls steadily with the code at ev
 
 ## Fix
 
-None found. Meeting the row needs a pick of 9 or more at ss_hot, or a slope under 0.03 dB a code. The lighter first stage in the last line lowered LG's noise figure at ss_hot from 7.77 to 7.02 dB but barely moved the slope, and it gives up the first-stage step that LG's IIP3 needs. The row stays on the pending list as `listen_pair:spec:lg_trim_penalty`, and its mismatch twin as `listen_pair:spec:lg_trim_mismatch`.
+None found. Meeting the row needs a pick of 9 or more at ss_hot, or a slope under 0.03 dB a code. The lighter first stage in the last line lowered LG's noise figure at ss_hot from 7.77 to 7.02 dB but barely moved the slope, and it gives up the first-stage step that LG's IIP3 needs. The row stays on the pending list as `listen_pair:spec:lg_trim_penalty`, and its mismatch twin as `listen_pair:spec:lg_trim_mismatch` (0.44 dB at sample 5, pick 4, in `signoff sim signoff/listen_pair.toml trim --corner tt --samples 10` at 0347559).
