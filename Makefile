@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(CONFIGS))
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: run test pytest choke layout picture signoff cosim logic noise model plots branches blocks crossings clean
+.PHONY: run test pytest choke layout picture signoff cosim logic noise model plots branches compression blocks crossings clean
 
 # Trimmed and measured at typical, with the core extracted. The table follows even when a row is missed
 run: layout cosim
@@ -78,6 +78,14 @@ model: layout
 # Branch currents and power at every corner; the power row binds at tt alone, so a miss elsewhere only informs
 branches: layout cosim
 	-signoff sim signoff/listen_pair.toml op --corner tt,ss_hot,ss_cold,ff_cold -j $(JOBS) --out build/branches
+
+# Compression and IIP3 in each mode at every corner, over a wider level sweep than CI's, with the
+# core extracted. The figures of each run are gathered in build/compression/figures.txt
+compression: layout cosim
+	mkdir -p build
+	signoff sim bench/compression.toml compression_hg compression_lg compression_bp \
+		--corner tt,ss_hot,ss_cold,ff_cold -j $(JOBS) --out build/compression > build/compression.log 2>&1; \
+		status=$$?; grep '^compression_' build/compression.log | tee build/compression/figures.txt; exit $$status
 
 # Block benches of the bias and the DAC in folder $(1), at the corner header $(2)
 define block_benches

@@ -1,7 +1,7 @@
 * listen-pair iip3: two tones at 1.50 and 1.52 GHz, -30 and -25 dBm each, code 8
 .include lna_parts.spice
 .param vdd=1.2 iref=50u
-.param tone_peak=20m
+.param peak_lower={sqrt(0.4 * pow(10, -30 / 10))} peak_upper={sqrt(0.4 * pow(10, -25 / 10))}
 
 * SUPPLY, BIAS, CODE 8
 VDD vdd 0 {vdd}
@@ -15,27 +15,24 @@ VLG lg_n 0 {vdd}
 VBP bp 0 0
 VLGH lg 0 0
 
-* TWO TONES IN SERIES, PEAK OPEN CIRCUIT EACH
-VS1 src1 0 dc 0 sin(0 {tone_peak} 1.50g)
-VS2 src src1 dc 0 sin(0 {tone_peak} 1.52g)
+* TWO TONES, PEAK OPEN CIRCUIT EACH
+* The lower level runs from time zero, the upper from 100 ns, where both tones cross zero. The
+* post script reads each level over two windows of one spacing period (50 ns), 25 ns apart,
+* from 25 ns after the level starts, and takes their mean, as in bench/linearity.inc.
+VENV env 0 pwl(0 {peak_lower} 100n {peak_lower} 100.1n {peak_upper})
+BSRC src 0 V = v(env) * (sin(2 * pi * 1.50g * time) + sin(2 * pi * 1.52g * time))
 RS src rfin 50
 XCHOKE rfin 0 lna_choke
 XDUT rfin outp outn ibias en code0 code1 code2 code3 lg_n lg bp vdd 0 lna
 XMIX outp outn 0 mixer_load
 
-* -30 DBM, THEN -25 DBM
-* The post script takes each level from the source it finds in the file, so the levels are set here alone.
+* Steps of 10 ps, 67 a period of the tones, read IIP3 within 0.005 dB of 2 ps
 .control
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(src)
-tran 2p 120n 20n 2p
+tran 10p 200n 0 10p
 let vd = v(outp) - v(outn)
-wrdata iip3_lower.txt vd v(src)
-alterparam tone_peak=35.56m
-reset
-tran 2p 120n 20n 2p
-let vd = v(outp) - v(outn)
-wrdata iip3_upper.txt vd v(src)
+wrdata iip3.txt vd v(src)
 .endc
 .end

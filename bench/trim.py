@@ -20,10 +20,12 @@ POINTS = 19
 TESTER = {"temp": 27.0, "vdd": 1.2, "iref": 50e-6}
 
 
+# Four periods from 2 ns on steps of 10 ps, 100 a period. Against ten periods on 5 ps steps,
+# every amplitude reads 0.003 to 0.009 dB lower and every imbalance moves by under 0.002 dB.
 def tone_control():
     lines = [".control", "set wr_singlescale", "set wr_vecnames"]
     for code in CODES:
-        lines += [set_code(code), "tran 5p 12n 2n", f"wrdata tone_{code}.txt v(outp) v(outn) v(rfin)"]
+        lines += [set_code(code), "tran 10p 6n 2n", f"wrdata tone_{code}.txt v(outp) v(outn) v(rfin)"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 

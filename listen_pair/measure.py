@@ -197,6 +197,27 @@ def _dft(t, v, start, span, points, freqs):
             for f in freqs]
 
 
+def _piecewise_dft(t, v, start, span, freqs):
+    """Amplitudes at freqs of the straight lines between the record's samples over start to
+    start + span, integrated exactly. A small product beside a large tone reads true on coarse
+    steps, where a resampling grid beats against the simulator's steps and leaks the tone into it."""
+    inside = t > start
+    times = np.concatenate([[start], t[inside]]) - start
+    values = np.concatenate([[np.interp(start, t, v)], v[inside]])
+    steps = np.diff(times)
+    real = steps > 0
+    slopes = np.diff(values)[real] / steps[real]
+    amplitudes = []
+    for f in freqs:
+        jw = 2j * np.pi * f
+        phase = np.exp(-jw * times)
+        before, after = phase[:-1][real], phase[1:][real]
+        flat = (before - after) / jw
+        ramp = -steps[real] * after / jw + (before - after) / jw**2
+        amplitudes.append(float(2.0 * abs(np.sum(values[:-1][real] * flat + slopes * ramp)) / span))
+    return amplitudes
+
+
 def tone_amplitude(t, v, f):
     """Peak amplitude of the tone at f in a transient record, over whole periods at its end."""
     f = _positive(f, "f")
@@ -227,9 +248,21 @@ def two_tone(t, v, f1, f2):
     if abs(multiple - round(multiple)) > 1e-6 * multiple:
         raise ValueError(f"f1 ({f1:g}) is not a whole multiple of the spacing ({spacing:g})")
 
-    t, v, start, span, inside = _window(t, v, 1.0 / spacing, 1)
-    points = max(64 * round(span * (2 * f2 - f1)), 2 * inside)
-    return TwoTone(*_dft(t, v, start, span, points, [f1, f2, 2 * f1 - f2, 2 * f2 - f1]))
+    t, v, start, span, _ = _window(t, v, 1.0 / spacing, 1)
+    return TwoTone(*_piecewise_dft(t, v, start, span, [f1, f2, 2 * f1 - f2, 2 * f2 - f1]))
+
+
+def mean_two_tone(readings):
+    """Mean of two-tone readings taken over windows half a spacing period apart. A tone's
+    decaying drift after a level change leaks into the third-order bin beside it with a phase
+    that turns once a spacing period, so in two such windows it leaks with opposite signs."""
+    readings = list(readings)
+    if not readings:
+        raise ValueError("no two-tone reading to average")
+    for reading in readings:
+        if not isinstance(reading, TwoTone):
+            raise ValueError(f"a reading must be a TwoTone, got {type(reading).__name__}")
+    return TwoTone(*(float(np.mean(values)) for values in zip(*readings)))
 
 
 def available_power_dbm(v_source_peak, rs=50.0):

@@ -514,3 +514,30 @@ def test_read_raw_refuses(name, tmp_path):
         path.write_text("\n".join(simulated("raw_noise.raw").read_text().splitlines()[:20]))
     with pytest.raises(ValueError):
         measure.read_raw(path)
+
+
+# TWO TONES ON COARSE STEPS
+
+def test_two_tone_small_products_on_coarse_steps():
+    # Products 66 dB under the tones, as in bypass, sampled every 5 ps: every window start reads them
+    f1, f2, amplitude, product = 1.50e9, 1.55e9, 0.075, 0.075 * 5e-4
+    t = np.arange(0, 40e-9 + 2.5e-12, 5e-12)
+    v = (amplitude * (np.cos(2 * np.pi * f1 * t) + np.cos(2 * np.pi * f2 * t + 1.0))
+         + product * (np.cos(2 * np.pi * (2 * f1 - f2) * t + 0.3) + np.cos(2 * np.pi * (2 * f2 - f1) * t - 0.7)))
+    for offset in np.arange(0, 20e-9, 1e-9):
+        inside = (t >= offset - 1e-15) & (t <= offset + 20e-9 + 1e-15)
+        tones = two_tone(t[inside], v[inside], f1, f2)
+        assert tones.fund_low == pytest.approx(amplitude, rel=1e-3)
+        assert tones.fund_high == pytest.approx(amplitude, rel=1e-3)
+        assert tones.im3_low == pytest.approx(product, rel=2e-3)
+        assert tones.im3_high == pytest.approx(product, rel=2e-3)
+
+
+def test_mean_two_tone():
+    mean = measure.mean_two_tone([TwoTone(1.0, 2.0, 1e-3, 3e-3), TwoTone(3.0, 2.0, 3e-3, 1e-3)])
+    assert mean == pytest.approx((2.0, 2.0, 2e-3, 2e-3))
+    assert measure.mean_two_tone([TwoTone(1.0, 2.0, 3.0, 4.0)]) == (1.0, 2.0, 3.0, 4.0)
+    with pytest.raises(ValueError, match="no two-tone reading"):
+        measure.mean_two_tone([])
+    with pytest.raises(ValueError, match="must be a TwoTone"):
+        measure.mean_two_tone([TwoTone(1.0, 2.0, 3.0, 4.0), (1.0, 2.0, 3.0, 4.0)])

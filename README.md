@@ -112,6 +112,7 @@ Every bias and control pin is on the left edge, which faces the bias and DAC blo
 | `make logic` | The register's Icarus benches and the stock OpenROAD flow |
 | `make noise` | Noise contributors at code 8 at 0.7, 1.5 and 2.5 GHz, at tt and ss_hot, on the schematic |
 | `make branches` | Power and RF branch currents at every corner |
+| `make compression` | Input 1 dB compression and IIP3 in each mode at every corner, with the core extracted, over a wider level sweep than CI's, outside CI, with the figures gathered in `build/compression/figures.txt` |
 | `make crossings` | The short benches of the amplifier (its modes included) and of its blocks at the crossings of the ranges, outside CI, with the table from `bench/crossings_table.py` |
 | `make plots` | The datasheet's curves and model plot from the last `signoff run` (needs matplotlib, which CI does not install) |
 

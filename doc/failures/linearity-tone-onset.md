@@ -11,3 +11,5 @@ The deck started the tones at 1450 ns and read the lower level over 1470 to 1520
 ## Fix
 
 Each level now runs 100 ns and is read over its last 50 ns (`bench/linearity.inc`). With that the deck reads the same IIP3 as the plain deck to 0.1 dB in HG, and both read at an IM3 slope of 2.95 to 3.0.
+
+The shortened decks read each level over two windows of one spacing period from 10 ns after the change, and take their mean (`two-tone-coarse-steps.md`).
