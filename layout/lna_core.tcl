@@ -465,7 +465,20 @@ foreach {load shunt device} {XR1 XRLG1 XMLG1 XR2 XRLG2 XMLG2} {
     set band_edge [expr {max($band_edge, $switch_at($device) + [switch_width $device] / 2.0 + 1.0)}]
     set well_inner [expr {min($well_inner, $switch_at($device) - [switch_width $device] / 2.0 - 1.0)}]
 }
-set hold_x [expr {$band_edge + 2.5}]
+
+# Cbn and Cbp blocks of three by two units over the row, XMBG and XMBS outside them, and the holds
+# past the switches and past the end of XMLG2, whichever reaches further
+set bypass_units [unit_names XCBP]
+set twin_units [unit_names XCBN]
+if {[llength $bypass_units] != 6 || [llength $twin_units] != 6} {error "Cbp and Cbn are drawn as six units each"}
+if {[size [lindex $bypass_units 0] w] != [size [lindex $twin_units 0] w]} {error "Cbp and Cbn units must match"}
+set bypass_unit [size [lindex $bypass_units 0] w]
+set bypass_pitch [expr {$bypass_unit + 2.8}]
+set bypass_reach [expr {$bypass_unit / 2.0 + 0.6}]
+set block_x [expr {$bypass_reach + 1.0}]
+set block_outer [expr {$block_x + 2 * $bypass_pitch + $bypass_reach}]
+set switch_x [expr {$block_outer + 2.0 + [switch_width XMBS] / 2.0 + 1.2}]
+set hold_x [expr {max($band_edge + 2.5, $switch_x + [switch_width XMBS] / 2.0 + 3.5)}]
 set band_edge [expr {$hold_x + [switch_width XMHP] / 2.0 + 1.0}]
 set edge_x [expr {max(120.0, $band_edge + 14.5)}]
 
@@ -479,18 +492,8 @@ foreach net {lg_n lg bp vba1 vba2} {
 set hold_across_y [expr {$band_y + 2.2}]
 if {$island + [size XRLH4 l] + 3.0 > $well_inner} {error "the output shunt holds reach into the n-well of XMLG1 and XMLG2"}
 
-# Bypass capacitors: Cbn and Cbp in blocks of three by two over the row, mirrored, so the output
-# risers pass over their middle column. XMBG and XMBS stand outside them, each with its hold
-# resistor further out over its PMOS.
-set bypass_units [unit_names XCBP]
-set twin_units [unit_names XCBN]
-if {[llength $bypass_units] != 6 || [llength $twin_units] != 6} {error "Cbp and Cbn are drawn as six units each"}
-if {[size [lindex $bypass_units 0] w] != [size [lindex $twin_units 0] w]} {error "Cbp and Cbn units must match"}
-set bypass_unit [size [lindex $bypass_units 0] w]
-set bypass_pitch [expr {$bypass_unit + 2.8}]
-set bypass_reach [expr {$bypass_unit / 2.0 + 0.6}]
-set block_x [expr {$bypass_reach + 1.0}]
-set block_outer [expr {$block_x + 2 * $bypass_pitch + $bypass_reach}]
+# Bypass capacitors: the blocks are mirrored, so the output risers pass over their middle column.
+# Each hold resistor stands further out than its switch, over its PMOS.
 if {abs($riser_x - $block_x - $bypass_pitch) > $bypass_unit / 2.0 - 2.0} {error "the output risers miss the middle column of Cbp and Cbn"}
 set block_low [expr {$bus_y + 0.8}]
 set block_y [expr {$block_low + $bypass_reach + $bypass_pitch}]
@@ -498,8 +501,6 @@ set block_top [expr {$block_y + $bypass_reach}]
 set hold_head [expr {[size XRHP l] / 2.0 + 0.725}]
 set hold_y [expr {$block_low + 1.0 + $hold_head}]
 set plate_y [expr {$hold_y + $hold_head + 0.4}]
-set switch_x [expr {$block_outer + 2.0 + [switch_width XMBS] / 2.0 + 1.2}]
-if {$switch_x + [switch_width XMBS] / 2.0 + 2.5 > $hold_x - 1.0} {error "XMBS reaches into its hold resistor"}
 set switch_y [expr {$plate_y - 1.05}]
 set b_y [expr {$block_top + 1.8}]
 set top_y [expr {$b_y + 2.6}]

@@ -154,15 +154,30 @@ At tt the trim bench (`signoff sim signoff/listen_pair.toml trim --corner tt --s
 
 Bypass has no stability row, since with the amplifier off both ports see a passive network. Its noise figure and its return loss trade against each other through the termination (`doc/failures/bypass-noise-against-match.md`).
 
-At tt, through the register, from the linearity benches (`signoff sim signoff/listen_pair.toml linearity_hg --corner tt` at commit 74ce117 for high gain, the sign-off run for the others; IIP3 from two tones at 1.50 and 1.52 GHz at two levels, compression from a 1.5 GHz tone stepped by 2 dB from at least 10 dB under it):
+At tt, through the register, from the linearity benches (`signoff sim signoff/listen_pair.toml linearity_hg linearity_lg linearity_bp iip3 --corner tt` at commit e870209, the core extracted; IIP3 from two tones at 1.50 and 1.55 GHz at two levels, each read over two windows of one spacing period; compression from a 1.5 GHz tone at a reference level at least 10 dB under the point, then stepped by 1 dB through the levels near it). Power is from the op bench at code 15 at commit d6ae6f9.
 
 | Mode | IIP3 | Limit | IM3 slope | Input 1 dB compression | Limit | Tone levels | Supply power | Limit |
 |---|---|---|---|---|---|---|---|---|
-| High gain | -5.05 dBm | at least -8 dBm (stretch) | 2.95 | -14.12 dBm | printed | -30 and -25 dBm | 20.01 mW (code 15) | at most 24 mW |
-| Low gain | -1.17 dBm | at least -2 dBm | 2.96 | -8.96 dBm | at least -14 dBm | -27 and -22 dBm | 22.20 mW (code 15) | at most 24 mW |
-| Bypass | 20.64 dBm | at least 10 dBm | 3.29 | 6.53 dBm | at least -3 dBm | -12 and -7 dBm | 0.060 mW | at most 0.2 mW |
+| High gain | -5.43 dBm | at least -8 dBm (stretch) | 2.96 | -14.71 dBm | printed | -30 and -25 dBm | 20.01 mW | at most 24 mW |
+| Low gain | -1.17 dBm | at least -2 dBm | 2.97 | -8.89 dBm | at least -14 dBm | -27 and -22 dBm | 22.45 mW | at most 24 mW |
+| Bypass | 18.81 dBm | at least 10 dBm | 3.55 | 5.25 dBm | at least -3 dBm | -12 and -7 dBm | 0.060 mW | at most 0.2 mW |
 
-Low gain draws 2.2 mW more than high gain, because the shunts raise d1 and d2 and M2's output conductance then passes more current. The bypass power is the bench's 50 uA reference, which the bias block clamps to vss while it is off.
+The locked IIP3 stretch row keeps its own deck, two tones at 1.50 and 1.52 GHz at -30 and -25 dBm: -5.39 dBm, with an IM3 slope of 2.97 and a fundamental slope of 0.97 in the same run. Bypass's IM3 slope lies over 3 because its products at -12 dBm are small against the simulator's floor. The compression steps dwell 6 ns a level, and in LG the gain still recovers for about 100 ns after each step, so this sweep reads LG's compression about 2.7 dB lower than a level held for 100 ns would (about 0.3 dB lower in HG, in scratch runs on the schematic). The figures are conservative for that reason.
+
+`make compression` runs a wider sweep (12 levels of 1 dB) in each mode at every corner, outside CI. At commit e870209, with the core extracted, it gave:
+
+| Mode | Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| High gain | IIP3 | -5.43 dBm | -4.58 dBm | -7.33 dBm | -6.32 dBm |
+| High gain | Input 1 dB compression | -14.73 dBm | -13.46 dBm | -16.84 dBm | -15.92 dBm |
+| Low gain | IIP3 | -1.17 dBm | -1.15 dBm | -2.93 dBm | -1.02 dBm |
+| Low gain | Input 1 dB compression | -8.85 dBm | -8.78 dBm | -11.05 dBm | -8.89 dBm |
+| Bypass | IIP3 | 18.81 dBm | 15.94 dBm | 15.47 dBm | 20.44 dBm |
+| Bypass | Input 1 dB compression | 5.22 dBm | 4.26 dBm | 4.19 dBm | 5.49 dBm |
+
+The linearity rows bind at tt alone. At ss_cold LG's IIP3 reads -2.93 dBm, under the -2 dBm that the row sets at tt.
+
+Low gain draws 2.4 mW more than high gain, because the shunts raise d1 and d2 and M2's output conductance then passes more current. The bypass power is the bench's 50 uA reference, which the bias block clamps to vss while it is off.
 
 ### Settling after a mode change
 
