@@ -297,7 +297,7 @@ The worst noise figure of every trim run lies at 0.7 GHz, and there the total at
 Extraction against its budget (R3, R8)
 --------------------------------------
 
-Each corner before and after extraction, at the code that the trim picks. Before is ``signoff sim signoff/listen_pair.toml trim --schematic`` on the core's schematic as it stood before the layout, with its single large capacitors and its wire-load and bottom-plate estimates, and the 18 nH choke. After is the sign-off run above. Gain and return loss are the least and NF the most from 0.7 to 2.5 GHz, and every one of them lies at a band edge (gain and return loss at 2.5 GHz, NF at 0.7 GHz). The input capacitance is net of the choke, at 0.7 and 2.5 GHz.
+Each corner before and after extraction, at the code that the trim picks. Before is ``signoff sim signoff/listen_pair.toml trim --schematic`` on the core's schematic as it stood before the layout, with its single large capacitors and its wire-load and bottom-plate estimates, and the 18 nH choke. After is the same bench at the four corners at commit 4757f1a, on the first extracted core, before its modes. Gain and return loss are the least and NF the most from 0.7 to 2.5 GHz, and every one of them lies at a band edge (gain and return loss at 2.5 GHz, NF at 0.7 GHz). The input capacitance is net of the choke, at 0.7 and 2.5 GHz.
 
 .. list-table::
    :header-rows: 1

@@ -30,50 +30,54 @@ Every amplifying RF device is built from one 4 um by 0.13 um finger, and the mod
 
 ## Results
 
-From `signoff run signoff/listen_pair.toml` on this machine at commit 7f5ef9a, with `lna_core` (its modes included) extracted from its drawn layout in the same run and `lna_bias` and `lna_dac` on the schematic with estimated wire loads between the blocks. The run covers the corners tt, ss_hot, ss_cold and ff_cold and ten mismatch samples at tt, with the 18 nH choke. The code is picked at the tester's condition (27 C, 1.2 V, 50 uA) in high gain and held at each corner and in each mode. Every row of the specification is met. Three of the project's own rows of the modes are missed and stand in `signoff/pending`, so that configuration ends SIGNOFF OPEN, and `signoff run signoff/lna_core.toml` ends SIGNOFF PASS. The datasheet, `doc/datasheet.md`, gives every figure at each corner, the curves, the trim procedure, the modes and the model.
+From `make signoff` (`signoff run` on each configuration) on this machine at commit e870209, with `lna_core` (its modes included) extracted from its drawn layout in the same run and `lna_bias` and `lna_dac` on the schematic with estimated wire loads between the blocks. The run covers the corners tt, ss_hot, ss_cold and ff_cold and ten mismatch samples at tt, with the 18 nH choke. The code is picked at the tester's condition (27 C, 1.2 V, 50 uA) in high gain and held at each corner and in each mode. Every row of the specification is met. The project's rows are met but for the LG trim penalty, at its corners and over the samples, which stands in `signoff/pending`, so the spec step of `listen_pair.toml` ends open. In that run its faults step stopped on the layout build of the LG shunt fault (the bypass holds collided with XMBS once the d2 shunt switch shrank), which commit 2ee3b1f mended without changing the clean GDS. `signoff run signoff/lna_core.toml` at that commit ended SIGNOFF PASS. The datasheet, `doc/datasheet.md`, gives every figure at each corner, the curves, the trim procedure, the modes and the model.
 
 | Figure | Limit | Worst (extracted core) | Where |
 |---|---|---|---|
-| Differential gain, 0.7 to 2.5 GHz | at least 14 dB | 16.18 dB | ss_hot, 2.5 GHz |
-| Noise figure after trim, 0.7 to 2.5 GHz | at most 5.0 dB | 4.03 dB | ss_hot, 2.5 GHz |
-| Input return loss, 0.7 to 2.5 GHz | at least 8 dB | 9.56 dB | ff_cold, 2.5 GHz |
-| Stability factor mu, 0.1 to 10 GHz, all codes and en low | above 1 | 1.164 | ss_cold |
-| Trim penalty against the best code | at most 0.3 dB | 0.161 dB | ss_hot |
-| Model against transistors, NF at 1.5 GHz (model beside extracted core) | within 0.5 dB | 0.082 dB | ss_hot |
+| Differential gain, 0.7 to 2.5 GHz | at least 14 dB | 18.24 dB | ss_hot, 2.5 GHz |
+| Noise figure after trim, 0.7 to 2.5 GHz | at most 5.0 dB | 3.86 dB | ss_hot, 2.5 GHz |
+| Input return loss, 0.7 to 2.5 GHz | at least 8 dB | 9.26 dB | ff_cold, 2.5 GHz |
+| Stability factor mu, 0.1 to 10 GHz, all codes and en low | above 1 | 1.213 | ss_cold |
+| Trim penalty against the best code | at most 0.3 dB | 0.105 dB | ss_hot |
+| Model against transistors, NF at 1.5 GHz (model beside extracted core) | within 0.5 dB | 0.093 dB | ss_hot |
 | Supply power at code 15, written through the register | at most 24 mW | 20.01 mW | tt |
-| Tone gain, -40 dBm at 1.5 GHz, code 8 written through the register | at least 14 dB | 20.16 dB (23.45 dB at tt) | ss_hot |
-| Start-up after en, to 1% | at most 1000 ns | 739 ns | ss_cold |
-| Noise figure, mismatch | at most 5.0 dB | 2.94 dB | tt, sample 5 |
-| Trim penalty, mismatch | at most 0.3 dB | 0.123 dB | tt, sample 5 |
-| Gain, mismatch | at least 14 dB | 18.47 dB | tt, sample 5 |
+| Tone gain, -40 dBm at 1.5 GHz, code 8 written through the register | at least 14 dB | 21.26 dB (24.58 dB at tt) | ss_hot |
+| Start-up after en, to 1% | at most 1000 ns | 743 ns | ss_cold |
+| Noise figure, mismatch | at most 5.0 dB | 2.88 dB | tt, sample 5 |
+| Trim penalty, mismatch | at most 0.3 dB | 0.081 dB | tt, sample 5 |
+| Gain, mismatch | at least 14 dB | 20.66 dB | tt, sample 5 |
 | Register bench failures and unknown outputs in the reset test | none | none | Icarus |
 | Register slack at slow and fast corners, 5% derate | at least 0 ns | 0.24 ns (hold) | stock flow, fast corner |
 | Routing and design rule violations of the register | none | none | stock flow |
-| Noise figure at typical (stretch) | at most 3.5 dB | 2.83 dB | tt |
-| IIP3, two tones at 1.50 and 1.52 GHz (stretch) | at least -8 dBm | -5.01 dBm | tt |
+| Noise figure at typical (stretch) | at most 3.5 dB | 2.82 dB | tt |
+| IIP3, two tones at 1.50 and 1.52 GHz (stretch) | at least -8 dBm | -5.39 dBm | tt |
 
-The project's own rows, of the model across the band and of the two modes:
+The project's own rows, of the model across the band, of high gain with the mode switches and of the two modes:
 
 | Figure | Limit | Worst (extracted core) | Where |
 |---|---|---|---|
-| Model against transistors, NF at 0.7, 1.5 and 2.5 GHz | within 0.3 dB | 0.082 dB | ss_hot |
-| LG step from HG, least and most, 0.7 to 2.5 GHz | 8 to 14 dB | 9.21 dB, 10.63 dB | ff_cold, ss_hot |
-| LG noise figure | at most 8 dB | 7.79 dB | ss_hot |
-| LG return loss | at least 8 dB | 11.68 dB | ff_cold |
-| LG noise figure at the HG code less LG's best | at most 0.3 dB | 0.404 dB, missed | ss_hot |
-| LG step over the mismatch samples | 8 to 14 dB | 9.30 dB, 10.73 dB | tt |
-| LG trim penalty over the mismatch samples | at most 0.3 dB | 0.497 dB, missed | tt, sample 5 |
-| LG mu, all 16 codes | above 1 | 1.402 | ss_cold |
-| LG IIP3, LG input 1 dB compression | at least -2, -14 dBm | -1.17, -8.96 dBm | tt |
-| LG supply power at code 15 | at most 24 mW | 22.20 mW | tt |
-| BP gain from v(rfin) | at least -6 dB | -4.25 dB | ss_hot |
-| BP noise figure | at most 10 dB | 10.82 dB, missed | ss_hot |
-| BP return loss | at least 8 dB | 8.34 dB | ff_cold |
-| BP IIP3, BP input 1 dB compression | at least 10, -3 dBm | 20.64, 6.53 dBm | tt |
+| Model against transistors, NF at 0.7, 1.5 and 2.5 GHz | within 0.3 dB | 0.120 dB | ss_hot |
+| HG gain with the mode switches (hg_gain_floor) | at least 18 dB | 18.24 dB | ss_hot, 2.5 GHz |
+| LG step from HG, least and most, 0.7 to 2.5 GHz | 8 to 14 dB | 8.87 dB, 11.98 dB | ss_hot, ff_cold |
+| LG step at code 8 (lgstep bench), least and most | 8 to 14 dB | 8.86 dB, 11.98 dB | ss_hot, ff_cold |
+| LG noise figure | at most 8 dB | 7.48 dB | ss_hot |
+| LG return loss | at least 8 dB | 11.85 dB | ff_cold |
+| LG noise figure at the HG code less LG's best | at most 0.3 dB | 0.362 dB, missed | ss_hot |
+| LG step over the mismatch samples | 8 to 14 dB | 9.53 dB, 11.88 dB | tt |
+| LG trim penalty over the mismatch samples | at most 0.3 dB | 0.438 dB, missed | tt, sample 5 |
+| LG mu, all 16 codes | above 1 | 1.407 | ss_cold |
+| LG IIP3, LG input 1 dB compression | at least -2, -14 dBm | -1.17, -8.89 dBm | tt |
+| LG supply power at code 15 | at most 24 mW | 22.45 mW | tt |
+| BP gain from v(rfin) | at least -6 dB | -3.34 dB | ss_hot |
+| BP noise figure | at most 10 dB | 9.64 dB | ss_hot |
+| BP return loss | at least 8 dB | 8.24 dB | ff_cold |
+| BP IIP3, BP input 1 dB compression | at least 10, -3 dBm | 18.81, 5.25 dBm | tt |
 | BP supply power, the 50 uA reference included | at most 0.2 mW | 0.060 mW | tt |
-| Settling after a mode change, to 1% (HG to LG, LG to HG, HG to BP, BP to HG) | at most 1000 ns | 599 ns, BP to HG | ss_cold |
+| Settling of every node after a mode change, to 1% (HG to LG, LG to HG, HG to BP, BP to HG) | at most 1000 ns | 835 ns, BP to HG | ss_cold |
 
-The settling figure above is a tone amplitude from the decks of commit 337aee8 at the four corners, on the core before its present switches. The settling rows now judge every node of the signal path and bias with the short `settle` bench, and the tone decks run in `make modes`. On the schematic of the present core at commit 5f8722a the slowest change is BP to HG, 839 ns at ss_cold (datasheet, settling after a mode change). The trim picked codes 5 to 8 at the four corners and 3 to 11 over the mismatch samples. The mode switches take about 4 dB of HG gain at 2.5 GHz, an aim of the design review that is missed, as `doc/design_review.rst` shows (R14). The crossings of the ranges are in `doc/crossings.rst`, and the figures before and after extraction in `doc/design_review.rst`. Rows and aims that are not met are listed, with their reasons, in `signoff/pending`, which `make test` prints.
+The trim picked codes 6 to 8 at the four corners and 4 to 11 over the mismatch samples. The mode switches still take 2.1 to 2.3 dB of HG gain at 2.5 GHz against the core without them, an aim of the design review that is missed (`doc/design_review.rst`, R22), and the least HG gain is held at 18 dB by its own row. The crossings of the ranges are in `doc/crossings.rst`, and the figures before and after extraction and before and after the switches in `doc/design_review.rst`. Rows and aims that are not met are listed, with their reasons, in `signoff/pending`, which `make test` prints.
+
+CI_TIME_PARAGRAPH
 
 ## Layout
 
@@ -119,7 +123,7 @@ Every bias and control pin is on the left edge, which faces the bias and DAC blo
 | `make crossings` | The short benches of the amplifier (its modes included) and of its blocks at the crossings of the ranges, outside CI, with the table from `bench/crossings_table.py` |
 | `make plots` | The datasheet's curves and model plot from the last `signoff run` (needs matplotlib, which CI does not install) |
 
-`.ci/run` installs what the project needs (make, pytest, numpy, klayout) and runs `make test`. The project also needs ngspice 45 with d_cosim, Icarus Verilog 13, Magic, KLayout, OpenROAD-flow-scripts under `FLOW_HOME`, the IHP SG13G2 kit under `PDK_ROOT` and the machine's `signoff` command. `signoff` is the project's sign-off: only a last line of SIGNOFF PASS is signed off, and a row on the pending list would leave it at SIGNOFF OPEN. In that run both configurations ended SIGNOFF PASS.
+`.ci/run` installs what the project needs (make, pytest, numpy, klayout) and runs `make test`. The project also needs ngspice 45 with d_cosim, Icarus Verilog 13, Magic, KLayout, OpenROAD-flow-scripts under `FLOW_HOME`, the IHP SG13G2 kit under `PDK_ROOT` and the machine's `signoff` command. `signoff` is the project's sign-off: only a last line of SIGNOFF PASS is signed off, and a row on the pending list leaves it at SIGNOFF OPEN. CI_VERDICT_SENTENCE
 
 ## Layout of the repository
 

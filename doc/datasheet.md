@@ -86,36 +86,36 @@ The hard macro `lna_core` has the pins rfin, outp, outn, vbcg, vbcs, vba1, vba2,
 
 ## Results at each corner
 
-From `signoff run signoff/listen_pair.toml` on this machine at commit 7f5ef9a, with `lna_core` extracted from its drawn layout in the same run, `lna_bias` and `lna_dac` on the schematic. The code is picked at the tester's condition (27 C, 1.2 V, 50 uA) with the corner's process and passives, then held while every figure is taken at the corner's own condition. Gain, NF and return loss are the worst from 0.7 to 2.5 GHz. These are high gain's figures; the modes follow below.
+From `make signoff` (`signoff run signoff/listen_pair.toml`) on this machine at commit e870209, with `lna_core` extracted from its drawn layout in the same run, `lna_bias` and `lna_dac` on the schematic. The code is picked at the tester's condition (27 C, 1.2 V, 50 uA) with the corner's process and passives, then held while every figure is taken at the corner's own condition. Gain, NF and return loss are the worst from 0.7 to 2.5 GHz. These are high gain's figures; the modes follow below.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | Corner (process, vdd, temp) | | tt, 1.2 V, 27 C | ss, 1.08 V, 105 C | ss, 1.08 V, -40 C | ff, 1.32 V, -40 C |
-| Picked code | | 7 | 6 | 5 | 8 |
-| Differential gain | at least 14 dB | 19.51 dB | 16.18 dB | 19.93 dB | 22.20 dB |
-| Gain at 0.7 GHz | | 26.25 dB | 22.69 dB | 27.52 dB | 29.17 dB |
-| Noise figure | at most 5.0 dB | 2.83 dB | 4.03 dB | 2.16 dB | 2.12 dB |
-| Input return loss | at least 8 dB | 10.25 dB | 10.81 dB | 10.05 dB | 9.56 dB |
-| Trim penalty against the best code | at most 0.3 dB | 0.036 dB | 0.161 dB | 0.027 dB | 0.004 dB |
-| Stability factor mu, 0.1 to 10 GHz, codes 0 to 15 and en low | above 1 | 1.183 | 1.189 | 1.164 | 1.177 |
-| Tone gain, -40 dBm at 1.5 GHz, written through the register | at least 14 dB | 23.45 dB | 20.16 dB | 24.46 dB | 26.12 dB |
-| Start-up after en, to 1% | at most 1000 ns | 574 ns | 519 ns | 739 ns | 630 ns |
-| Model against transistors, NF at 1.5 GHz | within 0.5 dB | 0.064 dB | 0.082 dB | 0.044 dB | 0.049 dB |
-| Model against transistors, NF at 0.7, 1.5 and 2.5 GHz | within 0.3 dB | 0.065 dB | 0.082 dB | 0.052 dB | 0.059 dB |
-| Input R and C at 0.7 GHz, net of the choke | | 55.0 ohm, 1.49 pF | 61.7 ohm, 1.29 pF | 53.8 ohm, 1.58 pF | 50.2 ohm, 1.70 pF |
+| Picked code | | 7 | 6 | 6 | 8 |
+| Differential gain | at least 14 dB | 21.55 dB | 18.24 dB | 22.24 dB | 24.23 dB |
+| Gain at 0.7 GHz | | 26.54 dB | 22.95 dB | 27.99 dB | 29.49 dB |
+| Noise figure | at most 5.0 dB | 2.82 dB | 3.86 dB | 2.15 dB | 2.11 dB |
+| Input return loss | at least 8 dB | 9.92 dB | 10.44 dB | 9.71 dB | 9.26 dB |
+| Trim penalty against the best code | at most 0.3 dB | 0.044 dB | 0.105 dB | 0.029 dB | 0.012 dB |
+| Stability factor mu, 0.1 to 10 GHz, codes 0 to 15 and en low | above 1 | 1.241 | 1.255 | 1.213 | 1.228 |
+| Tone gain, -40 dBm at 1.5 GHz, written through the register | at least 14 dB | 24.58 dB | 21.26 dB | 25.72 dB | 27.27 dB |
+| Start-up after en, to 1% | at most 1000 ns | 577 ns | 522 ns | 743 ns | 633 ns |
+| Model against transistors, NF at 1.5 GHz | within 0.5 dB | 0.076 dB | 0.093 dB | 0.058 dB | 0.061 dB |
+| Model against transistors, NF at 0.7, 1.5 and 2.5 GHz | within 0.3 dB | 0.097 dB | 0.120 dB | 0.066 dB | 0.078 dB |
+| Input R and C at 0.7 GHz, net of the choke | | 55.6 ohm, 1.49 pF | 62.3 ohm, 1.28 pF | 54.5 ohm, 1.59 pF | 50.8 ohm, 1.70 pF |
 
-The worst gain and return loss lie at 2.5 GHz, and the worst NF at 0.7 GHz except at ss_hot, where it lies at 2.5 GHz. The mode switches cost high gain about 4 dB at 2.5 GHz and under 1 dB at 0.7 GHz (`doc/design_review.rst`, R14). At typical only, from the same run:
+The worst gain and return loss lie at 2.5 GHz, and the worst NF at 0.7 GHz except at ss_hot, where it lies at 2.5 GHz. The mode switches cost high gain 2.1 to 2.3 dB at 2.5 GHz and under 0.6 dB at 0.7 GHz (`doc/design_review.rst`, R22), and the project's row hg_gain_floor holds the least gain at 18 dB. At typical only, from the same run:
 
 | Figure | Limit | Value |
 |---|---|---|
 | Supply power at code 15, written through the register | at most 24 mW | 20.01 mW |
 | Branch currents at code 15 (M1, M2, M3, M4) | | 2.01, 8.07, 2.21, 3.55 mA |
-| Noise figure (stretch) | at most 3.5 dB | 2.83 dB |
-| IIP3, two tones at 1.50 and 1.52 GHz (stretch) | at least -8 dBm | -5.01 dBm |
+| Noise figure (stretch) | at most 3.5 dB | 2.82 dB |
+| IIP3, two tones at 1.50 and 1.52 GHz (stretch) | at least -8 dBm | -5.39 dBm |
 
-Over ten mismatch samples at tt the trim picked codes 3 to 11, the worst NF was 2.94 dB, the worst penalty 0.123 dB and the least gain 18.47 dB.
+Over ten mismatch samples at tt the trim picked codes 4 to 11, the worst NF was 2.88 dB, the worst penalty 0.081 dB and the least gain 20.66 dB.
 
-The IIP3 is taken at -30 and at -25 dBm a tone. The third-order product rises 2.96 dB for each dB of input between the two levels and the fundamental 0.98 dB, so both levels lie in the 3 : 1 region. The intercept reads -5.05 dBm from the lower level and -5.01 dBm from the upper, which is the figure given.
+The IIP3 is taken at -30 and at -25 dBm a tone, in one transient on 10 ps steps, each level read over two windows of one spacing period. The third-order product rises 2.97 dB for each dB of input between the two levels and the fundamental 0.97 dB, so both levels lie in the 3 : 1 region. The intercept reads -5.40 dBm from the lower level and -5.39 dBm from the upper, which is the figure given.
 
 ![NF, gain and return loss against frequency](curves.png)
 
@@ -123,34 +123,32 @@ The IIP3 is taken at -30 and at -25 dBm a tone. The third-order product rises 2.
 
 The mode is written with the code and en, in bits 6:5 of the register (table under Ports). Low gain (01) switches a shunt to vdd onto d1 and onto d2, and closes outn and outp to vss through 0.88 pF and an NMOS each. The d1 and d2 shunts take most of the step, so A1 and A2 see a smaller swing and IIP3 rises. Their node impedances fall by one ratio, so the code picked in high gain still balances the paths. The output shunts reach outn and outp through their series capacitors, which keeps the step flat across the band. Bypass (10 or 11) turns the amplifier's bias off and closes a passive path: rfin, an NMOS switch to bpb, a 108 ohm termination to vss, a second NMOS to bpc and 6 pF onto outp, while outn's twin closes outn to vss through its own 6 pF and an NMOS. Both bypass switches carry their channels near 0 V, so each has the full gate drive. In high and low gain, bpc and bpcn follow the outputs through their capacitors, so each is held at vdd, where its off NMOS stays off at the full swing, by 15 kohm and a PMOS that bypass opens. Low gain is held at the code picked in high gain. Bypass does not use the code.
 
-From the same sign-off run as above, worst from 0.7 to 2.5 GHz:
+From the same run as above, worst from 0.7 to 2.5 GHz:
 
 | Low gain | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Step from HG at the same code, least | at least 8 dB | 9.44 dB | 9.49 dB | 9.35 dB | 9.21 dB |
-| Step from HG at the same code, most | at most 14 dB | 10.57 dB | 10.63 dB | 10.52 dB | 10.22 dB |
-| Gain | | 9.58 dB | 6.42 dB | 10.57 dB | 12.48 dB |
-| Noise figure | at most 8 dB | 5.69 dB | 7.79 dB | 4.51 dB | 4.11 dB |
-| Input return loss | at least 8 dB | 12.54 dB | 12.86 dB | 12.05 dB | 11.68 dB |
-| NF at the HG code less LG's best code (15) | at most 0.3 dB | 0.249 dB | 0.404 dB (missed) | 0.272 dB | 0.061 dB |
-| Stability factor mu, all 16 codes | above 1 | 1.446 | 1.482 | 1.402 | 1.414 |
+| Step from HG at the same code, least | at least 8 dB | 9.70 dB | 8.87 dB | 9.44 dB | 10.24 dB |
+| Step from HG at the same code, most | at most 14 dB | 11.66 dB | 10.86 dB | 11.18 dB | 11.98 dB |
+| Gain | | 10.02 dB | 7.62 dB | 11.43 dB | 12.36 dB |
+| Noise figure | at most 8 dB | 5.93 dB | 7.48 dB | 4.54 dB | 4.69 dB |
+| Input return loss | at least 8 dB | 12.60 dB | 12.67 dB | 12.01 dB | 11.85 dB |
+| NF at the HG code less LG's best code (15) | at most 0.3 dB | 0.237 dB | 0.362 dB (missed) | 0.215 dB | 0.091 dB |
+| Stability factor mu, all 16 codes | above 1 | 1.451 | 1.487 | 1.407 | 1.418 |
 
-Over the ten mismatch samples the step ran from 9.30 to 10.73 dB, and LG's trim penalty from 0.096 to 0.497 dB (sample 5, picked code 3), which misses 0.3 dB in four samples. LG's noise figure falls by about 0.047 dB a code up to code 15 at every corner, so a low pick costs it, as `doc/failures/low-gain-trim-penalty.md` explains.
+Over the ten mismatch samples the step ran from 9.53 to 11.88 dB, and LG's trim penalty from 0.081 to 0.438 dB (sample 5, picked code 4), which misses 0.3 dB in three samples. LG's noise figure falls by about 0.047 dB a code up to code 15 at every corner, so a low pick costs it, as `doc/failures/low-gain-trim-penalty.md` explains.
 
-The `lgstep` bench takes the step at code 8 alone, on the trim bench's 19 points, with the control lines set from sources at lna's pins. Its rows, lg_step_code8_min and lg_step_code8_max, hold it to 8 to 14 dB at every corner. From `signoff sim signoff/listen_pair.toml lgstep --schematic` at the four corners at commit 5f8722a:
+The `lgstep` bench takes the step at code 8 alone, on the trim bench's 19 points, with the control lines set from sources at lna's pins. It is the short bench that the LG shunt fault names, and its rows, lg_step_code8_min and lg_step_code8_max, hold it to 8 to 14 dB at every corner. From the same run:
 
 | Step at code 8 | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Least | at least 8 dB | 9.52 dB | 9.50 dB | 9.74 dB | 9.38 dB |
-| Most | at most 14 dB | 12.87 dB | 12.86 dB | 12.78 dB | 12.50 dB |
-
-At tt the trim bench (`signoff sim signoff/listen_pair.toml trim --corner tt --schematic`, with the same netlists) picked code 8 and gave the same 9.52 and 12.87 dB.
+| Least | at least 8 dB | 9.69 dB | 8.86 dB | 9.42 dB | 10.24 dB |
+| Most | at most 14 dB | 11.65 dB | 10.84 dB | 11.16 dB | 11.98 dB |
 
 | Bypass | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Gain from v(rfin) | at least -6 dB | -3.16 dB | -4.25 dB | -3.30 dB | -2.66 dB |
-| Noise figure | at most 10 dB | 8.25 dB | 10.82 dB (missed) | 7.69 dB | 6.17 dB |
-| Input return loss | at least 8 dB | 8.94 dB | 9.87 dB | 8.77 dB | 8.34 dB |
+| Gain from v(rfin) | at least -6 dB | -2.45 dB | -3.34 dB | -2.49 dB | -2.05 dB |
+| Noise figure | at most 10 dB | 7.49 dB | 9.64 dB | 6.50 dB | 6.03 dB |
+| Input return loss | at least 8 dB | 8.78 dB | 9.42 dB | 8.33 dB | 8.24 dB |
 
 Bypass has no stability row, since with the amplifier off both ports see a passive network. Its noise figure and its return loss trade against each other through the termination (`doc/failures/bypass-noise-against-match.md`).
 
@@ -218,11 +216,11 @@ The procedure refuses a sweep that is short, garbled, or whose amplitudes lie mo
 
 `listen_pair/model.py` predicts the noise figure against trim code and gain imbalance from the nodal noise equations of the two input stages (Deng et al., "A 22.9-38.2-GHz Dual-Path Noise-Canceling LNA With 2.65-4.62-dB NF in 28-nm CMOS", Section II.A, equations (1) to (16), with resistive loads in place of that paper's inductive ones). Zs is the choke in parallel with the source, and Zf is Rf with its parasitic capacitance, in series with Cf. Where the paper holds M1's gate at AC ground, here it is the node vbcg, held by its 2 pF decap and the bias block's feed. The model refers to the output, through the signed path gains, the channel noise of M1 and M2, the noise current of vbcg's feed, the thermal noise of R1, R2, Rf and Rbg, the noise of A1 and A2 with their loads and the mixer load, the bias feeds Rb1 and Rb2, and the choke.
 
-Its parameters come from block simulations run by the `model` bench at the same corner: the extracted amplifier's node voltages (vbcg's among them) and path gains at each code, one unit finger of M1 to M4 at those node voltages (gm, gmb, gds, Cgd and drain noise), lone rppd resistors of each resistor's geometry, the cap_cmim units of each capacitor and of the vbcg decap, and the amplifier's netlist without its core, for the admittance and noise current of vbcg's feed. The finger counts are the design's. The model is never fitted to the amplifier's `.noise`. The same bench runs `.noise` on the transistors at 0.7, 1.5 and 2.5 GHz at all 16 codes. The largest difference at 1.5 GHz is the model_nf figure in the table above, and the largest of the three is the project's own row model_nf_band (at most 0.3 dB). The table above and the plot below come from the sign-off run at commit 7f5ef9a. Before vbcg was a node of the model, it read up to 0.36 dB low at 0.7 GHz (`doc/failures/model-gate-impedance.md`).
+Its parameters come from block simulations run by the `model` bench at the same corner: the extracted amplifier's node voltages (vbcg's among them) and path gains at each code, one unit finger of M1 to M4 at those node voltages (gm, gmb, gds, Cgd and drain noise), lone rppd resistors of each resistor's geometry, the cap_cmim units of each capacitor and of the vbcg decap, and the amplifier's netlist without its core, for the admittance and noise current of vbcg's feed. The finger counts are the design's. The model is never fitted to the amplifier's `.noise`. The same bench runs `.noise` on the transistors at 0.7, 1.5 and 2.5 GHz at all 16 codes. The largest difference at 1.5 GHz is the model_nf figure in the table above, and the largest of the three is the project's own row model_nf_band (at most 0.3 dB). The table above and the plot below come from `make signoff` at commit e870209. Before vbcg was a node of the model, it read up to 0.36 dB low at 0.7 GHz (`doc/failures/model-gate-impedance.md`).
 
 ![NF at 1.5 GHz against code, model and transistors](model_nf.png)
 
-In `signoff sim signoff/listen_pair.toml model --corner tt --samples 0` with the present model, on the core before its modes (commit 4218931), at code 8 and 1.5 GHz, the model splits F - 1 of 0.75 into R1 0.21, M2 0.20, A1 0.10, A2 0.11, R2 0.04, Rf 0.03, the choke 0.03, M1 0.016, Rbg 0.01, Rb1 and Rb2 0.01, and vbcg's feed 0.004. The transistors read 2.36 dB against the model's 2.44 dB. Above the balanced code the noise figure at 1.5 GHz still falls slowly, by 0.02 dB from code 8 to code 15. The model shows why. A larger A2 gives the CS path more weight, so from code 8 to code 15 the share of R1 falls from 0.21 to 0.19 and that of A1 and A2 from 0.21 to 0.19, while that of M2, which the CS path carries, rises from 0.20 to 0.23. M1's share also keeps falling past the balance, from 0.038 at code 0 and 0.016 at code 8 to 0.013 at code 15, since vbcg swings with rfin and d1 and moves the code at which M1's noise cancels. At 0.7 GHz M1 and vbcg's feed take 0.16 of F - 1 at code 8. Over the codes and the four corners that core's model read 0.05 to 0.16 dB above the transistors, most at 2.5 GHz. On the core with its modes, in the sign-off run, the largest difference over the codes and the three frequencies is 0.052 to 0.082 dB. `make model` prints the table of codes at tt and the three frequencies.
+In `signoff sim signoff/listen_pair.toml model --corner tt --samples 0` with the present model, on the core before its modes (commit 4218931), at code 8 and 1.5 GHz, the model splits F - 1 of 0.75 into R1 0.21, M2 0.20, A1 0.10, A2 0.11, R2 0.04, Rf 0.03, the choke 0.03, M1 0.016, Rbg 0.01, Rb1 and Rb2 0.01, and vbcg's feed 0.004. The transistors read 2.36 dB against the model's 2.44 dB. Above the balanced code the noise figure at 1.5 GHz still falls slowly, by 0.02 dB from code 8 to code 15. The model shows why. A larger A2 gives the CS path more weight, so from code 8 to code 15 the share of R1 falls from 0.21 to 0.19 and that of A1 and A2 from 0.21 to 0.19, while that of M2, which the CS path carries, rises from 0.20 to 0.23. M1's share also keeps falling past the balance, from 0.038 at code 0 and 0.016 at code 8 to 0.013 at code 15, since vbcg swings with rfin and d1 and moves the code at which M1's noise cancels. At 0.7 GHz M1 and vbcg's feed take 0.16 of F - 1 at code 8. Over the codes and the four corners that core's model read 0.05 to 0.16 dB above the transistors, most at 2.5 GHz. On the core with its present switches, in `make signoff` at commit e870209, the largest difference over the codes and the three frequencies is 0.066 to 0.120 dB. `make model` prints the table of codes at tt and the three frequencies.
 
 ## Mode and trim register and its flow
 
@@ -243,7 +241,7 @@ We ran both benches with `make logic` (`signoff sim signoff/listen_pair.toml ctr
 | Routing DRC, antenna and electrical violations | 0, 0, 0 |
 | Errors from the kit's KLayout DRC | 0 |
 
-In `lna_top` the register runs in Icarus through ngspice's d_cosim. Its outputs reach lna's en pin (from amp_en), lg_n, lg, bp and the code pins through the kit's sg13g2_buf_1 in transistor form, and bp_n, which no switch of the core takes, ends on a digital node, and its inputs come in the same way from the tester's sources through 50 ohm. The tone, op, linearity and settling benches reset the register and write the mode, en and the code before they measure.
+In `lna_top` the register runs in Icarus through ngspice's d_cosim. Its outputs reach lna's en pin (from amp_en), lg_n, lg, bp and the code pins through the kit's sg13g2_buf_1 in transistor form, and its inputs come in the same way from the tester's sources through 50 ohm. bp_n, which no switch of the core takes, ends on a digital node. The tone, op, linearity and settling benches reset the register and write the mode, en and the code before they measure.
 
 ## Layout
 
@@ -257,12 +255,11 @@ The rows and aims that are not met, with their reasons, stand in `signoff/pendin
 
 | Row or aim | Figure |
 |---|---|
-| Bypass noise figure at most 10 dB (own row) | 10.82 dB at ss_hot |
-| LG noise figure at the HG code within 0.3 dB of LG's best (own row, and over the samples) | 0.404 dB at ss_hot, 0.497 dB at sample 5 |
-| The switches cost HG at most 0.5 dB of gain and 0.1 dB of NF | 4.1 to 4.6 dB of gain at 2.5 GHz, 0.19 dB of NF at ss_hot |
-| The switches add at most 40 fF at rfin | 61 to 74 fF at 0.7 GHz |
+| LG noise figure at the HG code within 0.3 dB of LG's best (own row, and over the samples) | 0.362 dB at ss_hot, 0.438 dB at sample 5 |
+| The switches cost HG at most 0.5 dB of gain | 2.1 to 2.3 dB of gain at 2.5 GHz (NF within 0.02 dB, met) |
+| The switches add at most 40 fF at rfin | 67 to 73 fF at 0.7 GHz |
 | M1's current within 10% of 40 times iref | 11.5% low at ss_cold, 11.3% high at the crossing xff_hot (ff, 1.32 V, 105 C) |
-| Input capacitance at most 1.0 pF after extraction | 1.29 to 1.70 pF at 0.7 GHz, 1.00 to 1.17 pF at 2.5 GHz |
+| Input capacitance at most 1.0 pF after extraction | 1.28 to 1.70 pF at 0.7 GHz, 1.03 to 1.22 pF at 2.5 GHz |
 | Extraction costs at most 1 dB of gain (core before its modes) | 1.12 to 1.32 dB at 2.5 GHz |
 
 The whole macro, with `lna_bias` and `lna_dac` drawn, is not built yet.
