@@ -77,7 +77,7 @@ The project's own rows, of the model across the band, of high gain with the mode
 
 The trim picked codes 6 to 8 at the four corners and 4 to 11 over the mismatch samples. The mode switches still take 2.1 to 2.3 dB of HG gain at 2.5 GHz against the core without them, an aim of the design review that is missed (`doc/design_review.rst`, R22), and the least HG gain is held at 18 dB by its own row. The crossings of the ranges are in `doc/crossings.rst`, and the figures before and after extraction and before and after the switches in `doc/design_review.rst`. Rows and aims that are not met are listed, with their reasons, in `signoff/pending`, which `make test` prints.
 
-The time of `.ci/run` on a clean clone is given here from its last run.
+`.ci/run` on a clean clone of 09f86aa, with an empty HOME, took 16 min 50 s of wall time on the 8 cores (94 min of processor time). In that run `signoff run` on `signoff/listen_pair.toml` ended SIGNOFF OPEN: the spec step passed 41 of its 43 items in 742 s, the two open ones being the pending rows lg_trim_penalty and lg_trim_mismatch, and the faults step caught all five of its faults in 136 s. `signoff run` on `signoff/lna_core.toml` ended SIGNOFF PASS, with DRC, LVS, extraction, its spec items and its layout fault, the sixth fault, all passed. The landing run of the same commit took 1063 s.
 
 ## Layout
 
@@ -123,7 +123,7 @@ Every bias and control pin is on the left edge, which faces the bias and DAC blo
 | `make crossings` | The short benches of the amplifier (its modes included) and of its blocks at the crossings of the ranges, outside CI, with the table from `bench/crossings_table.py` |
 | `make plots` | The datasheet's curves and model plot from the last `signoff run` (needs matplotlib, which CI does not install) |
 
-`.ci/run` installs what the project needs (make, pytest, numpy, klayout) and runs `make test`. The project also needs ngspice 45 with d_cosim, Icarus Verilog 13, Magic, KLayout, OpenROAD-flow-scripts under `FLOW_HOME`, the IHP SG13G2 kit under `PDK_ROOT` and the machine's `signoff` command. `signoff` is the project's sign-off: only a last line of SIGNOFF PASS is signed off, and a row on the pending list leaves it at SIGNOFF OPEN. A clean clone's run reports its verdicts in the same way.
+`.ci/run` installs what the project needs (make, pytest, numpy, klayout) and runs `make test`. The project also needs ngspice 45 with d_cosim, Icarus Verilog 13, Magic, KLayout, OpenROAD-flow-scripts under `FLOW_HOME`, the IHP SG13G2 kit under `PDK_ROOT` and the machine's `signoff` command. `signoff` is the project's sign-off: only a last line of SIGNOFF PASS is signed off, and a row on the pending list leaves it at SIGNOFF OPEN. The clean clone's verdicts above are from that run's log.
 
 ## Layout of the repository
 
