@@ -17,17 +17,21 @@ test: pytest choke layout signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The core's layout from its Magic script. Magic leaves EXTBlock out of rppd, so extblock.py adds it.
+# Each block's layout from its Magic script, in its own folder under build/layout, so that the
+# cells each script saves stay apart. Magic leaves EXTBlock out of rppd, so extblock.py adds it
+# (the DAC has no rppd).
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+BLOCKS := lna_core
 
-layout: build/layout/lna_core.gds
+layout: $(BLOCKS:%=build/layout/%.gds)
 
-build/layout/lna_core.gds: layout/lna_core.tcl layout/extblock.py netlist/lna_core.spice
-	rm -rf build/layout
-	mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lna_core.tcl < /dev/null > magic.log 2>&1
-	test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
-	$(PYTHON) layout/extblock.py $@
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py netlist/%.spice
+	rm -rf build/layout/$*
+	mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl < /dev/null > magic.log 2>&1
+	test -s build/layout/$*/$*.gds || { tail -20 build/layout/$*/magic.log; exit 1; }
+	$(if $(filter lna_dac,$*),,$(PYTHON) layout/extblock.py build/layout/$*/$*.gds)
+	cp build/layout/$*/$*.gds $@
 
 # Datasheet plots from the last signoff run. They need matplotlib, which CI does not install
 PLOT_RUN ?= signoff run signoff/listen_pair.toml, lna_core extracted
