@@ -23,7 +23,17 @@ pytest:
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BLOCKS := lna_core
 
-layout: $(BLOCKS:%=build/layout/%.gds)
+layout: $(BLOCKS:%=build/layout/%.gds) build/layout/lna.gds build/layout/lna.spice
+
+# The macro places the blocks' saved cells
+build/layout/lna.gds: $(BLOCKS:%=build/layout/%.gds)
+
+# The macro's schematic for LVS: the four netlists in one file, with the wire-load estimates
+# between blocks left out
+build/layout/lna.spice: netlist/lna.spice $(BLOCKS:%=netlist/%.spice)
+	mkdir -p build/layout
+	{ echo "* Written by make layout from netlist/lna.spice and the blocks' netlists, estimates left out"; \
+	  grep -hv cparasitic $^; } > $@
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py netlist/%.spice
 	rm -rf build/layout/$*

@@ -697,6 +697,6 @@ rect m4 [expr {$x - 0.8}] [lindex $bpb_bus 0] [expr {$x + 0.8}] [expr {$b_y + 0.
 rect m4 [expr {$x - 0.8}] [expr {$b_y - 0.8}] [expr {$switch_x - 0.55}] [expr {$b_y + 0.8}]
 
 # OUTPUT
-save lna_core
+writeall force
 gds write lna_core.gds
 quit -noprompt
