@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(CONFIGS))
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: run test pytest choke layout picture signoff cosim logic noise model plots branches compression blocks crossings modes clean
+.PHONY: run test pytest choke layout wiring picture signoff cosim logic noise model plots branches compression blocks crossings modes clean
 
 # Trimmed and measured at typical, with the core extracted. The table follows even when a row is missed
 run: layout cosim
@@ -42,6 +42,14 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py netlist/%.sp
 	test -s build/layout/$*/$*.gds || { tail -20 build/layout/$*/magic.log; exit 1; }
 	$(if $(filter lna_dac,$*),,$(PYTHON) layout/extblock.py build/layout/$*/$*.gds)
 	cp build/layout/$*/$*.gds $@
+
+# The macro's wiring between blocks against the estimates in lna.spice, from the extractions of
+# the macro and of each block
+wiring: layout
+	for config in lna lna_core lna_bias lna_dac; do \
+		signoff extract signoff/$$config.toml $$config > /dev/null || exit 1; \
+	done
+	$(PYTHON) layout/wiring.py build/extracted netlist/lna.spice
 
 # Datasheet plots from the last signoff run. They need matplotlib, which CI does not install
 PLOT_RUN ?= signoff run signoff/listen_pair.toml, lna_core extracted

@@ -435,6 +435,6 @@ line m3 [expr {$vbdac_riser - 0.4}] [expr {$x + 0.4}] $vbdac_top
 pin vbdac m3 [expr {$x - 0.4}] [lindex $vbdac_top 0] [expr {$x + 0.4}] $top_y
 
 # OUTPUT
-save lna_bias
+writeall force
 gds write lna_bias.gds
 quit -noprompt
