@@ -21,7 +21,7 @@ pytest:
 # cells each script saves stay apart. Magic leaves EXTBlock out of rppd, so extblock.py adds it
 # (the DAC has no rppd).
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-BLOCKS := lna_core
+BLOCKS := lna_core lna_dac
 
 layout: $(BLOCKS:%=build/layout/%.gds)
 
@@ -48,9 +48,10 @@ cosim:
 	echo '.include $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice' > build/cosim/stdcells.spice
 	$(PYTHON) bench/load_copies.py > build/cosim/load_copies.spice
 
-# Picture of the drawn core for the README
+# Pictures of the drawn core and DAC for the README
 picture: layout
 	$(PYTHON) layout/picture.py build/layout/lna_core.gds doc/lna_core_layout.png
+	$(PYTHON) layout/picture.py build/layout/lna_dac.gds doc/lna_dac_layout.png 900 340
 
 # Q of the bench-side coil
 choke:

@@ -106,6 +106,28 @@ Every bias and control pin is on the left edge, which faces the bias and DAC blo
 
 `make layout` writes `build/layout/lna_core.gds`, and `make picture` redraws the picture above from it with `layout/picture.py`.
 
+### DAC
+
+![lna_dac layout](doc/lna_dac_layout.png)
+
+`layout/lna_dac.tcl` draws `lna_dac` from `netlist/lna_dac.spice` in a block of 102 um by 36 um. The 26 unit cells, each a 2 um by 1 um PMOS source over its 2 um by 0.13 um switch, stand in two rows of 13 columns at a 2.4 um pitch in one n-well. Row B is the image of row A turned half a circle about the array's centre, and a dummy column with every terminal on vdd closes each end. Each binary leg takes pairs of units that are images of each other through the centre, from the centre outwards: the 8-unit leg in columns 5, 6, 8 and 9, the 4-unit leg in columns 4 and 10 and the 2-unit leg in columns 3 and 11. The 1-unit leg and one fixed unit share the centre column, and the fixed leg fills the rest, so every leg's centroid lies on the centre column. The script counts each leg's units from the netlist's instances, so a unit written twice or left out is drawn that way.
+
+The select gates and the enable inverter sit on the left, with the inputs on Metal3 tracks from the left edge and the five select lines running on through the array between the rows. XMoff and the replica XMrep, one upright 4 um finger as in M4, share a substrate ring right of the array, and the 1 pF decap fills the right end. The sources' vdd is a Metal5 plate over the array, vba2 runs on Metal4 bands over the switch rows, and vbdac on Metal3 buses beyond the source gates. vbdac leaves along the bottom, under the decap, to its pin in a gap of the vss strap. Positions are in um from the block's lower left corner.
+
+| Pin | Edge | Layer | Position |
+|---|---|---|---|
+| en | left | Metal3 | y 20.15 to 20.45 |
+| code0 | left | Metal3 | y 20.85 to 21.15 |
+| code1 | left | Metal3 | y 21.55 to 21.85 |
+| code2 | left | Metal3 | y 22.25 to 22.55 |
+| code3 | left | Metal3 | y 22.95 to 23.25 |
+| vba2 | right | Metal3 | y 16.8 to 17.6 |
+| vbdac | bottom | Metal3 | x 97.5 to 98.5, in the vss strap's gap from x 96.4 to 99.6 |
+| vss | strap across | Metal5 | y 0 to 3 |
+| vdd | strap across | Metal5 | y 33 to 36 |
+
+`signoff run signoff/lna_dac.toml` signs the block off alone: DRC, LVS and its step row on the extracted layout, and a planted layout fault that LVS must catch.
+
 ## Use
 
 | Command | What it does |
@@ -132,7 +154,7 @@ Every bias and control pin is on the left edge, which faces the bias and DAC blo
 | `netlist/` | `lna_core`, `lna_bias`, `lna_dac`, the top `lna`, and `lna_top` with the register in d_cosim, hand-written SPICE |
 | `rtl/`, `tb/` | the mode and trim register `lna_ctrl` in SystemVerilog, its self-checking testbench and reset test |
 | `flow/` | the stock OpenROAD flow on `lna_ctrl`, with its constraints and the STA script |
-| `layout/` | the core's Magic script, the EXTBlock step for its rppd resistors and the picture script |
+| `layout/` | the Magic scripts of the core and the DAC, their shared drawing procedures, the EXTBlock step for the core's rppd resistors and the picture script |
 | `bench/` | ngspice decks and command benches, the bench-side choke and mixer load |
 | `listen_pair/` | the trim procedure (`python3 -m listen_pair.trim`), the noise model, the measurements the benches use and the `make run` table |
 | `signoff/` | the configuration, the locked corners and limits, the pending list |

@@ -249,6 +249,23 @@ In `lna_top` the register runs in Icarus through ngspice's d_cosim. Its outputs 
 
 M1 and M2 form one row of 52 two-finger units, ten of M1 and forty of M2 interleaved symmetrically about the centre, with a dummy unit at each end. The bypass NMOS XMBN closes the row on the left, the one device on rfin. A1 and A2 with their loads and output shunt capacitors are mirrored about the centre line. The switch row under the vdd strap holds the d1 and d2 shunt PMOS and the hold PMOS in two n-well pieces, with the NMOS output shunts as a mirrored pair between them. Over it, Cbn and Cbp form mirrored blocks of three by two units under the output risers, with XMBG and XMBS outside them as a mirrored pair. The caps are cap_cmim units (25.6 um for Cdc, Cc1, Cc2, the decaps, Cbp and Cbn, 22.1 um for Cf, 24 um for the output shunts), every resistor is a straight rppd, and vdd and vss run on TopMetal2. The bias and control pins (vbcg, vbcs, vba1, vba2, lg_n, lg, bp) lie on the left edge, which will face the bias and DAC blocks, and outp and outn on the top edge. The README's Layout section gives every pin's place.
 
+### DAC
+
+![lna_dac layout](lna_dac_layout.png)
+
+The DAC is drawn as a block of its own, 102 um by 36 um, and signed off alone by `signoff/lna_dac.toml`. Its 26 unit cells stand in two rows, one the other's image turned about the array's centre, and each binary leg takes pairs of units placed symmetrically through the centre, the 8-unit leg innermost. The 1-unit leg and one fixed unit share the centre column. The select gates sit on the left, XMoff and the replica finger XMrep in one substrate ring right of the array, and the 1 pF decap on the right. The README's Layout section gives every pin's place.
+
+Its row takes A2's transconductance at all 16 codes from `bench/dac_step.sp`. M4, Rb2 and R4 are copied from the core, M4's gate is driven behind Rb2 and its drain current is read through a source, with the drain held still at 1 MHz. vbdac comes from a lone copy of the bias block's PMOS diode and NMOS mirror fed with the corner's iref. Every step is taken against code 8's transconductance, and the largest must stay at or under 5%. From `signoff run signoff/lna_dac.toml`, with the DAC extracted:
+
+| Corner | Largest step | Least step | Code 0 against code 8 | Code 15 against code 8 | gm4 at code 8 | DAC current at code 8 |
+|---|---|---|---|---|---|---|
+| tt | 3.58% | 2.16% | 0.749 | 1.168 | 27.15 mS | 95.2 uA |
+| ss_hot | 3.54% | 2.12% | 0.752 | 1.166 | 22.97 mS | 87.0 uA |
+| ss_cold | 3.65% | 2.03% | 0.749 | 1.161 | 27.53 mS | 94.6 uA |
+| ff_cold | 3.57% | 2.07% | 0.752 | 1.163 | 31.11 mS | 104.1 uA |
+
+We tried unit counts written wrong in the netlist on the schematic at the four corners. A unit doubled in a binary leg, or missing from the 1-, 2- or 4-unit leg, leaves a step of two units and fails the row (5.13% to 7.12%). A unit missing from the 8-unit leg only flattens the step from code 7 to code 8, and a fixed leg of 10 or 12 units keeps every step at one unit, so the row holds at 3.31% to 3.94% in those cases. They move code 0's gain against code 8's by 2 to 3%, where the corners move it by 0.4%.
+
 ## Open items
 
 The rows and aims that are not met, with their reasons, stand in `signoff/pending`, which `make test` prints. Every row of the specification is met.
