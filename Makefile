@@ -77,12 +77,24 @@ choke:
 	cd build/choke && ngspice -b ../../bench/choke_q.sp > choke.log 2>&1
 	$(PYTHON) bench/choke_check.py build/choke/choke.log
 
+# listen_pair.toml takes most of the time, so the drawn blocks' configurations run one after
+# another beside it on a few more processes, to fill the cores that its last runs leave idle.
+# Each log is printed whole once both streams end.
+SIDE_CONFIGS := $(filter-out signoff/listen_pair.toml,$(CONFIGS))
+
 signoff: cosim
 	cat signoff/pending
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/signoff-logs; \
+	signoff run signoff/listen_pair.toml -j $(JOBS) > build/signoff-logs/listen_pair.log 2>&1 & main=$$!; \
+	side=0; for config in $(SIDE_CONFIGS); do \
+		signoff run $$config -j 4 > build/signoff-logs/$$(basename $$config .toml).log 2>&1 || side=1; \
+	done; \
+	wait $$main; status=$$?; \
+	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
-		signoff run $$config -j $(JOBS) || exit 1; \
-	done
+		cat build/signoff-logs/$$(basename $$config .toml).log; \
+	done; \
+	test $$status -eq 0 -a $$side -eq 0
 
 # Noise contributors against the budget, at tt and ss_hot. The extracted core has no device
 # names to group by, so this runs on the schematic.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reviewers who saw only the requirements and the plan, and its layout, model and logic sections were reviewed again once the whole amplifier met its rows on the schematic. Each finding below is a failing case worked through by hand, with the fix taken into the plan and the test or run that now covers it. R1 to R7 come from the first review, R8 to R12 and the cases C1 and C2 from the second, R13 to R16 from the review of the low-gain and bypass modes, and R22 to R24 from the review of the switches' move off the high-gain outputs (R17 to R21 belong to the whole macro, which is not drawn yet). The state column says what the design shows today. Unless a line names another run, every figure in R1 to R3, R5, R13 to R16 and R22 to R24 comes from ``signoff sim signoff/listen_pair.toml`` at commit d6ae6f9 (the trim, stability, op, tone, startup, model, settle and lgstep benches at the four corners, no mismatch sample), and the other rows keep the run of their own review. Each run has ``lna_core`` extracted from its drawn layout, ``lna_bias`` and ``lna_dac`` on the schematic and the 18 nH choke.
+The plan was reviewed before any design work, by reviewers who saw only the requirements and the plan, and its layout, model and logic sections were reviewed again once the whole amplifier met its rows on the schematic. Each finding below is a failing case worked through by hand, with the fix taken into the plan and the test or run that now covers it. R1 to R7 come from the first review, R8 to R12 and the cases C1 and C2 from the second, R13 to R16 from the review of the low-gain and bypass modes, R17 to R21 from the review of the whole macro drawn, and R22 to R24 from the review of the switches' move off the high-gain outputs. The state column says what the design shows today. Unless a line names another run, every figure in R1 to R3, R5, R13 to R16 and R22 to R24 comes from ``signoff sim signoff/listen_pair.toml`` at commit d6ae6f9 (the trim, stability, op, tone, startup, model, settle and lgstep benches at the four corners, no mismatch sample), and the other rows keep the run of their own review. Each run has ``lna_core`` extracted from its drawn layout, ``lna_bias`` and ``lna_dac`` on the schematic and the 18 nH choke.
 
 Findings
 --------
@@ -124,6 +124,36 @@ Findings
      - No mu row in bypass. LG keeps its own row at all 16 codes.
      - lg_mu row at every corner.
      - Met: mu in LG at least 1.407 (ss_cold). In HG it reads 1.213 or more (ss_cold), against 1.268 before the switches.
+   * - R17
+     - The macro's LVS could not run against ``lna.spice``, which holds only ``.subckt lna`` and ideal wire-load estimates, and function_macro needs that schematic to extract the macro.
+     - high
+     - ``make layout`` writes ``build/layout/lna.spice``, the four netlists in one file with the estimates left out, and ``signoff/lna.toml`` takes it as lna's schematic. ``lna.spice`` keeps its estimates for the leaf-level runs of ``listen_pair.toml``.
+     - LVS and function_macro in ``signoff/lna.toml``.
+     - Met: LVS matches the whole macro, and function_macro reads 21.27 dB or more (ss_hot) with the macro extracted as one (table below).
+   * - R18
+     - The bias fault changes only the bias netlist, so once the block is drawn and extracted the benches would simulate the unchanged GDS and the fault would pass.
+     - high
+     - The bias and DAC scripts read every size from their netlists, and the bias fault carries ``build = "make layout"``.
+     - The faults step of ``listen_pair.toml``.
+     - Met: the bias fault is drawn by ``make layout`` and fails power (FAULT_POWER).
+   * - R19
+     - A bias row on M1's current against 40 times iref could not fail with ideal sources holding the core side, and the block would be loaded by sources in place of its next stage.
+     - medium
+     - The bias block's row is its start-up, each output loaded by a copy of its core device with that device's rppd load and the core's series resistors and decaps. M1's current stays in the op bench under ``r7_m1_current``.
+     - bias_startup in ``signoff/lna_bias.toml`` at every corner.
+     - Met: 117.0 to 139.0 ns against 1000 ns, vba1 the slowest. The row has a wide margin, so a slip in the drawing that only adds capacitance would not fail it; the block's LVS and its planted layout fault guard the drawing.
+   * - R20
+     - The DAC's largest step, gm4 from code to code against its lower code, is 5.02% at tt against a 5% bound.
+     - medium
+     - Every step taken against code 8's gm4, at most 5%.
+     - dac_step in ``signoff/lna_dac.toml`` at every corner.
+     - Met: 3.54 to 3.65% on the extracted DAC. A unit doubled in a binary leg or missing from the 1-, 2- or 4-unit leg fails it (5.13 to 7.12% on the schematic); a unit missing from the 8-unit leg or a fixed leg of 10 or 12 units does not (3.31 to 3.94%), and we keep that written here and in the datasheet.
+   * - R21
+     - With the core's bias pins spread over three edges, any bias block placement put vbcs or vbcg 177 to 191 um away, or ran the bias nets beside the outputs or across the RF plates.
+     - medium
+     - Every bias and control pin of the core on its left edge, facing the bias and DAC blocks; each estimate in ``lna.spice`` set from the drawn wiring.
+     - The macro's extraction against the estimates (``make wiring``) and the table below.
+     - Met: every net between blocks is under 130 um and crosses no RF net; the drawn wiring adds 1.0 to 14.3 fF, now the estimates.
    * - R22
      - With the bypass NMOS behind Cbp, outp still sees bpc's own capacitance through Cbp, and drawn without care bpc carries about 150 fF (Cbp's bottom plates, the switch's junction and finger metal, the hold): 1.5 dB of HG gain at 2.5 GHz, 2 to 2.5 dB with the LG switches, against the 0.5 dB aim.
      - high

@@ -169,7 +169,7 @@ rect m4 [expr {$u - 0.5}] [expr {$y - 0.5}] [expr {$u + 0.5}] [expr {$v1 + 0.6}]
 foreach {net layer end} {lg_n m3 top lg m3 top bp m2 bottom} {
     set x $track($net)
     core_stub $at($net,lna_core) $x $layer
-    set y [expr {$end eq "top" ? $top : $bottom}]
+    set y [expr {$end eq "top" ? $top - 0.5 : $bottom + 0.5}]
     track_line $x [centre_y $at($net,lna_core)] $y
     if {$end eq "top"} {
         pin $net m4 [expr {$x - 0.5}] [expr {$top - 1.0}] [expr {$x + 0.5}] $top

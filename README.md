@@ -1,6 +1,6 @@
 # listen-pair
 
-listen-pair is a wideband noise-cancelling low-noise amplifier for 0.7 to 2.5 GHz on IHP SG13G2, built from sg13_lv MOS at 1.2 V, rppd resistors and cap_cmim. A common-gate stage and a resistive-feedback common-source stage share the 50 ohm input, each drives an amplitude-adjusting amplifier, and the two paths recombine differentially. When the path gains balance, the channel noise of the common-gate device cancels. A 4-bit current DAC sets the gain of the common-source path's amplifier, and a production trim picks the code that balances the outputs at 1 GHz. For strong blockers it has a low-gain mode, about 10 dB under high gain, and a bypass mode, a passive path from the input to the output with the amplifier off, both written through the same register. The core is drawn in Magic from the kit's device generators and delivered as a hard macro with that trim and its procedure.
+listen-pair is a wideband noise-cancelling low-noise amplifier for 0.7 to 2.5 GHz on IHP SG13G2, built from sg13_lv MOS at 1.2 V, rppd resistors and cap_cmim. A common-gate stage and a resistive-feedback common-source stage share the 50 ohm input, each drives an amplitude-adjusting amplifier, and the two paths recombine differentially. When the path gains balance, the channel noise of the common-gate device cancels. A 4-bit current DAC sets the gain of the common-source path's amplifier, and a production trim picks the code that balances the outputs at 1 GHz. For strong blockers it has a low-gain mode, about 10 dB under high gain, and a bypass mode, a passive path from the input to the output with the amplifier off, both written through the same register. The core, the bias block and the DAC are drawn in Magic from the kit's device generators and assembled into one hard macro, delivered with that trim and its procedure.
 
 ```
                   vdd             vdd                         vdd
@@ -81,13 +81,49 @@ The trim picked codes 6 to 8 at the four corners and 4 to 11 over the mismatch s
 
 ## Layout
 
+![lna layout](doc/lna_layout.png)
+
+The macro `lna` is 376 um by 224.25 um (84,318 um2). `layout/lna.tcl` places the three drawn blocks and wires the nets between them. The core keeps the right-hand 240 um. The bias block stands left of it with its vbcs pin level with the core's, the DAC 6 um above the bias block, and both are right-aligned on a 26 um channel along the core's left edge. In the channel, next to the blocks, run a vss and a vdd column on TopMetal1. The blocks' Metal5 supply straps end on them, and the core's vss and vdd straps reach them on TopMetal2. Nearer the core, each net gets its own Metal4 track. A net leaves its block on Metal5, runs along its track and enters the core on the core pin's own layer, so no wire crosses rfin, d1, d2 or the outputs. vbdac crosses the gap between the blocks on Metal4, and en joins both blocks on a Metal4 line left of them.
+
+| Net | Between | Drawn length (lna.tcl's coordinates) | Wiring (make wiring) |
+|---|---|---|---|
+| vbcg | bias, core | about 40 um | 7.3 fF |
+| vbcs | bias, core | about 26 um | 8.7 fF |
+| vba1 | bias, core | about 128 um | 14.3 fF |
+| vba2 | DAC, core | about 66 um | 7.6 fF |
+| vbdac | bias, DAC | about 7 um | 1.0 fF |
+| en | bias, DAC | about 116 um | 8.9 fF |
+
+Each of these is the estimate that `netlist/lna.spice` puts on the net for the runs of `listen_pair.toml`, where the three blocks are extracted apart. The macro's pins are in um from its lower left corner:
+
+| Pin | Edge | Layer | Position |
+|---|---|---|---|
+| ibias | left | Metal3 | y 56.445 to 56.945 |
+| en | left | Metal3 | y 51.045 to 51.645 |
+| code0 | left | Metal3 | y 126.395 to 126.695 |
+| code1 | left | Metal3 | y 127.095 to 127.395 |
+| code2 | left | Metal3 | y 127.795 to 128.095 |
+| code3 | left | Metal3 | y 128.495 to 128.795 |
+| lg | top | Metal4 | x 121.5 to 122.5 |
+| lg_n | top | Metal4 | x 123.5 to 124.5 |
+| bp | bottom | Metal4 | x 129.5 to 130.5 |
+| outn | top | TopMetal2 | x 217.7 to 219.7 |
+| outp | top | TopMetal2 | x 292.3 to 294.3 |
+| rfin | inside | TopMetal1 | x 253 to 259, y 66 to 68 |
+| vss | strap | TopMetal2 | x 136 to 376, y 0 to 4.8 |
+| vdd | strap | TopMetal2 | x 136 to 215.7, y 146.95 to 151.75 |
+
+`make layout` writes the GDS of each block and of the macro under `build/layout`, with `build/layout/lna.spice`, the four netlists in one file without the estimates, for the macro's LVS. `make picture` redraws the pictures here from them with `layout/picture.py`.
+
+### Core
+
 ![lna_core layout](doc/lna_core_layout.png)
 
 `layout/lna_core.tcl` places the kit's generators and wires them, taking every size from `netlist/lna_core.spice`. The core is 240 um by 224.25 um (53,820 um2). M1 and M2 form one row of 52 two-finger units at a 1.6 um pitch, ten of M1 and forty of M2 interleaved symmetrically about the centre, with a dummy unit at each end whose every terminal is on vss, all inside a substrate ring. The bypass NMOS XMBN closes the row on the left in a ring of its own, so rfin's source strap runs straight on into its drains and it is the only device on rfin. The gate buses run under the row and the drain buses above it. Cdc sits below the row with CS to its left and CG to its right, and the coupling capacitors are above it. A1 and A2, with their loads, bias feeds and output shunt capacitors, are mirrored about the centre line, and the shunt resistors of d1 and d2 stand beside R1 and R2.
 
 Under the vdd strap runs the switch row. Its two n-well pieces hold XMLG1 and XMLG2 over their shunt resistors and the hold PMOS XMHN and XMHP at the ends. Between the pieces the NMOS output shunts XMLG3 and XMLG4 stand as a mirrored pair in tap rings, their sources on a Metal4 column down to the high vss strap, and their 15 kohm holds lie across the row outwards from them. Over the row, Cbn and Cbp form two mirrored blocks of three by two units, and the output risers drop onto their middle columns. XMBG and XMBS stand outside the blocks as a mirrored pair, their inner shared drains on a Metal5 strap to the blocks' bottom plates (bpcn, bpc), with each hold resistor further out over its PMOS. bpb climbs the left edge from XMBN and runs across the top, above the blocks, to XMBS, so it crosses no bottom plate. Every large capacitor is a set of cap_cmim units written the same way in the netlist, and every resistor is a straight rppd.
 
-Every bias and control pin is on the left edge, which faces the bias and DAC blocks, so each is reached by a straight wire that crosses no signal net. bp's pin is on the row's line to XMBN, and a Metal2 line climbs the left edge from it to bp's bus over the switch row. outp and outn rise on TopMetal2 through gaps in the vdd strap to pins on the top edge. rfin keeps its pin inside the core on TopMetal1, and it can be reached from the bottom edge on that layer over its own Cdc plates. vdd and vss run on TopMetal2 straps, and two Metal4 columns at the edges carry vss up to the bypass switches. Positions are in um from the core's lower left corner.
+Every bias and control pin is on the left edge, which faces the bias and DAC blocks, so each is reached by a short wire that crosses no signal net. bp's pin is on the row's line to XMBN, and a Metal2 line climbs the left edge from it to bp's bus over the switch row. outp and outn rise on TopMetal2 through gaps in the vdd strap to pins on the top edge. rfin keeps its pin inside the core on TopMetal1, and it can be reached from the bottom edge on that layer over its own Cdc plates. vdd and vss run on TopMetal2 straps, and two Metal4 columns at the edges carry vss up to the bypass switches. Positions are in um from the core's lower left corner.
 
 | Pin | Edge | Layer | Position |
 |---|---|---|---|
@@ -104,29 +140,17 @@ Every bias and control pin is on the left edge, which faces the bias and DAC blo
 | vss | strap across | TopMetal2 | y 0 to 4.8 |
 | vdd | strap across | TopMetal2 | y 146.95 to 151.75 |
 
-`make layout` writes `build/layout/lna_core.gds`, and `make picture` redraws the picture above from it with `layout/picture.py`.
+
+
+### Bias
+
+`layout/lna_bias.tcl` draws `lna_bias`, 73.96 um by 54.2 um. The reference pair XMref and XMmir is a row of 4 um by 4 um units in the order D A B B A D, with dummies on vss. The PMOS diode and the three legs are cut from one 2 um by 1 um unit and stand in one array of five rows of thirteen two-finger units, with a dummy at each end on vdd. The units are dealt over pairs of places mirrored through the array's centre, and the diode's odd unit takes the centre, so every leg's centroid lies on the centre. The replicas of M1, M2 and M3 use the 4 um by 0.13 um finger upright, as in the core, each with its disable switch beside it, and XRrepcg is a straight rppd. The enable inverter's PMOS and the vbdac pull-up sit in an n-well island of their own. Its outputs vbcg, vbcs and vba1 are on the right edge, ibias and en on the left and vbdac on the top edge under the vdd strap.
 
 ### DAC
 
-![lna_dac layout](doc/lna_dac_layout.png)
+`layout/lna_dac.tcl` draws `lna_dac`, 102 um by 36 um. The 26 unit cells, each a 2 um by 1 um PMOS source over its 2 um by 0.13 um switch, stand in two rows of 13 columns at a 2.4 um pitch in one n-well. Row B is the image of row A turned half a circle about the array's centre, and a dummy column with every terminal on vdd closes each end. Each binary leg takes pairs of units that are images of each other through the centre, from the centre outwards: the 8-unit leg in columns 5, 6, 8 and 9, the 4-unit leg in columns 4 and 10 and the 2-unit leg in columns 3 and 11. The 1-unit leg and one fixed unit share the centre column, and the fixed leg fills the rest. The script counts each leg's units from the netlist's instances, so a unit written twice or left out is drawn that way. The select gates and the enable inverter sit on the left, XMoff and the replica XMrep (one upright 4 um finger) share a substrate ring right of the array, and the 1 pF decap fills the right end. vba2 is on the right edge, en and the code lines on the left and vbdac at the bottom, in a gap of the vss strap.
 
-`layout/lna_dac.tcl` draws `lna_dac` from `netlist/lna_dac.spice` in a block of 102 um by 36 um. The 26 unit cells, each a 2 um by 1 um PMOS source over its 2 um by 0.13 um switch, stand in two rows of 13 columns at a 2.4 um pitch in one n-well. Row B is the image of row A turned half a circle about the array's centre, and a dummy column with every terminal on vdd closes each end. Each binary leg takes pairs of units that are images of each other through the centre, from the centre outwards: the 8-unit leg in columns 5, 6, 8 and 9, the 4-unit leg in columns 4 and 10 and the 2-unit leg in columns 3 and 11. The 1-unit leg and one fixed unit share the centre column, and the fixed leg fills the rest, so every leg's centroid lies on the centre column. The script counts each leg's units from the netlist's instances, so a unit written twice or left out is drawn that way.
-
-The select gates and the enable inverter sit on the left, with the inputs on Metal3 tracks from the left edge and the five select lines running on through the array between the rows. XMoff and the replica XMrep, one upright 4 um finger as in M4, share a substrate ring right of the array, and the 1 pF decap fills the right end. The sources' vdd is a Metal5 plate over the array, vba2 runs on Metal4 bands over the switch rows, and vbdac on Metal3 buses beyond the source gates. vbdac leaves along the bottom, under the decap, to its pin in a gap of the vss strap. Positions are in um from the block's lower left corner.
-
-| Pin | Edge | Layer | Position |
-|---|---|---|---|
-| en | left | Metal3 | y 20.15 to 20.45 |
-| code0 | left | Metal3 | y 20.85 to 21.15 |
-| code1 | left | Metal3 | y 21.55 to 21.85 |
-| code2 | left | Metal3 | y 22.25 to 22.55 |
-| code3 | left | Metal3 | y 22.95 to 23.25 |
-| vba2 | right | Metal3 | y 16.8 to 17.6 |
-| vbdac | bottom | Metal3 | x 97.5 to 98.5, in the vss strap's gap from x 96.4 to 99.6 |
-| vss | strap across | Metal5 | y 0 to 3 |
-| vdd | strap across | Metal5 | y 33 to 36 |
-
-`signoff run signoff/lna_dac.toml` signs the block off alone: DRC, LVS and its step row on the extracted layout, and a planted layout fault that LVS must catch.
+Each block is signed off alone as well, by `signoff/lna_bias.toml` and `signoff/lna_dac.toml`: DRC, LVS, its own row on its extracted layout and a planted layout fault that LVS must catch.
 
 ## Use
 
@@ -134,7 +158,8 @@ The select gates and the enable inverter sit on the left, with the inputs on Met
 |---|---|
 | `make run` | The amplifier at tt with the core extracted: trim, op, tone and model benches, then a short table of the picked code, gain, NF, return loss, power, tone gain and model error in high gain, and the step, NF, return loss, trim penalty and power of low gain and the gain, NF, return loss and power of bypass |
 | `make test` | What CI runs: the Python tests, the choke's Q deck, the layout, and `signoff run` on every configuration in `signoff/` |
-| `make layout` | The core's GDS from `layout/lna_core.tcl`, under `build/layout/` |
+| `make layout` | The GDS of the core, the bias block, the DAC and the macro from their Magic scripts, and the macro's LVS schematic, under `build/layout/` |
+| `make wiring` | The macro's wiring between blocks against the estimates in `netlist/lna.spice`, from the extractions of the macro and of each block |
 | `make cosim` | The register compiled for ngspice's d_cosim, the include of the kit's standard cells that `lna_top` needs, and the op bench's lone copies of the core's loads |
 | `make model` | The model's NF against code at 0.7, 1.5 and 2.5 GHz and its imbalance at tt, beside the transistors' `.noise` |
 | `make logic` | The register's Icarus benches and the stock OpenROAD flow |
@@ -154,10 +179,10 @@ The select gates and the enable inverter sit on the left, with the inputs on Met
 | `netlist/` | `lna_core`, `lna_bias`, `lna_dac`, the top `lna`, and `lna_top` with the register in d_cosim, hand-written SPICE |
 | `rtl/`, `tb/` | the mode and trim register `lna_ctrl` in SystemVerilog, its self-checking testbench and reset test |
 | `flow/` | the stock OpenROAD flow on `lna_ctrl`, with its constraints and the STA script |
-| `layout/` | the Magic scripts of the core and the DAC, their shared drawing procedures, the EXTBlock step for the core's rppd resistors and the picture script |
+| `layout/` | the Magic scripts of the core, the bias block, the DAC and the macro, their shared drawing procedures, the EXTBlock step for the rppd resistors, the wiring table and the picture script |
 | `bench/` | ngspice decks and command benches, the bench-side choke and mixer load |
 | `listen_pair/` | the trim procedure (`python3 -m listen_pair.trim`), the noise model, the measurements the benches use and the `make run` table |
-| `signoff/` | the configuration, the locked corners and limits, the pending list |
+| `signoff/` | the configurations (the amplifier's rows, the macro, and each drawn block alone), the locked corners and limits, the pending list |
 | `tests/` | Python tests, their input cases and the planted faults |
 | `doc/` | the datasheet, the design review table, the crossings, notes on design failures, the plots and their scripts |
 

@@ -245,17 +245,35 @@ In `lna_top` the register runs in Icarus through ngspice's d_cosim. Its outputs 
 
 ## Layout
 
+![lna layout](lna_layout.png)
+
+The macro `lna` is 376 um by 224.25 um. The core takes the right-hand 240 um, and the bias block and the DAC stand left of it, the DAC above the bias block, across a 26 um channel that holds the supply columns and one Metal4 track for each net between the blocks. The core's bias and control pins lie on its left edge, so every net between blocks runs under 130 um and none crosses rfin, d1, d2 or the outputs. The control inputs ibias, en and code0..3 are on the macro's left edge, lg and lg_n on its top edge beside outn and outp, and bp on its bottom edge. `signoff run signoff/lna.toml` checks DRC and LVS of the whole macro against the four netlists, and the tone gain with the macro extracted as one (function_macro):
+
+| Corner | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Tone gain, macro extracted | 24.58 dB | 21.27 dB | 25.73 dB | 27.28 dB |
+
+These figures are from `signoff run signoff/lna.toml` at commit MACRO_RUN. The README's Layout section gives the wiring between the blocks against the estimates and every pin's place.
+
+### Core
+
 ![lna_core layout](lna_core_layout.png)
 
-M1 and M2 form one row of 52 two-finger units, ten of M1 and forty of M2 interleaved symmetrically about the centre, with a dummy unit at each end. The bypass NMOS XMBN closes the row on the left, the one device on rfin. A1 and A2 with their loads and output shunt capacitors are mirrored about the centre line. The switch row under the vdd strap holds the d1 and d2 shunt PMOS and the hold PMOS in two n-well pieces, with the NMOS output shunts as a mirrored pair between them. Over it, Cbn and Cbp form mirrored blocks of three by two units under the output risers, with XMBG and XMBS outside them as a mirrored pair. The caps are cap_cmim units (25.6 um for Cdc, Cc1, Cc2, the decaps, Cbp and Cbn, 22.1 um for Cf, 24 um for the output shunts), every resistor is a straight rppd, and vdd and vss run on TopMetal2. The bias and control pins (vbcg, vbcs, vba1, vba2, lg_n, lg, bp) lie on the left edge, which will face the bias and DAC blocks, and outp and outn on the top edge. The README's Layout section gives every pin's place.
+M1 and M2 form one row of 52 two-finger units, ten of M1 and forty of M2 interleaved symmetrically about the centre, with a dummy unit at each end. The bypass NMOS XMBN closes the row on the left, the one device on rfin. A1 and A2 with their loads and output shunt capacitors are mirrored about the centre line. The switch row under the vdd strap holds the d1 and d2 shunt PMOS and the hold PMOS in two n-well pieces, with the NMOS output shunts as a mirrored pair between them. Over it, Cbn and Cbp form mirrored blocks of three by two units under the output risers, with XMBG and XMBS outside them as a mirrored pair. The caps are cap_cmim units (25.6 um for Cdc, Cc1, Cc2, the decaps, Cbp and Cbn, 22.1 um for Cf, 24 um for the output shunts), every resistor is a straight rppd, and vdd and vss run on TopMetal2. The bias and control pins (vbcg, vbcs, vba1, vba2, lg_n, lg, bp) lie on the left edge, which faces the bias and DAC blocks, and outp and outn on the top edge. The README's Layout section gives every pin's place.
+
+### Bias
+
+The bias block is 73.96 um by 54.2 um and signed off alone by `signoff/lna_bias.toml`. The reference pair is a common-centroid row with dummies, and the PMOS diode and its three legs (10, 20, 80 and 20 units of 2 um by 1 um) share one array with every leg's centroid on its centre and a dummy at each end. The replicas of M1, M2 and M3 use the core's 4 um finger upright, and M1's replica keeps its source resistor as a straight rppd. Its row is the start-up, every output (vbcg, vbcs, vba1 and vbdac) within 1% of its final value after en rises, from `bench/bias_startup.sp`. Each output there is loaded as in the core: vbcg by M1 with R1, the choke's DC resistance and the CG decaps, vbcs through Rbg by M2 with R2 and the CS decaps, vba1 through Rb1 by M3 with R3, and vbdac by the 19 DAC sources that code 8 turns on, into the M4 replica and its decap.
+
+| Corner | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Start-up to 1% (at most 1000 ns) | 127.0 ns | 139.0 ns | 137.3 ns | 117.0 ns |
+
+vba1 is the last to settle at every corner. These figures are from `signoff run signoff/lna_bias.toml` at commit BIAS_RUN, with the block extracted.
 
 ### DAC
 
-![lna_dac layout](lna_dac_layout.png)
-
-The DAC is drawn as a block of its own, 102 um by 36 um, and signed off alone by `signoff/lna_dac.toml`. Its 26 unit cells stand in two rows, one the other's image turned about the array's centre, and each binary leg takes pairs of units placed symmetrically through the centre, the 8-unit leg innermost. The 1-unit leg and one fixed unit share the centre column. The select gates sit on the left, XMoff and the replica finger XMrep in one substrate ring right of the array, and the 1 pF decap on the right. The README's Layout section gives every pin's place.
-
-Its row takes A2's transconductance at all 16 codes from `bench/dac_step.sp`. M4, Rb2 and R4 are copied from the core, M4's gate is driven behind Rb2 and its drain current is read through a source, with the drain held still at 1 MHz. vbdac comes from a lone copy of the bias block's PMOS diode and NMOS mirror fed with the corner's iref. Every step is taken against code 8's transconductance, and the largest must stay at or under 5%. From `signoff run signoff/lna_dac.toml`, with the DAC extracted:
+The DAC is drawn as a block of its own, 102 um by 36 um, and signed off alone by `signoff/lna_dac.toml`. Its 26 unit cells stand in two rows, one the other's image turned about the array's centre, and each binary leg takes pairs of units placed symmetrically through the centre, the 8-unit leg innermost. The 1-unit leg and one fixed unit share the centre column. The select gates sit on the left, XMoff and the replica finger XMrep in one substrate ring right of the array, and the 1 pF decap on the right. Its row takes A2's transconductance at all 16 codes from `bench/dac_step.sp`. M4, Rb2 and R4 are copied from the core, M4's gate is driven behind Rb2 and its drain current is read through a source, with the drain held still at 1 MHz. vbdac comes from a lone copy of the bias block's PMOS diode and NMOS mirror fed with the corner's iref. Every step is taken against code 8's transconductance, and the largest must stay at or under 5%. From `signoff run signoff/lna_dac.toml` at commit DAC_RUN, with the DAC extracted:
 
 | Corner | Largest step | Least step | Code 0 against code 8 | Code 15 against code 8 | gm4 at code 8 | DAC current at code 8 |
 |---|---|---|---|---|---|---|
