@@ -29,9 +29,10 @@ VR4COPY r4copy 0 1
 
 * Every figure is an average over the last clock period before the next write. VDD also feeds
 * lna_top's standard-cell buffers, whose leakage and clock edges add well under 1 uW, and in
-* bypass the 50 uA reference, which the bypass row counts.
+* bypass the 50 uA reference, which the bypass row counts. Steps of up to 5 ns read the same powers
+* as 1 ns steps, to 0.001 mW.
 .control
-tran 1n 4500n
+tran 1n 4500n 0 5n
 meas tran idd avg i(VDD) from=1400n to=1500n
 meas tran i_choke avg i(vchoke) from=1400n to=1500n
 meas tran v_rfin avg v(rfin) from=1400n to=1500n

@@ -20,13 +20,14 @@ POINTS = 19
 TESTER = {"temp": 27.0, "vdd": 1.2, "iref": 50e-6}
 
 
-# Five periods of the tone after 2 ns, on steps of 10 ps. Against ten periods on 5 ps steps the
-# imbalance of every code moves by 0.002 dB or less and the pick is the same at the four corners
-# on the schematic, and at tt and ss_hot on the extracted core, in a third of the time.
+# Five periods of the tone after 2 ns, on steps of 20 ps. Against ten periods on 5 ps steps, 10 ps
+# steps moved the imbalance of every code by 0.002 dB or less, and 20 ps steps the picked code's by
+# 0.006 dB or less against 10 ps, with the same pick at the four corners and the ten mismatch
+# samples, every block extracted, in half the time.
 def tone_control():
     lines = [".control", "set wr_singlescale", "set wr_vecnames"]
     for code in CODES:
-        lines += [set_code(code), "tran 10p 7n 2n", f"wrdata tone_{code}.txt v(outp) v(outn) v(rfin)"]
+        lines += [set_code(code), "tran 20p 7n 2n", f"wrdata tone_{code}.txt v(outp) v(outn) v(rfin)"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 

@@ -146,8 +146,8 @@ Findings
      - The DAC's largest step, gm4 from code to code against its lower code, is 5.02% at tt against a 5% bound.
      - medium
      - Every step taken against code 8's gm4, at most 5%.
-     - dac_step in ``signoff/lna_dac.toml`` at every corner.
-     - Met: 3.54 to 3.65% on the extracted DAC. A unit doubled in a binary leg or missing from the 1-, 2- or 4-unit leg fails it (5.13 to 7.12% on the schematic); a unit missing from the 8-unit leg or a fixed leg of 10 or 12 units does not (3.31 to 3.94%), and we keep that written here and in the datasheet.
+     - dac_step and dac_code0_ratio in ``signoff/lna_dac.toml`` at every corner.
+     - Met: 3.54 to 3.65% on the extracted DAC. A unit doubled in a binary leg or missing from the 1-, 2- or 4-unit leg fails it (5.13 to 7.12% on the schematic); a unit missing from the 8-unit leg or a fixed leg of 10 or 12 units does not (3.31 to 3.94%). Those move code 0's gm4 against code 8's by 2 to 3%, so the second row dac_code0_ratio (0.74 to 0.76, 0.749 to 0.752 at the corners) catches them.
    * - R21
      - With the core's bias pins spread over three edges, any bias block placement put vbcs or vbcg 177 to 191 um away, or ran the bias nets beside the outputs or across the RF plates.
      - medium
@@ -455,3 +455,94 @@ The cost of each group of switches, from scratch AC runs at code 8 on the extrac
      - 0.05 dB
 
 The groups add up to what every switch costs together at code 8. Against the core without modes at the picked code the cost is 0.3 to 0.4 dB more; we have not broken that remainder down, and the riser's length over the capacitor blocks is not it (under 1 fF on outp in a scratch extraction with the riser cut short). Every drawn switch carries about 0.3 fF of source-to-drain finger metal per um of width, and Cbp's six bottom plates put about 45 fF on bpc, so narrower switches or a smaller Cbp would trade HG gain against the bypass noise figure and the LG step's spread, both of which now hold with about 0.3 dB to spare (``doc/failures/bypass-nmos-first-draw.md``).
+
+The bias block and the DAC drawn (R17 to R21)
+---------------------------------------------
+
+Each corner at the code that the trim picks, with ``lna_core`` extracted in both runs. Before is the clean-clone CI run at commit 09f86aa, with ``lna_bias`` and ``lna_dac`` on the schematic and 5 fF estimates between the blocks. After is ``make test`` at commit RUN_COMMIT, with both blocks extracted from their drawn layouts and the estimates set from the macro's drawn wiring. Gain and return loss are the least and NF the most from 0.7 to 2.5 GHz; the start-up is the amplifier's, from the supply ramp and en through the register.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Least gain (dB)
+     - Worst NF (dB)
+     - Least return loss (dB)
+     - Pick
+     - Start-up (ns)
+   * - tt
+     - 21.55, 21.56
+     - 2.82, 2.81
+     - 9.92, 9.92
+     - 7, 7
+     - 577, 580
+   * - ss_hot
+     - 18.24, 18.25
+     - 3.86, 3.86
+     - 10.44, 10.45
+     - 6, 6
+     - 522, 525
+   * - ss_cold
+     - 22.24, 22.25
+     - 2.15, 2.14
+     - 9.71, 9.72
+     - 6, 6
+     - 743, 746
+   * - ff_cold
+     - 24.23, 24.24
+     - 2.11, 2.10
+     - 9.26, 9.26
+     - 8, 8
+     - 633, 635
+
+Drawing the blocks moves no figure by more than 0.02 dB and the start-up by 3 ns, and every pick stays where it was. The bias nets are held by the core's decaps and the DAC's 1 pF, so their own wiring, 1 to 14 fF (the README's wiring table, from ``make wiring``), does not reach the signal path. The mismatch samples now draw the bias and DAC devices as drawn, so their figures moved: the LG trim penalty over the samples reads 0.19 to 0.38 dB, over 0.3 dB in four samples, where it read 0.08 to 0.44 dB in three.
+
+The nets between the blocks, from ``make wiring`` at commit RUN_COMMIT: each net's capacitance in the macro extracted as one, less what the two blocks it joins hold on it when extracted alone. The estimates were 5 fF a net before the macro was drawn, and en had none. Each is now the drawn figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Blocks
+     - Macro (fF)
+     - In the blocks (fF)
+     - Wiring, now the estimate (fF)
+     - Estimate before (fF)
+   * - vbcg
+     - core, bias
+     - 138.3
+     - 131.1
+     - 7.3
+     - 5
+   * - vbcs
+     - core, bias
+     - 137.3
+     - 128.7
+     - 8.7
+     - 5
+   * - vba1
+     - core, bias
+     - 120.5
+     - 106.3
+     - 14.3
+     - 5
+   * - vba2
+     - core, DAC
+     - 85.2
+     - 77.6
+     - 7.6
+     - 5
+   * - vbdac
+     - bias, DAC
+     - 240.2
+     - 239.1
+     - 1.0
+     - 5
+   * - en
+     - bias, DAC
+     - 23.1
+     - 14.2
+     - 8.9
+     - none
+
+With the macro extracted as one, the tone gain (function_macro in ``signoff/lna.toml``) reads 24.58, 21.27, 25.73 and 27.28 dB at tt, ss_hot, ss_cold and ff_cold, against 24.58, 21.26, 25.72 and 27.27 dB with the blocks extracted apart in ``listen_pair.toml`` at 09f86aa.

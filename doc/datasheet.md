@@ -88,6 +88,8 @@ The hard macro `lna_core` has the pins rfin, outp, outn, vbcg, vbcs, vba1, vba2,
 
 From `make signoff` (`signoff run signoff/listen_pair.toml`) on this machine at commit e870209, with `lna_core` extracted from its drawn layout in the same run, `lna_bias` and `lna_dac` on the schematic. The code is picked at the tester's condition (27 C, 1.2 V, 50 uA) with the corner's process and passives, then held while every figure is taken at the corner's own condition. Gain, NF and return loss are the worst from 0.7 to 2.5 GHz. These are high gain's figures; the modes follow below.
 
+The bias block and the DAC have since been drawn. `make test` at commit RUN_COMMIT, with all three blocks extracted, read every corner figure here within 0.02 dB and the start-up within 3 ns, with the same picks. Its mismatch samples draw the drawn bias and DAC devices, so the sample figures in this section and under the modes are from the earlier run, and the README's results table gives the new ones. `doc/design_review.rst` sets the two runs side by side.
+
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | Corner (process, vdd, temp) | | tt, 1.2 V, 27 C | ss, 1.08 V, 105 C | ss, 1.08 V, -40 C | ff, 1.32 V, -40 C |
@@ -253,7 +255,18 @@ The macro `lna` is 376 um by 224.25 um. The core takes the right-hand 240 um, an
 |---|---|---|---|---|
 | Tone gain, macro extracted | 24.58 dB | 21.27 dB | 25.73 dB | 27.28 dB |
 
-These figures are from `signoff run signoff/lna.toml` at commit MACRO_RUN. The README's Layout section gives the wiring between the blocks against the estimates and every pin's place.
+These figures are from `signoff run signoff/lna.toml` at commit MACRO_RUN. The README's Layout section gives the wiring between the blocks against the estimates. The macro's pins, in um from its lower left corner:
+
+| Pin | Edge | Layer | Position |
+|---|---|---|---|
+| ibias, en | left | Metal3 | y 56.445 to 56.945, y 51.045 to 51.645 |
+| code0 to code3 | left | Metal3 | y 126.395 to 128.795, 0.3 um wide at a 0.7 um pitch |
+| lg, lg_n | top | Metal4 | x 121.5 to 122.5, x 123.5 to 124.5 |
+| bp | bottom | Metal4 | x 129.5 to 130.5 |
+| outn, outp | top | TopMetal2 | x 217.7 to 219.7, x 292.3 to 294.3 |
+| rfin | inside | TopMetal1 | x 253 to 259, y 66 to 68 |
+| vss | strap | TopMetal2 | x 136 to 376, y 0 to 4.8 |
+| vdd | strap | TopMetal2 | x 136 to 215.7, y 146.95 to 151.75 |
 
 ### Core
 
@@ -282,7 +295,7 @@ The DAC is drawn as a block of its own, 102 um by 36 um, and signed off alone by
 | ss_cold | 3.65% | 2.03% | 0.749 | 1.161 | 27.53 mS | 94.6 uA |
 | ff_cold | 3.57% | 2.07% | 0.752 | 1.163 | 31.11 mS | 104.1 uA |
 
-We tried unit counts written wrong in the netlist on the schematic at the four corners. A unit doubled in a binary leg, or missing from the 1-, 2- or 4-unit leg, leaves a step of two units and fails the row (5.13% to 7.12%). A unit missing from the 8-unit leg only flattens the step from code 7 to code 8, and a fixed leg of 10 or 12 units keeps every step at one unit, so the row holds at 3.31% to 3.94% in those cases. They move code 0's gain against code 8's by 2 to 3%, where the corners move it by 0.4%.
+We tried unit counts written wrong in the netlist on the schematic at the four corners. A unit doubled in a binary leg, or missing from the 1-, 2- or 4-unit leg, leaves a step of two units and fails the row (5.13% to 7.12%). A unit missing from the 8-unit leg only flattens the step from code 7 to code 8, and a fixed leg of 10 or 12 units keeps every step at one unit, so the row holds at 3.31% to 3.94% in those cases. They move code 0's gain against code 8's by 2 to 3%, where the corners move it by 0.4%. A second row, dac_code0_ratio, holds code 0's transconductance against code 8's within 0.74 to 0.76, and catches them. With XB3h left out of the netlist it read 0.770 at tt and 0.773 at ss_hot (`signoff sim signoff/lna_dac.toml dac_step --schematic`).
 
 ## Open items
 
@@ -290,11 +303,9 @@ The rows and aims that are not met, with their reasons, stand in `signoff/pendin
 
 | Row or aim | Figure |
 |---|---|
-| LG noise figure at the HG code within 0.3 dB of LG's best (own row, and over the samples) | 0.362 dB at ss_hot, 0.438 dB at sample 5 |
+| LG noise figure at the HG code within 0.3 dB of LG's best (own row, and over the samples) | 0.362 dB at ss_hot, 0.383 dB at sample 6 (make test at RUN_COMMIT) |
 | The switches cost HG at most 0.5 dB of gain | 2.1 to 2.3 dB of gain at 2.5 GHz (NF within 0.02 dB, met) |
 | The switches add at most 40 fF at rfin | 67 to 73 fF at 0.7 GHz |
 | M1's current within 10% of 40 times iref | 11.5% low at ss_cold, 11.3% high at the crossing xff_hot (ff, 1.32 V, 105 C) |
 | Input capacitance at most 1.0 pF after extraction | 1.28 to 1.70 pF at 0.7 GHz, 1.03 to 1.22 pF at 2.5 GHz |
 | Extraction costs at most 1 dB of gain (core before its modes) | 1.12 to 1.32 dB at 2.5 GHz |
-
-The whole macro, with `lna_bias` and `lna_dac` drawn, is not built yet.
