@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reviewers who saw only the requirements and the plan, and its layout, model and logic sections were reviewed again once the whole amplifier met its rows on the schematic. Each finding below is a failing case worked through by hand, with the fix taken into the plan and the test or run that now covers it. R1 to R7 come from the first review, R8 to R12 and the cases C1 and C2 from the second, R13 to R16 from the review of the low-gain and bypass modes, R17 to R21 from the review of the whole macro drawn, and R22 to R24 from the review of the switches' move off the high-gain outputs. The state column says what the design shows today. Unless a line names another run, every figure in R1 to R3, R5, R13 to R16 and R22 to R24 comes from ``signoff sim signoff/listen_pair.toml`` at commit d6ae6f9 (the trim, stability, op, tone, startup, model, settle and lgstep benches at the four corners, no mismatch sample), and the other rows keep the run of their own review. Each run has ``lna_core`` extracted from its drawn layout, ``lna_bias`` and ``lna_dac`` on the schematic and the 18 nH choke.
+The plan was reviewed before any design work, by reviewers who saw only the requirements and the plan, and its layout, model and logic sections were reviewed again once the whole amplifier met its rows on the schematic. Each finding below is a failing case worked through by hand, with the fix taken into the plan and the test or run that now covers it. R1 to R7 come from the first review, R8 to R12 and the cases C1 and C2 from the second, R13 to R16 from the review of the low-gain and bypass modes, R17 to R21 from the review of the whole macro drawn, and R22 to R24 from the review of the switches' move off the high-gain outputs. The state column says what the design shows today. Unless a line names another run, every figure in R1 to R3, R5, R13 to R16 and R22 to R24 comes from ``signoff sim signoff/listen_pair.toml`` at commit d6ae6f9 (the trim, stability, op, tone, startup, model, settle and lgstep benches at the four corners, no mismatch sample), and the other rows keep the run of their own review. Each of those runs has ``lna_core`` extracted from its drawn layout, ``lna_bias`` and ``lna_dac`` on the schematic and the 18 nH choke. The rows of R17 to R21 and the section on the drawn bias block and DAC name their own runs, with all three blocks extracted.
 
 Findings
 --------
@@ -135,7 +135,7 @@ Findings
      - high
      - The bias and DAC scripts read every size from their netlists, and the bias fault carries ``build = "make layout"``.
      - The faults step of ``listen_pair.toml``.
-     - Met: the bias fault is drawn by ``make layout`` and fails power (FAULT_POWER).
+     - Met: the bias fault is drawn by ``make layout`` and fails power (25.70 mW against 24 mW in the clean-clone run at 41ff36a).
    * - R19
      - A bias row on M1's current against 40 times iref could not fail with ideal sources holding the core side, and the block would be loaded by sources in place of its next stage.
      - medium
@@ -459,7 +459,7 @@ The groups add up to what every switch costs together at code 8. Against the cor
 The bias block and the DAC drawn (R17 to R21)
 ---------------------------------------------
 
-Each corner at the code that the trim picks, with ``lna_core`` extracted in both runs. Before is the clean-clone CI run at commit 09f86aa, with ``lna_bias`` and ``lna_dac`` on the schematic and 5 fF estimates between the blocks. After is ``make test`` at commit RUN_COMMIT, with both blocks extracted from their drawn layouts and the estimates set from the macro's drawn wiring. Gain and return loss are the least and NF the most from 0.7 to 2.5 GHz; the start-up is the amplifier's, from the supply ramp and en through the register.
+Each corner at the code that the trim picks, with ``lna_core`` extracted in both runs. Before is the clean-clone CI run at commit 09f86aa, with ``lna_bias`` and ``lna_dac`` on the schematic and 5 fF estimates between the blocks. After is ``.ci/run`` on a clean clone at commit 41ff36a, with both blocks extracted from their drawn layouts and the estimates set from the macro's drawn wiring. Gain and return loss are the least and NF the most from 0.7 to 2.5 GHz; the start-up is the amplifier's, from the supply ramp and en through the register.
 
 .. list-table::
    :header-rows: 1
@@ -475,7 +475,7 @@ Each corner at the code that the trim picks, with ``lna_core`` extracted in both
      - 2.82, 2.81
      - 9.92, 9.92
      - 7, 7
-     - 577, 580
+     - 577, 579
    * - ss_hot
      - 18.24, 18.25
      - 3.86, 3.86
@@ -487,17 +487,17 @@ Each corner at the code that the trim picks, with ``lna_core`` extracted in both
      - 2.15, 2.14
      - 9.71, 9.72
      - 6, 6
-     - 743, 746
+     - 743, 745
    * - ff_cold
      - 24.23, 24.24
      - 2.11, 2.10
      - 9.26, 9.26
      - 8, 8
-     - 633, 635
+     - 633, 634
 
-Drawing the blocks moves no figure by more than 0.02 dB and the start-up by 3 ns, and every pick stays where it was. The bias nets are held by the core's decaps and the DAC's 1 pF, so their own wiring, 1 to 14 fF (the README's wiring table, from ``make wiring``), does not reach the signal path. The mismatch samples now draw the bias and DAC devices as drawn, so their figures moved: the LG trim penalty over the samples reads 0.19 to 0.38 dB, over 0.3 dB in four samples, where it read 0.08 to 0.44 dB in three.
+Drawing the blocks moves no figure by more than 0.02 dB and the start-up by 3 ns or less (that run also reads it on steps of up to 5 ns), and every pick stays where it was. The bias nets are held by the core's decaps and the DAC's 1 pF, so their own wiring, 1 to 14 fF (the README's wiring table, from ``make wiring``), does not reach the signal path. The mismatch samples now draw the bias and DAC devices as drawn, so their figures moved: the LG trim penalty over the samples reads 0.19 to 0.38 dB, over 0.3 dB in four samples, where it read 0.08 to 0.44 dB in three.
 
-The nets between the blocks, from ``make wiring`` at commit RUN_COMMIT: each net's capacitance in the macro extracted as one, less what the two blocks it joins hold on it when extracted alone. The estimates were 5 fF a net before the macro was drawn, and en had none. Each is now the drawn figure.
+The nets between the blocks, from ``make wiring`` at commit 41ff36a: each net's capacitance in the macro extracted as one, less what the two blocks it joins hold on it when extracted alone. The estimates were 5 fF a net before the macro was drawn, and en had none. Each is now the drawn figure.
 
 .. list-table::
    :header-rows: 1

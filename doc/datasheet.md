@@ -2,7 +2,7 @@
 
 listen-pair is a wideband noise-cancelling low-noise amplifier for 0.7 to 2.5 GHz on IHP SG13G2, for a receiver that takes the sub-GHz and 2.4 GHz bands from one 50 ohm input. A common-gate stage (M1) and a resistive-feedback common-source stage (M2) share the input. Each drives an amplitude-adjusting amplifier (A1, A2), and the two paths recombine differentially on outp and outn. When the two path gains balance, the channel noise of M1 cancels at the output and that of M2 partly cancels. A 4-bit current DAC sets A2's gain, and a production trim at 1 GHz picks the code that balances the outputs. For strong blockers the amplifier has two more modes, low gain (about 10 dB less gain) and bypass (a passive path from rfin to outp with the amplifier off). The register `lna_ctrl` holds the code, the enable and the mode.
 
-The core (`lna_core`: both input stages, Rf, A1 and A2, and the switches of the two modes) is a hard macro of 240 um by 224.25 um drawn in Magic. The bias block `lna_bias` and the DAC `lna_dac` are on the schematic, and the choke and the mixer load are on the bench side.
+The macro `lna`, 376 um by 224.25 um, is drawn in Magic from three blocks: the core (`lna_core`: both input stages, Rf, A1 and A2, and the switches of the two modes, 240 um by 224.25 um), the bias block `lna_bias` and the DAC `lna_dac`. The choke and the mixer load are on the bench side.
 
 ## Design
 
@@ -88,7 +88,7 @@ The hard macro `lna_core` has the pins rfin, outp, outn, vbcg, vbcs, vba1, vba2,
 
 From `make signoff` (`signoff run signoff/listen_pair.toml`) on this machine at commit e870209, with `lna_core` extracted from its drawn layout in the same run, `lna_bias` and `lna_dac` on the schematic. The code is picked at the tester's condition (27 C, 1.2 V, 50 uA) with the corner's process and passives, then held while every figure is taken at the corner's own condition. Gain, NF and return loss are the worst from 0.7 to 2.5 GHz. These are high gain's figures; the modes follow below.
 
-The bias block and the DAC have since been drawn. `make test` at commit RUN_COMMIT, with all three blocks extracted, read every corner figure here within 0.02 dB and the start-up within 3 ns, with the same picks. Its mismatch samples draw the drawn bias and DAC devices, so the sample figures in this section and under the modes are from the earlier run, and the README's results table gives the new ones. `doc/design_review.rst` sets the two runs side by side.
+The bias block and the DAC have since been drawn. `.ci/run` on a clean clone at commit 41ff36a, with all three blocks extracted, read every corner figure here within 0.02 dB and the start-up within 3 ns, with the same picks. Its mismatch samples draw the drawn bias and DAC devices, so the sample figures in this section and under the modes are from the earlier run, and the README's results table gives the new ones. `doc/design_review.rst` sets the two runs side by side.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -255,7 +255,7 @@ The macro `lna` is 376 um by 224.25 um. The core takes the right-hand 240 um, an
 |---|---|---|---|---|
 | Tone gain, macro extracted | 24.58 dB | 21.27 dB | 25.73 dB | 27.28 dB |
 
-These figures are from `signoff run signoff/lna.toml` at commit MACRO_RUN. The README's Layout section gives the wiring between the blocks against the estimates. The macro's pins, in um from its lower left corner:
+These figures are from `signoff run signoff/lna.toml` at commit 41ff36a (the clean-clone CI run). The README's Layout section gives the wiring between the blocks against the estimates. The macro's pins, in um from its lower left corner:
 
 | Pin | Edge | Layer | Position |
 |---|---|---|---|
@@ -282,11 +282,11 @@ The bias block is 73.96 um by 54.2 um and signed off alone by `signoff/lna_bias.
 |---|---|---|---|---|
 | Start-up to 1% (at most 1000 ns) | 127.0 ns | 139.0 ns | 137.3 ns | 117.0 ns |
 
-vba1 is the last to settle at every corner. These figures are from `signoff run signoff/lna_bias.toml` at commit BIAS_RUN, with the block extracted.
+vba1 is the last to settle at every corner. These figures are from `signoff run signoff/lna_bias.toml` at commit 41ff36a (the clean-clone CI run), with the block extracted.
 
 ### DAC
 
-The DAC is drawn as a block of its own, 102 um by 36 um, and signed off alone by `signoff/lna_dac.toml`. Its 26 unit cells stand in two rows, one the other's image turned about the array's centre, and each binary leg takes pairs of units placed symmetrically through the centre, the 8-unit leg innermost. The 1-unit leg and one fixed unit share the centre column. The select gates sit on the left, XMoff and the replica finger XMrep in one substrate ring right of the array, and the 1 pF decap on the right. Its row takes A2's transconductance at all 16 codes from `bench/dac_step.sp`. M4, Rb2 and R4 are copied from the core, M4's gate is driven behind Rb2 and its drain current is read through a source, with the drain held still at 1 MHz. vbdac comes from a lone copy of the bias block's PMOS diode and NMOS mirror fed with the corner's iref. Every step is taken against code 8's transconductance, and the largest must stay at or under 5%. From `signoff run signoff/lna_dac.toml` at commit DAC_RUN, with the DAC extracted:
+The DAC is drawn as a block of its own, 102 um by 36 um, and signed off alone by `signoff/lna_dac.toml`. Its 26 unit cells stand in two rows, one the other's image turned about the array's centre, and each binary leg takes pairs of units placed symmetrically through the centre, the 8-unit leg innermost. The 1-unit leg and one fixed unit share the centre column. The select gates sit on the left, XMoff and the replica finger XMrep in one substrate ring right of the array, and the 1 pF decap on the right. Its row takes A2's transconductance at all 16 codes from `bench/dac_step.sp`. M4, Rb2 and R4 are copied from the core, M4's gate is driven behind Rb2 and its drain current is read through a source, with the drain held still at 1 MHz. vbdac comes from a lone copy of the bias block's PMOS diode and NMOS mirror fed with the corner's iref. Every step is taken against code 8's transconductance, and the largest must stay at or under 5%. From `signoff run signoff/lna_dac.toml` at commit 41ff36a (the clean-clone CI run), with the DAC extracted:
 
 | Corner | Largest step | Least step | Code 0 against code 8 | Code 15 against code 8 | gm4 at code 8 | DAC current at code 8 |
 |---|---|---|---|---|---|---|
@@ -303,7 +303,7 @@ The rows and aims that are not met, with their reasons, stand in `signoff/pendin
 
 | Row or aim | Figure |
 |---|---|
-| LG noise figure at the HG code within 0.3 dB of LG's best (own row, and over the samples) | 0.362 dB at ss_hot, 0.383 dB at sample 6 (make test at RUN_COMMIT) |
+| LG noise figure at the HG code within 0.3 dB of LG's best (own row, and over the samples) | 0.362 dB at ss_hot, 0.383 dB at sample 6 (clean-clone run at 41ff36a) |
 | The switches cost HG at most 0.5 dB of gain | 2.1 to 2.3 dB of gain at 2.5 GHz (NF within 0.02 dB, met) |
 | The switches add at most 40 fF at rfin | 67 to 73 fF at 0.7 GHz |
 | M1's current within 10% of 40 times iref | 11.5% low at ss_cold, 11.3% high at the crossing xff_hot (ff, 1.32 V, 105 C) |
