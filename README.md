@@ -80,7 +80,7 @@ The project's own rows, of the model across the band, of high gain with the mode
 
 The trim picked codes 6 to 8 at the four corners and 4 to 8 over the mismatch samples. The mode switches still take 2.1 to 2.3 dB of HG gain at 2.5 GHz against the core without them, an aim of the design review that is missed (`doc/design_review.rst`, R22), and the least HG gain is held at 18 dB by its own row. Drawing the bias block and the DAC moved no high-gain figure by more than 0.02 dB. The crossings of the ranges are in `doc/crossings.rst`, and the figures before and after extraction and before and after the switches in `doc/design_review.rst`. Rows and aims that are not met are listed, with their reasons, in `signoff/pending`, which `make test` prints.
 
-`.ci/run` on a clean clone of 41ff36a, with an empty HOME, took 23 min 35 s of wall time on the 8 cores (144 min of processor time). `make signoff` runs `listen_pair.toml` on 8 processes and, beside it, the other four configurations one after another on 4. In that run `listen_pair.toml` ended SIGNOFF OPEN, its spec step passing 41 of its 43 items in 1208 s (the two open ones are the pending rows lg_trim_penalty and lg_trim_mismatch) and its faults step catching all five faults in 188 s. `lna.toml`, `lna_core.toml`, `lna_bias.toml` and `lna_dac.toml` ended SIGNOFF PASS, with DRC, LVS, extraction, their spec items and, for the three blocks, their layout faults all passed.
+`.ci/run` on a clean clone of 41ff36a, with an empty HOME, took 23 min 35 s of wall time on the 8 cores (144 min of processor time). `make signoff` runs `listen_pair.toml` on 8 processes and, beside it, the other four configurations one after another on 4. In that run `listen_pair.toml` ended SIGNOFF OPEN, its spec step passing 41 of its 43 items in 1208 s (the two open ones are the pending rows lg_trim_penalty and lg_trim_mismatch) and its faults step catching all five faults in 188 s. `lna.toml`, `lna_core.toml`, `lna_bias.toml` and `lna_dac.toml` ended SIGNOFF PASS, with DRC, LVS, extraction, their spec items and, for the three blocks, their layout faults all passed. A second clean-clone run, of 07c409d (docs changed only), ended with the same verdicts in 27 min 55 s (165 min of processor time), so the run time on this machine varies by several minutes from run to run and lies close to the 30 minute aim.
 
 ## Layout
 
