@@ -28,12 +28,13 @@ set blocks {lna_core lna_bias lna_dac}
 foreach block $blocks {
     set box($block) [outline $block]
 }
-set core_pins {vbcg vbcs vba1 vba2 lg_n lg bp rfin outp outn vss vdd}
-set bias_pins {ibias en vbcg vbcs vba1 vbdac vss vdd}
-set dac_pins {code0 code1 code2 code3 en vbdac vba2 vss vdd}
-foreach net $core_pins {set local(lna_core,$net) [pin_box lna_core $net]}
-foreach net $bias_pins {set local(lna_bias,$net) [pin_box lna_bias $net]}
-foreach net $dac_pins {set local(lna_dac,$net) [pin_box lna_dac $net]}
+foreach {block nets} {
+    lna_core {vbcg vbcs vba1 vba2 lg_n lg bp rfin outp outn vss vdd}
+    lna_bias {ibias en vbcg vbcs vba1 vbdac vss vdd}
+    lna_dac {code0 code1 code2 code3 en vbdac vba2 vss vdd}
+} {
+    foreach net $nets {set local($block,$net) [pin_box $block $net]}
+}
 
 # The outputs reach the core's top edge as the only TopMetal2 there
 load lna_core

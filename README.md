@@ -88,7 +88,7 @@ The trim picked codes 6 to 8 at the four corners and 4 to 8 over the mismatch sa
 
 The macro `lna` is 376 um by 224.25 um (84,318 um2). `layout/lna.tcl` places the three drawn blocks and wires the nets between them. The core keeps the right-hand 240 um. The bias block stands left of it with its vbcs pin level with the core's, the DAC 6 um above the bias block, and both are right-aligned on a 26 um channel along the core's left edge. In the channel, next to the blocks, run a vss and a vdd column on TopMetal1. The blocks' Metal5 supply straps end on them, and the core's vss and vdd straps reach them on TopMetal2. Nearer the core, each net gets its own Metal4 track. A net leaves its block on Metal5, runs along its track and enters the core on the core pin's own layer, so no wire crosses rfin, d1, d2 or the outputs. vbdac crosses the gap between the blocks on Metal4, and en joins both blocks on a Metal4 line left of them.
 
-| Net | Between | Drawn length (lna.tcl's coordinates) | Wiring (make wiring) |
+| Net | Between | Drawn length (lna.tcl's coordinates) | Wiring (make wiring at 41ff36a) |
 |---|---|---|---|
 | vbcg | bias, core | about 40 um | 7.3 fF |
 | vbcs | bias, core | about 26 um | 8.7 fF |
