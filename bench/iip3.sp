@@ -21,7 +21,8 @@ VLGH lg 0 0
 * from 25 ns after the level starts, and takes their mean, as in bench/linearity.inc.
 VENV env 0 pwl(0 {peak_lower} 100n {peak_lower} 100.1n {peak_upper})
 BSRC src 0 V = v(env) * (sin(2 * pi * 1.50g * time) + sin(2 * pi * 1.52g * time))
-RS src rfin 50
+RS src ext 50
+XPAD ext rfin vdd 0 lna_pad
 XCHOKE rfin 0 lna_choke
 XDUT rfin outp outn ibias en code0 code1 code2 code3 lg_n lg bp vdd 0 lna
 XMIX outp outn 0 mixer_load

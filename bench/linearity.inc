@@ -59,7 +59,8 @@ VONE one 0 pwl(0 0 1570n 0
 + 1642.1n {near11} 1648n {near11}
 + 1648.1n {near12} 1654n {near12})
 BSRC src 0 V = v(two) * (sin(2 * pi * 1.50g * time) + sin(2 * pi * 1.55g * time)) + v(one) * sin(2 * pi * 1.5g * time)
-RS src rfin 50
+RS src ext 50
+XPAD ext rfin vdd 0 lna_pad
 XCHOKE rfin 0 lna_choke
 XDUT rfin outp outn ibias vdd 0 clk rst_n we wdata0 wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 lna_top vlogic={vdd}
 XMIX outp outn 0 mixer_load

@@ -5,6 +5,7 @@
 .include ../netlist/lna_dac.spice
 .include ../netlist/lna_top.spice
 .include lna_choke.spice
+.include lna_pad.spice
 .include mixer_load.spice
 
 * TESTER SIDE OF LNA_TOP'S REGISTER

@@ -12,7 +12,8 @@ XTESTER clk rst_n we wdata0 wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 0 lna_test
 
 * PORT, IDLE
 VS src 0 0
-RS src rfin 50
+RS src ext 50
+XPAD ext rfin vdd 0 lna_pad
 VCHOKE rfin choke 0
 XCHOKE choke 0 lna_choke
 XDUT rfin outp outn ibias vdd 0 clk rst_n we wdata0 wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 lna_top vlogic={vdd}
@@ -20,7 +21,7 @@ XMIX outp outn 0 mixer_load
 
 * BRANCH CURRENTS
 * The extracted core has no device names to probe. M1's current leaves rfin through the choke
-* and the port, and each of the others is its load's drop over a lone copy of that load at 1 V.
+* and, through the bond wire, the port, and each of the others is its load's drop over a lone copy of that load at 1 V.
 * make cosim writes the copies from the core's netlist.
 VR2COPY r2copy 0 1
 VR3COPY r3copy 0 1
@@ -35,7 +36,7 @@ VR4COPY r4copy 0 1
 tran 1n 4500n 0 5n
 meas tran idd avg i(VDD) from=1400n to=1500n
 meas tran i_choke avg i(vchoke) from=1400n to=1500n
-meas tran v_rfin avg v(rfin) from=1400n to=1500n
+meas tran v_ext avg v(ext) from=1400n to=1500n
 meas tran v_d2 avg v(xdut.xlna.xcore.d2) from=1400n to=1500n
 meas tran v_outn avg v(outn) from=1400n to=1500n
 meas tran v_outp avg v(outp) from=1400n to=1500n
@@ -43,7 +44,7 @@ meas tran i_r2 avg i(vr2copy) from=1400n to=1500n
 meas tran i_r3 avg i(vr3copy) from=1400n to=1500n
 meas tran i_r4 avg i(vr4copy) from=1400n to=1500n
 let supply = v(vdd)[0]
-let i_m1_ma = (i_choke + v_rfin / 50) * 1000
+let i_m1_ma = (i_choke + v_ext / 50) * 1000
 let i_m2_ma = (supply - v_d2) * abs(i_r2) * 1000
 let i_m3_ma = (supply - v_outn) * abs(i_r3) * 1000
 let i_m4_ma = (supply - v_outp) * abs(i_r4) * 1000

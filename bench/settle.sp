@@ -13,7 +13,8 @@ XTESTER clk rst_n we wdata0 wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 0 lna_test
 
 * PORT, IDLE
 VS src 0 0
-RS src rfin 50
+RS src ext 50
+XPAD ext rfin vdd 0 lna_pad
 XCHOKE rfin 0 lna_choke
 XDUT rfin outp outn ibias vdd 0 clk rst_n we wdata0 wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 lna_top vlogic={vdd}
 XMIX outp outn 0 mixer_load

@@ -15,11 +15,13 @@ VBP bp 0 0
 VLGH lg 0 {low*vdd}
 
 * TWO PORTS, OPEN, DRIVEN BY UNIT AC CURRENTS
-* Port 1 is rfin with the choke, port 2 is outp less outn with the mixer in place.
+* Port 1 is the package pin ext, through the bond wire, pad and ESD pair to rfin and its choke.
+* Port 2 is outp less outn with the mixer in place.
+XPAD ext rfin vdd 0 lna_pad
 XCHOKE rfin 0 lna_choke
 XDUT rfin outp outn ibias en code0 code1 code2 code3 lg_n lg bp vdd 0 lna
 XMIX outp outn 0 mixer_load
-I1 0 rfin dc 0 ac {port1}
+I1 0 ext dc 0 ac {port1}
 I2 outn outp dc 0 ac {port2}
 
 * Cases 0 to 15 are the codes in high gain, 16 is en low, 17 to 32 the codes in low gain.
@@ -49,14 +51,14 @@ while case < 33
   reset
   ac dec 20 0.1g 10g
   let vd = v(outp) - v(outn)
-  wrdata stab_{$label}_1.txt v(rfin) vd
+  wrdata stab_{$label}_1.txt v(ext) vd v(outp) v(outn)
 
   alterparam port1 = 0
   alterparam port2 = 1
   reset
   ac dec 20 0.1g 10g
   let vd = v(outp) - v(outn)
-  wrdata stab_{$label}_2.txt v(rfin) vd
+  wrdata stab_{$label}_2.txt v(ext) vd
   let case = case + 1
 end
 .endc

@@ -15,7 +15,8 @@ VBP bp 0 0
 VLGH lg 0 0
 
 VS src 0 0
-RS src rfin 50
+RS src ext 50
+XPAD ext rfin vdd 0 lna_pad
 XCHOKE rfin 0 lna_choke
 XDUT rfin outp outn ibias en code0 code1 code2 code3 lg_n lg bp vdd 0 lna
 XMIX outp outn 0 mixer_load

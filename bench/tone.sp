@@ -13,7 +13,8 @@ XTESTER clk rst_n we wdata0 wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 0 lna_test
 * At ss_cold the amplifier is within 1% of its final state about 750 ns after en rises, and every branch
 * current within 0.1% after 1.3 us, so the tone starts 1.32 us after the write.
 VS src 0 dc 0 sin(0 6.325m 1.5g 1450n)
-RS src rfin 50
+RS src ext 50
+XPAD ext rfin vdd 0 lna_pad
 XCHOKE rfin 0 lna_choke
 XDUT rfin outp outn ibias vdd 0 clk rst_n we wdata0 wdata1 wdata2 wdata3 wdata4 wdata5 wdata6 lna_top vlogic={vdd}
 XMIX outp outn 0 mixer_load

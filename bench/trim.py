@@ -1,3 +1,4 @@
+import argparse
 import os
 import re
 import sys
@@ -7,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from bench.deck import circuit, set_code, set_mode, simulate  # noqa: E402
+from bench.deck import circuit, lg_code, lg_offset, set_code, set_mode, simulate  # noqa: E402
 from listen_pair import measure, trim  # noqa: E402
 
 CODES = range(16)
@@ -31,6 +32,9 @@ def tone_control():
     return "\n".join(lines + [".endc", ".end", ""])
 
 
+# LG's offsets whose step and penalty the bench prints beside the register's own
+OFFSETS = range(8)
+
 # Runs of the corner sweep: high gain and low gain at every code, bypass once (the DAC is off)
 RUNS = [("hg", code, str(code)) for code in CODES] + [("lg", code, f"lg_{code}") for code in CODES] + [("bp", 8, "bp")]
 
@@ -40,7 +44,7 @@ def corner_control():
     sweep = f"lin {POINTS} {BAND[0]:g} {BAND[1]:g}"
     for index, (mode, code, name) in enumerate(RUNS):
         lines += [set_mode(mode) + set_code(code), f"ac {sweep}",
-                  f"wrdata ac_{name}.txt v(src) v(rfin) v(outp) v(outn) i(vin)",
+                  f"wrdata ac_{name}.txt v(src) v(ext) v(rfin) v(outp) v(outn) i(vin)",
                   f"noise v(outp,outn) vs {sweep}", f"setplot noise{2 * index + 1}",
                   f"wrdata noise_{name}.txt inoise_spectrum"]
     return "\n".join(lines + [".endc", ".end", ""])
@@ -48,13 +52,14 @@ def corner_control():
 
 def code_curves(folder, name):
     """Frequencies, and NF, gain, return loss and input R and C of one run (a code, lg_<code> or bp),
-    from its AC and noise files."""
-    ac = measure.read_wrdata(folder / f"ac_{name}.txt", ["v(src)", "v(rfin)", "v(outp)", "v(outn)", "i(vin)"])
+    from its AC and noise files. Return loss is at the 50 ohm port, the package pin ext, and so is the
+    noise figure; gain is from v(rfin), the macro's pin; R and C are the amplifier's alone at rfin."""
+    ac = measure.read_wrdata(folder / f"ac_{name}.txt", ["v(src)", "v(ext)", "v(rfin)", "v(outp)", "v(outn)", "i(vin)"])
     noise = measure.read_wrdata(folder / f"noise_{name}.txt", ["inoise_spectrum"])
     freqs = ac["frequency"]
     if not np.allclose(noise["frequency"], freqs, rtol=1e-9):
         raise ValueError(f"{folder}: ac_{name}.txt and noise_{name}.txt differ in frequency")
-    zin = ac["v(rfin)"] / ((ac["v(src)"] - ac["v(rfin)"]) / 50.0)
+    zin = ac["v(ext)"] / ((ac["v(src)"] - ac["v(ext)"]) / 50.0)
     return freqs, {
         "nf": measure.noise_figure_db(noise["inoise_spectrum"]),
         "gain": measure.gain_db(ac["v(outp)"], ac["v(outn)"], ac["v(rfin)"]),
@@ -74,6 +79,9 @@ def at_tester(header):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="trim and every code at one corner or sample")
+    parser.add_argument("--bondwire", type=float, help="bond wire in H, in place of the pad's estimate")
+    bondwire = parser.parse_args().bondwire
     folder = Path(os.environ["SIGNOFF_DIR"])
     header_path = Path(os.environ["SIGNOFF_HEADER"])
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -82,7 +90,7 @@ def main():
     # TONE SWEEP AT THE TESTER
     tester_header = folder / "header_tester.spice"
     tester_header.write_text(at_tester(header))
-    simulate(folder, "tone", circuit(tester_header, netlist, TONE_HZ) + tone_control())
+    simulate(folder, "tone", circuit(tester_header, netlist, TONE_HZ, bondwire) + tone_control())
     pairs, tones = [], []
     for code in CODES:
         data = measure.read_wrdata(folder / f"tone_{code}.txt", ["v(outp)", "v(outn)", "v(rfin)"])
@@ -94,7 +102,7 @@ def main():
         sys.exit(f"trim refused the sweep: {error}")
 
     # EVERY CODE AT THE CORNER, IN EACH MODE
-    simulate(folder, "corner", circuit(header_path, netlist, TONE_HZ) + corner_control())
+    simulate(folder, "corner", circuit(header_path, netlist, TONE_HZ, bondwire) + corner_control())
     curves = {name: code_curves(folder, name) for _, _, name in RUNS}
 
     def most_nf(name):
@@ -132,19 +140,39 @@ def main():
     for code in CODES:
         print(f"nf_code{code}_db = {worst_nf[code]:.4f}")
 
-    # LOW GAIN AT THE PICKED CODE, STEP AGAINST HIGH GAIN AT EACH FREQUENCY
-    freqs_lg, low = curves[f"lg_{picked.code}"]
-    if not np.allclose(freqs_lg, freqs, rtol=1e-9):
-        sys.exit("trim: the low-gain sweep differs in frequency from the high-gain one")
-    step = gain - low["gain"]
-    best_lg = int(np.argmin(worst_nf_lg))
+    # LOW GAIN AT ITS OWN CODE, STEP AGAINST HIGH GAIN AT THE PICKED CODE AT EACH FREQUENCY
+    def low_gain(offset):
+        code = lg_code(picked.code, offset)
+        freqs_lg, low = curves[f"lg_{code}"]
+        if not np.allclose(freqs_lg, freqs, rtol=1e-9):
+            sys.exit("trim: the low-gain sweep differs in frequency from the high-gain one")
+        return code, low, gain - low["gain"], worst_nf_lg[code] - min(worst_nf_lg)
+
+    offset = lg_offset()
+    code_lg, low, step, penalty_lg = low_gain(offset)
+    print(f"lg_offset = {offset}")
+    print(f"lg_code = {code_lg}")
     print(f"lg_gain_db = {measure.worst(freqs, low['gain'], band=BAND)[0]:.4f}")
     print(f"lg_step_min_db = {measure.worst(freqs, step, band=BAND)[0]:.4f}")
     print(f"lg_step_max_db = {measure.worst(freqs, step, lowest=False, band=BAND)[0]:.4f}")
     print(f"lg_nf_db = {measure.worst(freqs, low['nf'], lowest=False, band=BAND)[0]:.4f}")
     print(f"lg_rl_db = {measure.worst(freqs, low['return_loss'], band=BAND)[0]:.4f}")
-    print(f"lg_best_code = {best_lg}")
-    print(f"lg_penalty_db = {worst_nf_lg[picked.code] - worst_nf_lg[best_lg]:.4f}")
+    print(f"lg_best_code = {int(np.argmin(worst_nf_lg))}")
+    print(f"lg_penalty_db = {penalty_lg:.4f}")
+
+    # The register's offset against the others: the step and the penalty that each would give
+    for other in OFFSETS:
+        _, _, step_other, penalty_other = low_gain(other)
+        print(f"lg_step_min_offset{other}_db = {measure.worst(freqs, step_other, band=BAND)[0]:.4f}")
+        print(f"lg_penalty_offset{other}_db = {penalty_other:.4f}")
+
+    # Return loss at every code, for the bond wire's choice
+    def least_rl(name):
+        freqs_run, values_run = curves[name]
+        return measure.worst(freqs_run, values_run["return_loss"], band=BAND)[0]
+
+    print(f"rl_all_codes_db = {min(least_rl(str(code)) for code in CODES):.4f}")
+    print(f"lg_rl_all_codes_db = {min(least_rl(f'lg_{code}') for code in CODES):.4f}")
 
     # BYPASS
     freqs_bp, bypass = curves["bp"]

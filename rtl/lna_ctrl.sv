@@ -16,10 +16,13 @@ module lna_ctrl (
 );
 
     localparam logic [6:0] RESET_VALUE = 7'b00_0_1000;  // high gain, off, code 8
+    localparam logic [3:0] LG_OFFSET = 4'd5;             // LG's code above the written one
 
     logic [6:0] control;
     logic [1:0] mode;
     logic       en;
+    logic [3:0] written;
+    logic [4:0] raised;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
@@ -30,7 +33,7 @@ module lna_ctrl (
 
     assign mode = control[6:5];
     assign en = control[4];
-    assign code = control[3:0];
+    assign written = control[3:0];
     assign rdata = control;
 
     // MODE DECODE
@@ -40,5 +43,11 @@ module lna_ctrl (
     assign lg_n = ~lg;
     assign bp = en & mode[1];
     assign bp_n = ~bp;
+
+    // DAC CODE
+    // LG runs at its own least-noise side of the range: the written code plus LG_OFFSET,
+    // held at 15. Every other mode takes the written code.
+    assign raised = {1'b0, written} + {1'b0, LG_OFFSET};
+    assign code = !lg ? written : (raised[4] ? 4'd15 : raised[3:0]);
 
 endmodule
