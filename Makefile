@@ -58,13 +58,14 @@ plots:
 	$(PYTHON) doc/plot_model.py build/signoff/listen_pair/spec "$(PLOT_RUN)" doc/model_nf.png
 
 # The trim register compiled for ngspice's d_cosim, a one-line include of the kit's standard
-# cells for netlist/lna_top.spice, since ngspice cannot expand $(PDK_ROOT) in an .include, and the
-# op bench's lone copies of the core's loads
+# cells for netlist/lna_top.spice, since ngspice cannot expand $(PDK_ROOT) in an .include, the
+# op bench's lone copies of the core's loads, and the register's LG offset for the lgstep bench
 cosim:
 	mkdir -p build/cosim
 	iverilog -g2012 -o build/cosim/lna_ctrl.vvp rtl/lna_ctrl.sv
 	echo '.include $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice' > build/cosim/stdcells.spice
 	$(PYTHON) bench/load_copies.py > build/cosim/load_copies.spice
+	$(PYTHON) -c 'from bench.deck import lg_offset; print("* LG_OFFSET of rtl/lna_ctrl.sv, written by make cosim"); print(f".param lg_offset={lg_offset()}")' > build/cosim/lg_offset.spice
 
 # Pictures of the macro and of the drawn core for the README
 picture: layout

@@ -46,15 +46,30 @@ module lna_ctrl_tb;
         endcase
     endfunction
 
+    // Expected DAC code. In LG with en high the DUT's offset is added and the sum held at 15,
+    // and every other word drives the written code.
+    function automatic logic [3:0] dac_code(input logic [6:0] value);
+        int raised;
+
+        if (value[6:4] != 3'b01_1)
+            return value[3:0];
+        raised = int'(value[3:0]) + int'(dut.LG_OFFSET);
+        if (raised > 15)
+            return 4'd15;
+        return 4'(raised);
+    endfunction
+
     task automatic check(input logic [6:0] expected, input string step);
         logic [4:0] lines;
+        logic [3:0] dac;
 
         lines = decoded(expected);
+        dac = dac_code(expected);
         checks++;
-        if (rdata !== expected || code !== expected[3:0] || {amp_en, lg_n, lg, bp_n, bp} !== lines) begin
+        if (rdata !== expected || code !== dac || {amp_en, lg_n, lg, bp_n, bp} !== lines) begin
             failures++;
-            $display("FAIL %0t %s: amp_en %b lg_n %b lg %b bp_n %b bp %b code %0d rdata %b, expected rdata %b lines %b",
-                     $time, step, amp_en, lg_n, lg, bp_n, bp, code, rdata, expected, lines);
+            $display("FAIL %0t %s: amp_en %b lg_n %b lg %b bp_n %b bp %b code %0d rdata %b, expected rdata %b lines %b code %0d",
+                     $time, step, amp_en, lg_n, lg, bp_n, bp, code, rdata, expected, lines, dac);
         end
     endtask
 
@@ -88,6 +103,16 @@ module lna_ctrl_tb;
             check(7'(number), "write");
             @(posedge clk);
             #1 check(7'(number), "read back");
+        end
+
+        // LG CODE MAP, EACH CODE THEN HIGH GAIN AT THE SAME CODE
+        for (int number = 0; number < 16; number++) begin
+            value = {2'b01, 1'b1, 4'(number)};
+            write(value);
+            check(value, "low gain code");
+            value[6:5] = 2'b00;
+            write(value);
+            check(value, "high gain after low gain");
         end
 
         // MODE CHANGES WITH EN HIGH
