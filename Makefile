@@ -23,10 +23,15 @@ pytest:
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BLOCKS := lna_core lna_bias lna_dac
 
-layout: $(BLOCKS:%=build/layout/%.gds) build/layout/lna.gds build/layout/lna.spice
+layout: $(BLOCKS:%=build/layout/%.gds) build/layout/lna.gds build/layout/lna.lef build/layout/lna.spice
 
 # The macro places the blocks' saved cells
 build/layout/lna.gds: $(BLOCKS:%=build/layout/%.gds)
+
+# The macro's LEF abstract, which its script writes after the GDS
+build/layout/lna.lef: build/layout/lna.gds
+	test -s build/layout/lna/lna.lef
+	cp build/layout/lna/lna.lef $@
 
 # The macro's schematic for LVS: the four netlists in one file, with the wire-load estimates
 # between blocks left out

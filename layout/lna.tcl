@@ -247,4 +247,20 @@ pin outp m7 [expr {$x2 - 2.0}] [expr {$core_y2 - 2.0}] $x2 $core_y2
 
 save lna
 gds write lna.gds
+
+# LEF ABSTRACT
+# lna.lef beside the GDS: class BLOCK, each pin on the metal under its label with its direction,
+# and all else under one obstruction a layer (-hide). rfin's pin, inside the core, lies within
+# that obstruction, so its line from the pad is drawn, not routed.
+property LEFclass BLOCK
+foreach {net class use} {
+    rfin input signal outp output signal outn output signal ibias input signal en input signal
+    code0 input signal code1 input signal code2 input signal code3 input signal
+    lg_n input signal lg input signal bp input signal vdd inout power vss inout ground
+} {
+    findlabel $net
+    port class $class
+    port use $use
+}
+lef write lna -hide
 quit -noprompt
