@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(CONFIGS))
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: run test pytest choke layout wiring picture signoff cosim logic noise model plots branches compression blocks crossings modes clean
+.PHONY: run test pytest choke layout wiring picture signoff cosim logic noise model plots branches compression package blocks crossings modes clean
 
 # Trimmed and measured at typical, with the core extracted. The table follows even when a row is missed
 run: layout cosim
@@ -127,6 +127,13 @@ compression: layout cosim
 	signoff sim bench/compression.toml compression_hg compression_lg compression_bp \
 		--corner tt,ss_hot,ss_cold,ff_cold -j $(JOBS) --out build/compression > build/compression.log 2>&1; \
 		status=$$?; grep '^compression_' build/compression.log | tee build/compression/figures.txt; exit $$status
+
+# The trim bench with the bond wire at 0.5, 1 and 1.5 nH at the four corners, outside CI, and the
+# table of return loss and NF in each mode that sets the pad's estimate
+package: layout cosim
+	signoff sim bench/package.toml trim_short trim trim_long --corner tt,ss_hot,ss_cold,ff_cold \
+		--samples 0 -j $(JOBS) --out build/package > build/package.log 2>&1; \
+		status=$$?; $(PYTHON) bench/package_table.py build/package/spec && exit $$status
 
 # Block benches of the bias and the DAC in folder $(1), at the corner header $(2)
 define block_benches
