@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reviewers who saw only the requirements and the plan, and its layout, model and logic sections were reviewed again once the whole amplifier met its rows on the schematic. Each finding below is a failing case worked through by hand, with the fix taken into the plan and the test or run that now covers it. R1 to R7 come from the first review, R8 to R12 and the cases C1 and C2 from the second, R13 to R16 from the review of the low-gain and bypass modes, R17 to R21 from the review of the whole macro drawn, and R22 to R24 from the review of the switches' move off the high-gain outputs. The state column says what the design shows today. Unless a line names another run, every figure in R1 to R3, R5, R13 to R16 and R22 to R24 comes from ``signoff sim signoff/listen_pair.toml`` at commit d6ae6f9 (the trim, stability, op, tone, startup, model, settle and lgstep benches at the four corners, no mismatch sample), and the other rows keep the run of their own review. Each of those runs has ``lna_core`` extracted from its drawn layout, ``lna_bias`` and ``lna_dac`` on the schematic and the 18 nH choke. The rows of R17 to R21 and the section on the drawn bias block and DAC name their own runs, with all three blocks extracted.
+The plan was reviewed before any design work, by reviewers who saw only the requirements and the plan, and its layout, model and logic sections were reviewed again once the whole amplifier met its rows on the schematic. Each finding below is a failing case worked through by hand, with the fix taken into the plan and the test or run that now covers it. R1 to R7 come from the first review, R8 to R12 and the cases C1 and C2 from the second, R13 to R16 from the review of the low-gain and bypass modes, R17 to R21 from the review of the whole macro drawn, R22 to R24 from the review of the switches' move off the high-gain outputs, and R25, R28 and the note on the model from the review of the input as the chip sees it. The state column says what the design shows today. Unless a line names another run, every figure in R1 to R3, R5, R13 to R16 and R22 to R24 comes from ``signoff sim signoff/listen_pair.toml`` at commit d6ae6f9 (the trim, stability, op, tone, startup, model, settle and lgstep benches at the four corners, no mismatch sample), and the other rows keep the run of their own review. Each of those runs has ``lna_core`` extracted from its drawn layout, ``lna_bias`` and ``lna_dac`` on the schematic and the 18 nH choke. The rows of R17 to R21 and the section on the drawn bias block and DAC name their own runs, with all three blocks extracted. R1 to R24 keep the figures of their runs, with rfin fed straight from the 50 ohm port. From R25 on every bench feeds rfin through the bond wire, the pad and the ESD pair, and the sections on R25 and R28 give the figures before and after.
 
 Findings
 --------
@@ -172,6 +172,18 @@ Findings
      - The output shunts are NMOS to vss on an active-high lg line, lg3 and lg4 are held at vdd by 15 kohm, and every node behind an off switch has a DC path on the rail that keeps its switch off.
      - HG's compression at tt (hg_p1db, printed), the start-up at xtt_rbcs_cbcs and xtt_rbcs_cwcs, the settle rows after LG to HG.
      - Met: the start-up finishes at both crossings (457 and 547 ns, ``make crossings``), and after LG to HG every node settles within 409 to 577 ns. HG's compression point is in the datasheet.
+   * - R25
+     - About 95 fF more on rfin from the pad and the ESD pair take bypass return loss at ff_cold from 8.24 to about 7.6 dB, and a choke re-centred on it (about 12.7 nH) raises bypass NF at ss_hot to about 10.1 dB.
+     - high
+     - The choke stays at 18 nH. A bond wire of 1 nH with 0.3 ohm of loss, in ``bench/lna_pad.spice`` with the 40 fF pad and the kit's diodevdd_2kv and diodevss_2kv, takes back the susceptance at 2.5 GHz. Its value is set from the trim bench at 0.5, 1 and 1.5 nH at every corner.
+     - return_loss, hg_return_loss_floor, bp_nf and bp_return_loss at every corner, with ``lna_pad`` in every bench that feeds rfin; ``make package``; the datasheet's package line.
+     - Met: see the tables below. HG's least return loss at the package pin is 10.52 dB (ff_cold), so the aim of 10 dB is now the project's row hg_return_loss_floor. Bypass return loss is 9.74 dB at its least (ss_cold) and bypass NF 9.72 dB at its most (ss_hot).
+   * - R28
+     - LG mapped to code 15 outright takes the LG step at ss_hot from 8.87 dB to about 7.9 dB, and leaves lg_trim_penalty nothing to fail on.
+     - medium
+     - In LG the register drives the DAC with the written code plus ``LG_OFFSET``, held at 15. The offset is one constant in ``rtl/lna_ctrl.sv``, read by the trim bench and, through ``make cosim``, by the lgstep deck. It is set at 5 from the table below.
+     - lg_step_min, lg_step_max, lg_step_code8_min, lg_step_code8_max, lg_trim_penalty and lg_trim_mismatch at every corner and sample; the register's bench checks the map at every code.
+     - Met: least LG step 8.42 dB (ss_hot), LG trim penalty at most 0.096 dB at the corners and 0.117 dB over the samples. Both trim rows have left the pending list.
 
 M1's current over the corners (R7)
 ----------------------------------
@@ -546,3 +558,65 @@ The nets between the blocks, from ``make wiring`` at commit 41ff36a: each net's 
      - none
 
 With the macro extracted as one, the tone gain (function_macro in ``signoff/lna.toml``) reads 24.58, 21.27, 25.73 and 27.28 dB at tt, ss_hot, ss_cold and ff_cold, against 24.58, 21.26, 25.72 and 27.27 dB with the blocks extracted apart in ``listen_pair.toml`` at 09f86aa.
+
+The input as the chip sees it (R25)
+-----------------------------------
+
+Each corner at the code that the trim picks, with all three blocks extracted. Before is ``signoff sim signoff/listen_pair.toml trim`` at the four corners at commit a85d444, rfin fed straight from the 50 ohm port and LG held at the HG code. After is the same bench at commit 29f7d31 (run as the ``trim`` bench of ``bench/package.toml``), with the 1 nH bond wire, the pad and the ESD pair in front of rfin and LG at its own code. Gain is from v(rfin) and least from 0.7 to 2.5 GHz; return loss (RL) is least and NF most, both at the 50 ohm port.
+
+=======  ======  ============  ==========  ==========  ==========  ==========  ==========  ==========
+Corner   Run     HG gain (dB)  HG RL (dB)  HG NF (dB)  LG RL (dB)  LG NF (dB)  BP RL (dB)  BP NF (dB)
+=======  ======  ============  ==========  ==========  ==========  ==========  ==========  ==========
+tt       before  21.56         9.92        2.81        12.60       5.93        8.78        7.49
+tt       after   21.56         11.76       2.91        12.40       5.84        10.59       7.55
+ss_hot   before  18.25         10.45       3.86        12.68       7.48        9.42        9.64
+ss_hot   after   18.25         12.98       3.96        12.30       7.18        10.51       9.72
+ss_cold  before  22.25         9.72        2.14        12.00       4.54        8.33        6.50
+ss_cold  after   22.25         11.33       2.23        12.54       4.45        9.74        6.57
+ff_cold  before  24.24         9.26        2.10        11.83       4.68        8.24        6.03
+ff_cold  after   24.24         10.52       2.19        11.79       4.70        10.22       6.08
+=======  ======  ============  ==========  ==========  ==========  ==========  ==========  ==========
+
+The pad costs HG 0.08 to 0.10 dB of NF, as the bond wire's loss and the diodes' junctions add to the source, and the gain from v(rfin) does not move. With the bond wire, the pad's capacitance turns into a gain of return loss in HG and bypass at every corner. LG's return loss moves by -0.38 to +0.54 dB and stays at 11.79 dB or more, and LG's NF falls, since LG now also runs at its own code (R28). The picks are the same as before at every corner (7, 6, 6 and 8).
+
+The bond wire's value comes from the same bench with the wire at 0.5 and 1.5 nH (``bench/package.toml``, ``make package``) at commit 29f7d31. The HG columns are at the picked code, and "any code" is the least over all 16 codes:
+
+=========  =======  ===========  =====================  ===========  =====================  ===========  ===========
+Wire       Corner   HG RL (dB)   HG RL, any code (dB)   HG NF (dB)   LG RL, any code (dB)   BP RL (dB)   BP NF (dB)
+=========  =======  ===========  =====================  ===========  =====================  ===========  ===========
+0.5 nH     tt       10.74        10.66                  2.87         13.10                  9.76         7.52
+0.5 nH     ss_hot   11.42        11.37                  3.91         13.07                  10.42        9.68
+0.5 nH     ss_cold  10.46        10.38                  2.19         12.98                  9.24         6.54
+0.5 nH     ff_cold  9.94         9.84                   2.15         12.33                  9.21         6.06
+1 nH       tt       11.76        11.66                  2.91         12.40                  10.59        7.55
+1 nH       ss_hot   12.98        12.97                  3.96         12.30                  10.51        9.72
+1 nH       ss_cold  11.33        11.24                  2.23         12.54                  9.74         6.57
+1 nH       ff_cold  10.52        10.41                  2.19         11.79                  10.22        6.08
+1.5 nH     tt       11.75        11.66                  2.96         11.73                  10.10        7.58
+1.5 nH     ss_hot   12.23        12.23                  4.01         11.59                  10.01        9.76
+1.5 nH     ss_cold  11.22        11.13                  2.27         11.87                  9.31         6.60
+1.5 nH     ff_cold  10.23        10.14                  2.24         11.24                  9.76         6.11
+=========  =======  ===========  =====================  ===========  =====================  ===========  ===========
+
+1 nH gives the most return loss at the least corner in HG and in bypass, and every row holds over the whole range of 0.5 to 1.5 nH. Only the project's HG aim of 10 dB misses at 0.5 nH (9.94 dB at ff_cold), so the datasheet states the package as 1 nH. The bypass's linearity is read with the diodes in place: at tt its input compression point is 5.21 dBm against 5.24 dBm without the pad, and its IIP3 18.70 dBm against 18.80 dBm (``signoff sim signoff/listen_pair.toml linearity_bp`` at a85d444 and at 55ba7ca), so the diodes, which would conduct near 0.6 V past either rail, stay off at the bypass's compression level.
+
+LG at its own code (R28)
+------------------------
+
+The trim bench holds HG's pick and prints, for each offset from 0 to 7, the least LG step and the LG trim penalty that LG would give at the pick plus that offset, held at 15. The four corners are from the run above at commit 29f7d31 and the ten mismatch samples at tt from ``signoff sim signoff/listen_pair.toml trim --corner tt --samples 10`` at commit 55ba7ca, both with the pad in place. LG's least-noise code is 15 at every corner and in every sample. The worst over all fourteen runs:
+
+======  ==========================  ===========================
+Offset  Least LG step (dB)          Largest LG trim penalty (dB)
+======  ==========================  ===========================
+0       8.87, ss_hot                0.309, ss_hot
+1       8.77, ss_hot                0.258, ss_hot
+2       8.67, ss_hot                0.211, ss_hot
+3       8.58, ss_hot                0.174, sample 6
+4       8.50, ss_hot                0.145, sample 6
+5       8.42, ss_hot                0.117, sample 6
+6       8.35, ss_hot                0.093, sample 6
+7       8.28, ss_hot                0.070, sample 6
+======  ==========================  ===========================
+
+Each code of offset costs about 0.08 dB of step and saves about 0.03 dB of penalty. We keep 5, which leaves 0.42 dB on the step row and 0.18 dB on the penalty row. Sample 6, with the HG pick at 4, and ss_hot, where the step is least, bind. The short lgstep bench, HG at code 8 against LG at the written code 8 (DAC code 13), reads 9.32 dB at tt and 8.46 dB at ss_hot (``signoff sim signoff/listen_pair.toml lgstep --corner tt,ss_hot`` at e0ffdd5), and the LG shunt fault takes it to 5.90 and 5.24 dB.
+

@@ -20,4 +20,15 @@ It is not the balance. In LG the noise figure falls steadily with the code at ev
 
 ## Fix
 
-None found. Meeting the row needs a pick of 9 or more at ss_hot, or a slope under 0.03 dB a code. The lighter first stage in the last line lowered LG's noise figure at ss_hot from 7.77 to 7.02 dB but barely moved the slope, and it gives up the first-stage step that LG's IIP3 needs. The row stays on the pending list as `listen_pair:spec:lg_trim_penalty`, and its mismatch twin as `listen_pair:spec:lg_trim_mismatch` (0.44 dB at sample 5, pick 4, in `signoff sim signoff/listen_pair.toml trim --corner tt --samples 10` at 0347559).
+No sizing of the shunts met the row, because it asked LG to run at HG's code. LG now runs at its own code: in LG the register drives the DAC with the written code plus `LG_OFFSET` (5), held at 15, so the driver still writes one trimmed code in every mode. The offset costs LG's step about 0.08 dB a code, so it is set against both rows. From `signoff sim bench/package.toml trim --corner tt,ss_hot,ss_cold,ff_cold` and `signoff sim signoff/listen_pair.toml trim --corner tt --samples 10` at commits 29f7d31 and 55ba7ca (pad and 1 nH bond wire in place, the trim bench printing the figures of each offset):
+
+| Offset | Least LG step (limit 8 dB) | Largest LG trim penalty (limit 0.3 dB) |
+|---|---|---|
+| 0 | 8.87 dB, ss_hot | 0.309 dB, ss_hot |
+| 3 | 8.58 dB, ss_hot | 0.174 dB, sample 6 |
+| 4 | 8.50 dB, ss_hot | 0.145 dB, sample 6 |
+| 5 (kept) | 8.42 dB, ss_hot | 0.117 dB, sample 6 |
+| 6 | 8.35 dB, ss_hot | 0.093 dB, sample 6 |
+| 7 | 8.28 dB, ss_hot | 0.070 dB, sample 6 |
+
+Both rows now hold and have left the pending list. `doc/design_review.rst` (R28) has the whole table.
