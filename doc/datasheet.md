@@ -60,7 +60,7 @@ The mode and trim register (`lna_ctrl`), with its ports in the order that ngspic
 |---|---|---|---|
 | 6:5 | mode | 00 | 00 high gain, 01 low gain, 10 and 11 bypass |
 | 4 | en | 0 | amplifier on |
-| 3:0 | code | 1000 (8) | A2's DAC code |
+| 3:0 | code | 1000 (8) | the trimmed code; A2's DAC code in HG, and the DAC code less LG_OFFSET in LG |
 
 A write loads all seven bits together, so every write must carry the mode, en and the code, and rdata[6:0] reads them back. The control lines are decoded from the stored bits:
 
@@ -71,7 +71,14 @@ A write loads all seven bits together, so every write must carry the mode, en an
 | 1 | 10 or 11 | bypass | 0 | 1 | 0 | 0 | 1 |
 | 0 | any | off | 0 | 1 | 0 | 1 | 0 |
 
-The hard macro `lna_core` has the pins rfin, outp, outn, vbcg, vbcs, vba1, vba2, lg_n, lg, bp, vdd and vss, labelled on metal in its top cell. The bias and control pins lie on its left edge, outp and outn on its top edge (README, Layout).
+In low gain the register drives the DAC with the written code plus `LG_OFFSET`, a constant of 5 in `rtl/lna_ctrl.sv`, held at 15. LG's noise figure falls with the code up to 15 at every corner, while HG's trim picks lie at 4 to 8, so LG runs above the trimmed code. The driver still writes the one trimmed code in every mode, and rdata reads it back unchanged.
+
+| Written code | DAC code in LG | DAC code in HG, in bypass and with en low |
+|---|---|---|
+| 0 to 9 | written code + 5 (5 to 14) | written code |
+| 10 to 15 | 15 | written code |
+
+The hard macro `lna` has the pins rfin, outp, outn, ibias, en, code0 to code3, lg_n, lg, bp, vdd and vss, labelled on metal in its top cell and listed in its LEF abstract (Layout, below). In `lna_top` the register drives en, code0 to code3, lg_n, lg and bp. rfin is the macro's inner pin. The bond wire, the pad and its ESD pair sit outside the macro, as the choke does (Operating conditions).
 
 ## Operating conditions
 
@@ -83,6 +90,12 @@ The hard macro `lna_core` has the pins rfin, outp, outn, vbcg, vbcs, vba1, vba2,
 | Source | | 50 ohm | |
 | Input choke (outside the macro) | | 18 nH, Q 10 at 0.7 and 2.5 GHz | |
 | Mixer load, each side | | 2 pF in series, then 2 kohm in parallel with 200 fF | |
+| Bond wire, package pin to pad (outside the macro) | 0.5 nH | 1 nH with 0.3 ohm | 1.5 nH |
+| Pad capacitance at rfin (outside the macro) | | 40 fF | |
+
+Every figure here is taken with the input as the chip sees it. The 50 ohm port is the package pin. A bond wire of 1 nH with 0.3 ohm of loss joins it to the RF pad, which carries the kit's ESD pair (`diodevdd_2kv` from rfin to vdd and `diodevss_2kv` from vss to rfin) and an estimated 40 fF of its own. The choke sits on rfin, on the chip's side of the pad. These parts are in `bench/lna_pad.spice` and outside the macro. The bond wire and the pad are estimates, and the kit's bondpad has no model. An ESD event's current reaches vdd or vss through the diodes, and the supply clamp of the IO ring, outside the macro, must carry it from there. Gain is referred to v(rfin), the macro's pin, and return loss and noise figure to the package pin, so they carry the pad's loss.
+
+With the bond wire at either end of a real package's range, the least HG return loss at the picked code falls to 9.94 dB at 0.5 nH and 10.23 dB at 1.5 nH, both at ff_cold, against 10.52 dB at 1 nH (the trim bench of `bench/package.toml` at commit 29f7d31, which `make package` runs; `doc/design_review.rst`, R25, has every mode at every corner). Every row of the specification holds over that range.
 
 ## Results at each corner
 
@@ -123,7 +136,7 @@ The IIP3 is taken at -30 and at -25 dBm a tone, in one transient on 10 ps steps,
 
 ## Modes for strong blockers
 
-The mode is written with the code and en, in bits 6:5 of the register (table under Ports). Low gain (01) switches a shunt to vdd onto d1 and onto d2, and closes outn and outp to vss through 0.88 pF and an NMOS each. The d1 and d2 shunts take most of the step, so A1 and A2 see a smaller swing and IIP3 rises. Their node impedances fall by one ratio, so the code picked in high gain still balances the paths. The output shunts reach outn and outp through their series capacitors, which keeps the step flat across the band. Bypass (10 or 11) turns the amplifier's bias off and closes a passive path: rfin, an NMOS switch to bpb, a 108 ohm termination to vss, a second NMOS to bpc and 6 pF onto outp, while outn's twin closes outn to vss through its own 6 pF and an NMOS. Both bypass switches carry their channels near 0 V, so each has the full gate drive. In high and low gain, bpc and bpcn follow the outputs through their capacitors, so each is held at vdd, where its off NMOS stays off at the full swing, by 15 kohm and a PMOS that bypass opens. Low gain is held at the code picked in high gain. Bypass does not use the code.
+The mode is written with the code and en, in bits 6:5 of the register (table under Ports). Low gain (01) switches a shunt to vdd onto d1 and onto d2, and closes outn and outp to vss through 0.88 pF and an NMOS each. The d1 and d2 shunts take most of the step, so A1 and A2 see a smaller swing and IIP3 rises. Their node impedances fall by one ratio, so the code picked in high gain would still balance the paths, but LG runs above it because its noise figure keeps falling with the code. The output shunts reach outn and outp through their series capacitors, which keeps the step flat across the band. Bypass (10 or 11) turns the amplifier's bias off and closes a passive path: rfin, an NMOS switch to bpb, a 108 ohm termination to vss, a second NMOS to bpc and 6 pF onto outp, while outn's twin closes outn to vss through its own 6 pF and an NMOS. Both bypass switches carry their channels near 0 V, so each has the full gate drive. In high and low gain, bpc and bpcn follow the outputs through their capacitors, so each is held at vdd, where its off NMOS stays off at the full swing, by 15 kohm and a PMOS that bypass opens. Low gain runs at its own code, the written code plus 5, held at 15 (the register's map under Ports). Bypass does not use the code.
 
 From the same run as above, worst from 0.7 to 2.5 GHz:
 
