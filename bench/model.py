@@ -173,10 +173,20 @@ def feed_lines(path=AMPLIFIER):
     return sources + body + probe
 
 
-def parts_deck(header, netlist, resistors, capacitors):
-    lines = ["* listen-pair model: lone parts and vbcg's feed at the corner", f".include {header}",
+def pad_lines(rfin_volts):
+    """Two copies of the pad network with rfin held at the amplifier's DC. In the first the port's
+    resistor is grounded and rfin is driven, for the admittance and noise current seen from rfin; in
+    the second the port is driven and rfin shorted, for the source's current into rfin."""
+    return ["RSPAD extpad 0 50 noisy=0", "XPAD extpad rfpad vdd 0 lna_pad",
+            f"VRFPAD rfpad 0 dc {rfin_volts:.6f} ac 1", "HPAD npad 0 VRFPAD 1",
+            "VLINK link 0 dc 0 ac 1", "RSLINK link extlink 50 noisy=0", "XLINK extlink rflink vdd 0 lna_pad",
+            f"VRFLINK rflink 0 dc {rfin_volts:.6f}"]
+
+
+def parts_deck(header, netlist, resistors, capacitors, rfin_volts):
+    lines = ["* listen-pair model: lone parts, vbcg's feed and the pad at the corner", f".include {header}",
              f".include {netlist}", f".include {ROOT}/bench/lna_choke.spice",
-             f".include {ROOT}/bench/mixer_load.spice"]
+             f".include {ROOT}/bench/lna_pad.spice", f".include {ROOT}/bench/mixer_load.spice"]
     currents = []
     for name, (width, length) in resistors.items():
         lines += [f"VA{name} a{name} 0 dc 0 ac 1", f"VB{name} b{name} 0 0",
@@ -189,19 +199,21 @@ def parts_deck(header, netlist, resistors, capacitors):
         currents.append(f"i(va{name})")
     lines += ["VACHOKE achoke 0 dc 0 ac 1", "XCHOKE achoke 0 lna_choke",
               "VAMIX amix 0 dc 0 ac 1", "XMIX amix 0 0 mixer_load"]
-    lines += feed_lines()
-    currents += ["i(vachoke)", "i(vamix)", "i(vprobe)"]
+    lines += feed_lines() + pad_lines(rfin_volts)
+    currents += ["i(vachoke)", "i(vamix)", "i(vprobe)", "i(vrfpad)", "i(vrflink)"]
     control = [".control", "set wr_singlescale", "set wr_vecnames", f"ac {SWEEP}",
                f"wrdata parts.txt {' '.join(currents)}", f"noise v(nprobe) vprobe {SWEEP}", "setplot noise1",
-               "wrdata feed.txt onoise_spectrum", ".endc", ".end", ""]
+               "wrdata feed.txt onoise_spectrum", f"noise v(npad) vrfpad {SWEEP}", "setplot noise3",
+               "wrdata pad.txt onoise_spectrum", ".endc", ".end", ""]
     return "\n".join(lines + control)
 
 
-def read_parts(path, feed_path, resistors, capacitors, freq):
-    """Admittances at freq: through each lone resistor, into each capacitor, the choke, the mixer load
-    and vbcg's feed; and the feed's noise current."""
+def read_parts(path, feed_path, pad_path, resistors, capacitors, freq):
+    """Admittances at freq: through each lone resistor, into each capacitor, the choke, the mixer load,
+    vbcg's feed and the pad network, and the pad's link from the source; the feed's and the pad's noise
+    currents."""
     names = [f"i(vb{name})" for name in resistors] + [f"i(va{name})" for name in capacitors]
-    names += ["i(vachoke)", "i(vamix)", "i(vprobe)"]
+    names += ["i(vachoke)", "i(vamix)", "i(vprobe)", "i(vrfpad)", "i(vrflink)"]
     data = measure.read_wrdata(path, names)
     parts = {}
     for name in resistors:
@@ -213,8 +225,11 @@ def read_parts(path, feed_path, resistors, capacitors, freq):
     parts["y_choke"] = -at(data, "i(vachoke)", freq)
     parts["y_mix"] = -at(data, "i(vamix)", freq)
     parts["y_feed"] = -at(data, "i(vprobe)", freq)
-    feed = measure.read_wrdata(feed_path, ["onoise_spectrum"])
-    parts["feed_noise"] = float(at(feed, "onoise_spectrum", freq)) ** 2
+    parts["y_source"] = -at(data, "i(vrfpad)", freq)
+    parts["y_link"] = at(data, "i(vrflink)", freq)
+    for name, noise_path in (("feed_noise", feed_path), ("pad_noise", pad_path)):
+        spectrum = measure.read_wrdata(noise_path, ["onoise_spectrum"])
+        parts[name] = float(at(spectrum, "onoise_spectrum", freq)) ** 2
     return parts
 
 
@@ -261,9 +276,9 @@ def main():
                 devices[freq][tag] = {**figures, "noise": float(at(noise, "onoise_spectrum", freq)) ** 2}
 
     resistors, capacitors = part_list()
-    simulate(folder, "parts", parts_deck(header, netlist, resistors, capacitors))
-    parts = {freq: read_parts(folder / "parts.txt", folder / "feed.txt", resistors, capacitors, freq)
-             for freq in FREQS}
+    simulate(folder, "parts", parts_deck(header, netlist, resistors, capacitors, biases[FEED_CODE]["v(rfin)"]))
+    parts = {freq: read_parts(folder / "parts.txt", folder / "feed.txt", folder / "pad.txt", resistors, capacitors,
+                              freq) for freq in FREQS}
 
     # MODEL AGAINST THE TRANSISTORS
     predictions, record = {freq: {} for freq in FREQS}, {}

@@ -2,9 +2,10 @@
 
 After Deng et al., "A 22.9-38.2-GHz Dual-Path Noise-Canceling LNA With 2.65-4.62-dB NF in 28-nm
 CMOS", Section II.A, equations (1) to (16), with the CG and CS stages' inductive loads sL1 and sL4
-replaced by the resistive loads R1 and R2 of this design, Zs = Rs || choke, Zf = Rf || Cpf in series
-with Cf, and M2's gate reached from X through Cdc. The paper holds M1's gate at AC ground. Here it is
-the node vbcg, with the decap and the bias feed to ground and M1's own capacitances to X and Y.
+replaced by the resistive loads R1 and R2 of this design, Zs the 50 ohm port seen at X through the
+bond wire, pad and ESD pair, in parallel with the choke, Zf = Rf || Cpf in series with Cf, and M2's
+gate reached from X through Cdc. The paper holds M1's gate at AC ground. Here it is the node vbcg,
+with the decap and the bias feed to ground and M1's own capacitances to X and Y.
 """
 import math
 from dataclasses import dataclass, fields
@@ -108,7 +109,10 @@ class Parameters:
     y_choke: complex
     y_mix: complex          # one side of the mixer load
     y_feed: complex         # bias block into vbcg
-    feed_noise: float       # its short-circuit noise current (A^2/Hz)
+    y_source: complex       # port, bond wire, pad and ESD pair seen from X, source resistor grounded
+    y_link: complex         # short-circuit current into X for 1 V at the source
+    feed_noise: float       # short-circuit noise currents (A^2/Hz) of vbcg's feed
+    pad_noise: float        # and of the pad network at X, its source resistor noiseless
 
     @classmethod
     def build(cls, stage, fingers, parts, freq, temp_c):
@@ -122,12 +126,16 @@ class Parameters:
         for field in fields(cls):
             if field.name.startswith("y_"):
                 values[field.name] = _pick(parts, field.name, "parts", complex_ok=True)
-        values["feed_noise"] = _pick(parts, "feed_noise", "parts")
-        for name in ("y_r1", "y_r2", "y_rf", "y_rbg", "y_r3", "y_r4", "y_rb1", "y_rb2", "y_choke", "y_mix", "y_feed"):
+        for name in ("feed_noise", "pad_noise"):
+            values[name] = _pick(parts, name, "parts")
+            if values[name] < 0:
+                raise ModelError(f"{name} is negative: {values[name]}")
+        for name in ("y_r1", "y_r2", "y_rf", "y_rbg", "y_r3", "y_r4", "y_rb1", "y_rb2", "y_choke", "y_mix", "y_feed",
+                     "y_source"):
             if values[name].real <= 0:
                 raise ModelError(f"{name} has no positive conductance: {values[name]}")
-        if values["feed_noise"] < 0:
-            raise ModelError(f"feed_noise is negative: {values['feed_noise']}")
+        if values["y_link"] == 0:
+            raise ModelError("y_link is zero: the source does not reach X")
         if values["vx"] == 0 or values["vy"] == 0 or values["vz"] == 0:
             raise ModelError("a node voltage of the signal path is zero: the amplifier is off")
         return cls(**values)
@@ -186,7 +194,7 @@ def m1_output_noise(zx, zy, gm1, gds1, acs, a1, a2, gate=None):
 def common_gate(p):
     """Zx, Zy, gm1 + gmb1, gds1 and the gate node, from the amplifier's node voltages. Cgs is what KCL at the
     gate leaves once the decap, the feed and Cgd are known, and Zy and Zx are what KCL at Y and X leave
-    once M1 is known. Zx holds the source, the choke and the CS path's input."""
+    once M1 is known. Zx holds the source through the pad network, the choke and the CS path's input."""
     jw = 1j * p.omega
     gm1 = p.m1.gm + p.m1.gmb
     gds1 = p.m1.gds
@@ -196,7 +204,7 @@ def common_gate(p):
     y_gs = (p.v1 * y_ground - (p.vy - p.v1) * y_gd) / (p.vx - p.v1)
     zy = -p.vy / (channel + (p.vy - p.v1) * y_gd)
     y_m1 = (-channel + (p.vx - p.v1) * y_gs) / p.vx
-    zx = 1 / (1 / RS + p.y_choke + p.iin / p.vx - y_m1)
+    zx = 1 / (p.y_source + p.y_choke + p.iin / p.vx - y_m1)
     return zx, zy, gm1, gds1, Gate(p.m1.gm, y_gs, y_gd, y_ground)
 
 
@@ -207,14 +215,13 @@ def noise(p):
         raise ModelError(f"the two paths subtract at the output (Acg {acg:.3g}, Acs {acs:.3g}, "
                          f"A1 {a1:.3g}, A2 {a2:.3g}): a sign is swapped")
     jw = 1j * p.omega
-    gs = 1 / RS
 
     # X, G, Z: what the amplifier's own node voltages leave for the shunts that no device accounts for.
     # At X that is M1 with its gate and every shunt but Cdc, since the signal drives M1's side from X alone.
     zf = 1 / p.y_rf + 1 / p.y_cf      # Rf with its parasitic, in series with Cf
     yf = 1 / zf + jw * p.m2.cgd
     y_rest = (p.iin - (p.vx - p.vg) * p.y_cdc) / p.vx
-    yx = gs + p.y_choke + y_rest
+    yx = p.y_source + p.y_choke + y_rest
     yg = ((p.vx - p.vg) * p.y_cdc + (p.vz - p.vg) * yf) / p.vg
     yl2 = -(p.m2.gm * p.vg + (p.vz - p.vg) * yf) / p.vz - p.m2.gds
     nodal = np.array([[yx + p.y_cdc, -p.y_cdc, 0],
@@ -225,7 +232,7 @@ def noise(p):
         vx, vg, vz = np.linalg.solve(nodal, np.array([ix, ig, iz], dtype=complex))
         return a2 * vz - a1 * acg * vx
 
-    # Y and M1's gate, with X's other shunts (source, choke, CS input) behind M1's source
+    # Y and M1's gate, with X's other shunts (source and pad, choke, CS input) behind M1's source
     zx, zy, gm1, gds1, gate = common_gate(p)
 
     def at_cg(iy=0, ib=0):
@@ -243,7 +250,8 @@ def noise(p):
 
     kt = 4 * p.kt
     sources = {
-        "source": (4 * BOLTZMANN * T0 * gs, output(ix=1)),
+        "source": (4 * BOLTZMANN * T0 * RS * abs(p.y_link) ** 2, output(ix=1)),
+        "pad": (p.pad_noise, output(ix=1)),
         "choke": (kt * p.y_choke.real, output(ix=1)),
         "m1": (p.m1.noise, m1_output_noise(zx, zy, gm1, gds1, acs, a1, a2, gate)),
         "feed": (p.feed_noise, at_cg(ib=1)),

@@ -12,7 +12,8 @@ atexit.register(shutil.rmtree, FOLDER, ignore_errors=True)
 # ngspice output a test reads, by the deck in tests/cases that writes it
 DECKS = {"ac_rc.txt": "ac_rc.sp", "noise_series50.txt": "noise_series50.sp",
          "tran_tone.txt": "tran_tone.sp", "raw_noise.raw": "raw_noise.sp",
-         "model_parts.txt": "model_parts.sp", "model_feed.txt": "model_parts.sp"}
+         "model_parts.txt": "model_parts.sp", "model_feed.txt": "model_parts.sp",
+         "model_pad.txt": "model_parts.sp"}
 
 
 @functools.lru_cache(maxsize=None)

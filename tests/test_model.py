@@ -77,7 +77,7 @@ def test_m1_share_grows_off_balance():
 
 def silent(params):
     quiet = {name: dataclasses.replace(getattr(params, name), noise=0.0) for name in model.FINGERS}
-    return dataclasses.replace(params, kt=0.0, feed_noise=0.0, **quiet)
+    return dataclasses.replace(params, kt=0.0, feed_noise=0.0, pad_noise=0.0, **quiet)
 
 
 def test_lone_source_gives_0_db():
@@ -102,6 +102,58 @@ def test_whole_figure_of_the_typical_case():
     assert prediction.nf_db == pytest.approx(2.4364, abs=0.001)
     assert prediction.shares["m2"] == pytest.approx(0.204, abs=0.002)
     assert model.noise(parameters("700mhz")).nf_db == pytest.approx(2.8677, abs=0.001)
+
+
+# THE PAD NETWORK
+
+# The case's figures as the model gave them with the source at X, before the pad network
+BEFORE_PAD = {
+    "700mhz": (2.8677276343185842, {"choke": 0.0649725438, "m1": 0.0976259832, "feed": 0.0577391631,
+                                    "r1": 0.2421507, "m2": 0.22105417, "r2": 0.0454682671, "rf": 0.0278712326,
+                                    "rbg": 0.00943655478, "a1": 0.0759268997, "a2": 0.0825523819,
+                                    "rb1": 0.00866157777, "rb2": 0.00194955823}),
+    "1500mhz": (2.4364274643193946, {"choke": 0.0253905038, "m1": 0.0163032958, "feed": 0.00360946789,
+                                     "r1": 0.208936176, "m2": 0.204435424, "r2": 0.0425594983, "rf": 0.0261534716,
+                                     "rbg": 0.00865673677, "a1": 0.10016294, "a2": 0.10774567,
+                                     "rb1": 0.00733242188, "rb2": 0.0011527341}),
+}
+
+
+def series(params, resistance):
+    """The pad network as a lone series resistor at T0 between the source resistor and X."""
+    link = 1 / (model.RS + resistance) + 0j
+    noise = 4 * model.BOLTZMANN * model.T0 * resistance * abs(link) ** 2
+    return dataclasses.replace(params, y_source=link, y_link=link, pad_noise=noise)
+
+
+@pytest.mark.parametrize("label", ["700mhz", "1500mhz"])
+def test_pad_reduced_to_nothing_gives_the_figures_before_it(label):
+    params = parameters(label)
+    assert (params.y_source, params.y_link, params.pad_noise) == (1 / model.RS, 1 / model.RS, 0.0)
+    prediction = model.noise(params)
+    nf_db, shares = BEFORE_PAD[label]
+    assert prediction.nf_db == pytest.approx(nf_db, rel=1e-12)
+    assert prediction.shares.pop("pad") == 0
+    assert prediction.shares == pytest.approx(shares, rel=1e-8)
+
+
+def test_series_resistor_alone_adds_its_share():
+    for resistance in (0.3, 5.0, 25.0):
+        prediction = model.noise(series(silent(parameters()), resistance))
+        assert prediction.nf_db == pytest.approx(10 * math.log10(1 + resistance / model.RS), rel=1e-9)
+
+
+@pytest.mark.parametrize("label", ["700mhz", "1500mhz"])
+def test_series_resistor_raises_the_figure_by_its_share(label):
+    resistance = 5.0
+    padded = series(parameters(label), resistance)
+    noisy, quiet = model.noise(padded), model.noise(dataclasses.replace(padded, pad_noise=0.0))
+    assert noisy.shares["pad"] == pytest.approx(resistance / model.RS, rel=1e-9)
+    rise = 10 ** (noisy.nf_db / 10) - 10 ** (quiet.nf_db / 10)
+    assert rise == pytest.approx(resistance / model.RS, rel=1e-9)
+
+    # The amplifier's own shares grow as its source resistance does
+    assert quiet.nf_db > model.noise(parameters(label)).nf_db
 
 
 def test_device_scales_by_its_fingers():
@@ -148,7 +200,7 @@ def test_gate_node_reproduces_the_amplifiers_voltages():
     # The source's Norton current into X must give back the node voltages the model was built from
     params = parameters("700mhz")
     zx, zy, gm1, gds1, gate = model.common_gate(params)
-    vx, vy, v1 = model.cg_node_voltages(zx, zy, gm1, gds1, gate, ix=1 / model.RS)
+    vx, vy, v1 = model.cg_node_voltages(zx, zy, gm1, gds1, gate, ix=params.y_link)
     assert (vx, vy, v1) == pytest.approx((params.vx, params.vy, params.v1), rel=1e-9)
 
 
@@ -186,7 +238,9 @@ def test_garbled_finger_is_refused(fault):
 
 
 @pytest.mark.parametrize("name, value", [("feed_noise", None), ("feed_noise", "quiet"), ("feed_noise", -1e-24),
-                                         ("y_feed", None), ("y_feed", 1e-3j), ("y_cg", "2p")])
+                                         ("y_feed", None), ("y_feed", 1e-3j), ("y_cg", "2p"),
+                                         ("pad_noise", None), ("pad_noise", -1e-24), ("y_source", -0.02),
+                                         ("y_link", None), ("y_link", 0j)])
 def test_garbled_gate_part_is_refused(name, value):
     stage, fingers, parts, freq, temp = case()
     if value is None:
@@ -231,7 +285,7 @@ def test_amplifier_that_is_off_is_refused():
 
 @pytest.mark.parametrize("freq", bench.FREQS)
 def test_lone_parts_read_with_their_signs(freq):
-    parts = bench.read_parts(simulated("model_parts.txt"), simulated("model_feed.txt"),
+    parts = bench.read_parts(simulated("model_parts.txt"), simulated("model_feed.txt"), simulated("model_pad.txt"),
                              {"r1": None, "rf": None}, {"cdc": None}, freq)
     omega = 2 * math.pi * freq
     assert parts["y_r1"] == pytest.approx(1 / 300, rel=1e-6)
@@ -243,6 +297,11 @@ def test_lone_parts_read_with_their_signs(freq):
     # 1 kohm on vbcg behind the probe's 1 F, at ngspice's 27 C
     assert parts["y_feed"] == pytest.approx(1e-3, rel=1e-6)
     assert parts["feed_noise"] == pytest.approx(4 * model.BOLTZMANN * 300.15 / 1e3, rel=1e-3)
+
+    # 10 ohm and 40 fF behind the noiseless 50 ohm port
+    assert parts["y_source"] == pytest.approx(1 / 60 + 1j * omega * 40e-15, rel=1e-6)
+    assert parts["y_link"] == pytest.approx(1 / 60, rel=1e-6)
+    assert parts["pad_noise"] == pytest.approx(4 * model.BOLTZMANN * 300.15 * 10 / 60 ** 2, rel=1e-3)
 
 
 def test_fingers_and_parts_are_the_netlists():
