@@ -26,9 +26,15 @@ TERMINALS = {"m1": ("v(xdut.xcore.d1)", "v(xdut.vbcg)", "v(rfin)"),
              "m2": ("v(xdut.xcore.d2)", "v(xdut.xcore.g2)", None),
              "m3": ("v(outn)", "v(xdut.xcore.g3)", None),
              "m4": ("v(outp)", "v(xdut.xcore.g4)", None)}
-BIAS = list(dict.fromkeys(node for nodes in TERMINALS.values() for node in nodes if node))
+BIAS = list(dict.fromkeys(node for nodes in TERMINALS.values() for node in nodes if node)) + ["v(vdd)"]
 UNIT = "w=4u l=0.13u ng=1"
 DEVICE_FIGURES = ["gm", "gmb", "gds", "cgd", "cgdol"]
+
+# Load from vdd to each device's drain, whose drop gives the device's current in the amplifier
+LOADS = {"m1": "XR1", "m2": "XR2", "m3": "XR3", "m4": "XR4"}
+SERVO = 1e5                     # V/A on a unit finger's gate, a loop gain near 100
+SERVO_RANGE = 0.25              # V either side of the amplifier's gate voltage
+SERVO_TOLERANCE = 1e-3          # of the target current
 
 # Lone parts by the model's names: (instance prefix in the core's netlist, its two nets)
 RESISTORS = {"r1": "XR1", "r2": "XR2", "rf": "XRF", "rbg": "XRBG", "r3": "XR3", "r4": "XR4",
@@ -102,20 +108,94 @@ def label(freq):
     return f"{freq / 1e6:.0f}mhz"
 
 
-# UNIT FINGERS AT THE CODE'S NODE VOLTAGES
+# UNIT FINGERS AT THE CODE'S NODE VOLTAGES AND CURRENTS
 
-def device_deck(header, biases):
-    lines = ["* listen-pair model: unit fingers at the amplifier's node voltages", f".include {header}"]
+def nominal_header(header, folder):
+    """A copy of the corner's header that loads each model section without its mismatch. The unit
+    fingers and lone parts would draw a mismatch of their own, never the amplifier's."""
+    lines = []
+    for line in header.read_text().splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0].lower() == ".lib" and words[2].endswith("_mismatch"):
+            line = f"{words[0]} {words[1]} {words[2].removesuffix('_mismatch')}"
+        lines.append(line)
+    left = [line for line in lines if "mismatch" in line.lower() and not line.startswith("*")]
+    if left:
+        sys.exit(f"model: mismatch left in the nominal header: {left}")
+    path = folder / "header_nominal.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def load_list():
+    core = instances()
+    loads = {}
+    for device, instance in LOADS.items():
+        if instance not in core or core[instance][1] != "rppd":
+            sys.exit(f"model: {instance} is not an rppd in {CORE}")
+        loads[device] = geometry(core[instance][2], instance)
+    return loads
+
+
+def unit_finger(tag, bias, drain, source):
+    source_volts = bias[source] if source else 0.0
+    return [f"VD{tag} d{tag} 0 {bias[drain]:.6f}", f"VM{tag} d{tag} dd{tag} 0",
+            f"VS{tag} s{tag} 0 {source_volts:.6f}", f"X{tag} dd{tag} g{tag} s{tag} 0 sg13_lv_nmos {UNIT}"]
+
+
+def servo_deck(header, biases, loads):
+    """Op of each unit finger with its drain and source at the amplifier's node voltages and its gate
+    servoed to the drain current of its device in the amplifier, read from a lone copy of the device's
+    load held at the same drop, over the finger count. The servo's swing is bounded to SERVO_RANGE,
+    because without a bound the op finds a second solution, with the gate some 20 V under the source
+    and the gate's tunnel current in the drain."""
+    lines = ["* listen-pair model: unit fingers at the amplifier's currents", f".include {header}"]
     control = [".control", "set wr_singlescale", "set wr_vecnames", "set filetype=ascii", "op"]
-    figures = []
+    vectors = []
     for code, bias in biases.items():
         for device, (drain, gate, source) in TERMINALS.items():
             tag = f"{device}_{code}"
-            source_volts = bias[source] if source else 0.0
-            lines += [f"VD{tag} d{tag} 0 {bias[drain]:.6f}", f"VM{tag} d{tag} dd{tag} 0",
-                      f"VG{tag} g{tag} 0 {bias[gate]:.6f} ac 1", f"VS{tag} s{tag} 0 {source_volts:.6f}",
-                      f"X{tag} dd{tag} g{tag} s{tag} 0 sg13_lv_nmos {UNIT}",
-                      f"H{tag} n{tag} 0 VM{tag} 1"]
+            width, length = loads[device]
+            target = f"i(VL{tag}) / {model.FINGERS[device]}"
+            lines += [f"VT{tag} t{tag} 0 {bias['v(vdd)']:.6f}", f"VL{tag} l{tag} 0 {bias[drain]:.6f}",
+                      f"XL{tag} t{tag} l{tag} 0 rppd w={width} l={length} b=0",
+                      f"BG{tag} g{tag} 0 V = {bias[gate]:.6f} + {SERVO_RANGE:g} * tanh({SERVO / SERVO_RANGE:g}"
+                      f" * ({target} - i(VM{tag})))"]
+            lines += unit_finger(tag, bias, drain, source)
+            control += [f"let gate_{tag} = v(g{tag})", f"let drain_{tag} = i(vm{tag})",
+                        f"let target_{tag} = {target.lower()}"]
+            vectors += [f"gate_{tag}", f"drain_{tag}", f"target_{tag}"]
+    control += [f"settype notype {' '.join(vectors)}", f"write servo.raw {' '.join(vectors)}"]
+    return "\n".join(lines + control + [".endc", ".end", ""])
+
+
+def read_servo(path, codes):
+    """Gate voltage of each unit finger by code and device, once its current is within tolerance."""
+    raw = measure.read_raw(path)
+    gates = {}
+    for code in codes:
+        gates[code] = {}
+        for device in TERMINALS:
+            tag = f"{device}_{code}"
+            missing = [name for name in (f"gate_{tag}", f"drain_{tag}", f"target_{tag}") if name not in raw]
+            if missing:
+                sys.exit(f"model: {path.name} lacks {missing}")
+            drain, target = float(raw[f"drain_{tag}"][0]), float(raw[f"target_{tag}"][0])
+            if not target > 0 or abs(drain - target) > SERVO_TOLERANCE * target:
+                sys.exit(f"model: {tag} draws {drain:.4g} A against {target:.4g} A in {path.name}")
+            gates[code][device] = float(raw[f"gate_{tag}"][0])
+    return gates
+
+
+def device_deck(header, biases, gates):
+    lines = ["* listen-pair model: unit fingers at the amplifier's node voltages and currents", f".include {header}"]
+    control = [".control", "set wr_singlescale", "set wr_vecnames", "set filetype=ascii", "op"]
+    figures = []
+    for code, bias in biases.items():
+        for device, (drain, _, source) in TERMINALS.items():
+            tag = f"{device}_{code}"
+            lines += [f"VG{tag} g{tag} 0 {gates[code][device]:.6f} ac 1", f"H{tag} n{tag} 0 VM{tag} 1"]
+            lines += unit_finger(tag, bias, drain, source)
             for figure in DEVICE_FIGURES:
                 control.append(f"let {figure}_{tag} = @n.x{tag}.nsg13_lv_nmos[{figure}]")
                 figures.append(f"{figure}_{tag}")
@@ -260,7 +340,10 @@ def main():
             stages[freq][code] = stage
             transistors[freq][code] = measure.noise_figure_db(at(noise, "inoise_spectrum", freq))
 
-    simulate(folder, "devices", device_deck(header, biases))
+    nominal = nominal_header(header, folder)
+    simulate(folder, "servo", servo_deck(nominal, biases, load_list()))
+    gates = read_servo(folder / "servo.raw", CODES)
+    simulate(folder, "devices", device_deck(nominal, biases, gates))
     raw = measure.read_raw(folder / "devices.raw")
     devices = {freq: {} for freq in FREQS}
     for code in CODES:
@@ -276,7 +359,7 @@ def main():
                 devices[freq][tag] = {**figures, "noise": float(at(noise, "onoise_spectrum", freq)) ** 2}
 
     resistors, capacitors = part_list()
-    simulate(folder, "parts", parts_deck(header, netlist, resistors, capacitors, biases[FEED_CODE]["v(rfin)"]))
+    simulate(folder, "parts", parts_deck(nominal, netlist, resistors, capacitors, biases[FEED_CODE]["v(rfin)"]))
     parts = {freq: read_parts(folder / "parts.txt", folder / "feed.txt", folder / "pad.txt", resistors, capacitors,
                               freq) for freq in FREQS}
 
@@ -288,7 +371,7 @@ def main():
             fingers = {name: devices[freq][f"{name}_{code}"] for name in TERMINALS}
             params = model.Parameters.build(stages[freq][code], fingers, parts[freq], freq=freq, temp_c=temp)
             predictions[freq][code] = model.noise(params)
-            codes[code] = {"stage": stages[freq][code], "fingers": fingers}
+            codes[code] = {"stage": stages[freq][code], "fingers": fingers, "gates": gates[code]}
         record[label(freq)] = {"freq": freq, "temp_c": temp, "parts": parts[freq], "codes": codes}
     (folder / "parameters.json").write_text(json.dumps(record, indent=1, default=model.pair))
 
@@ -302,6 +385,9 @@ def main():
     print(f"best_imbalance_db = {predictions[FREQ][best[FREQ]].imbalance_db:.4f}")
     print(f"best_nf_db = {predictions[FREQ][best[FREQ]].nf_db:.4f}")
     print(f"transistor_best_code = {min(CODES, key=lambda code: transistors[FREQ][code])}")
+    print(f"pick_penalty_db = {transistors[FREQ][best[FREQ]] - min(transistors[FREQ].values()):.4f}")
+    for device, (_, gate, _) in TERMINALS.items():
+        print(f"gate_step_{device}_code8_mv = {round(1e3 * (gates[8][device] - biases[8][gate]), 2) + 0.0:.2f}")
     for freq in FREQS:
         print(f"nf_error_{label(freq)}_db = {abs(errors[freq][worst[freq]]):.4f}")
     print(f"nf_band_error_db = {max(abs(errors[freq][worst[freq]]) for freq in FREQS):.4f}")

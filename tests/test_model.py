@@ -334,6 +334,76 @@ def test_feed_deck_refuses_a_port_it_cannot_drive(tmp_path):
         bench.feed_lines(amplifier)
 
 
+SAMPLE_HEADER = """* tt sample 1
+.lib /pdk/models/cornerMOSlv.lib mos_tt_mismatch
+.lib /pdk/models/cornerRES.lib res_typ_mismatch
+.lib /pdk/models/cornerDIO.lib dio_tt
+.include /pdk/models/sg13g2_bondpad.lib
+.option seed=1 method=gear reltol=1e-4
+.temp 27
+"""
+
+
+def test_nominal_header_loads_the_sections_without_mismatch(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(SAMPLE_HEADER)
+    lines = bench.nominal_header(header, tmp_path).read_text().splitlines()
+    assert lines[1:4] == [".lib /pdk/models/cornerMOSlv.lib mos_tt", ".lib /pdk/models/cornerRES.lib res_typ",
+                          ".lib /pdk/models/cornerDIO.lib dio_tt"]
+    assert lines[4:] == SAMPLE_HEADER.splitlines()[4:]
+
+
+def test_nominal_header_refuses_mismatch_it_cannot_drop(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(SAMPLE_HEADER + ".include /pdk/models/sg13g2_moslv_mismatch.lib\n")
+    with pytest.raises(SystemExit, match="mismatch left"):
+        bench.nominal_header(header, tmp_path)
+
+
+BIAS_CODE8 = {"v(xdut.xcore.d1)": 0.59, "v(xdut.vbcg)": 0.62, "v(rfin)": 0.011, "v(xdut.xcore.d2)": 0.64,
+              "v(xdut.xcore.g2)": 0.60, "v(outn)": 0.73, "v(xdut.xcore.g3)": 0.60, "v(outp)": 0.73,
+              "v(xdut.xcore.g4)": 0.60, "v(vdd)": 1.2}
+
+
+def test_servo_holds_each_finger_at_its_share_of_the_load_current():
+    deck = bench.servo_deck(Path("header.spice"), {8: BIAS_CODE8}, bench.load_list()).splitlines()
+    assert "XLm1_8 tm1_8 lm1_8 0 rppd w=4u l=4.4u b=0" in deck
+    assert "VTm1_8 tm1_8 0 1.200000" in deck and "VLm1_8 lm1_8 0 0.590000" in deck
+    assert "VSm1_8 sm1_8 0 0.011000" in deck and "VSm2_8 sm2_8 0 0.000000" in deck
+    assert "BGm2_8 gm2_8 0 V = 0.600000 + 0.25 * tanh(400000 * (i(VLm2_8) / 80 - i(VMm2_8)))" in deck
+    assert not any(line.startswith("VG") or " ac " in line for line in deck)
+
+
+def servo_raw(path, values):
+    names = list(values)
+    lines = ["Title: servo", "Plotname: Operating Point", "Flags: real", f"No. Variables: {len(names)}",
+             "No. Points: 1", "Variables:"]
+    lines += [f"\t{index}\t{name}\tnotype" for index, name in enumerate(names)]
+    lines += ["Values:", f" 0\t{values[names[0]]!r}"] + [f"\t{values[name]!r}" for name in names[1:]]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_servo_gates_are_read_once_the_currents_agree(tmp_path):
+    values = {}
+    for index, device in enumerate(bench.TERMINALS):
+        values.update({f"gate_{device}_8": 0.6 + index / 100, f"drain_{device}_8": 100.02e-6,
+                       f"target_{device}_8": 100e-6})
+    gates = bench.read_servo(servo_raw(tmp_path / "servo.raw", values), [8])
+    assert gates[8] == pytest.approx({"m1": 0.6, "m2": 0.61, "m3": 0.62, "m4": 0.63})
+
+    values["drain_m3_8"] = 101e-6
+    with pytest.raises(SystemExit, match="m3_8 draws"):
+        bench.read_servo(servo_raw(tmp_path / "servo.raw", values), [8])
+    values["drain_m3_8"] = 100e-6
+    values["target_m4_8"] = 0.0
+    with pytest.raises(SystemExit, match="m4_8"):
+        bench.read_servo(servo_raw(tmp_path / "servo.raw", values), [8])
+    del values["gate_m2_8"]
+    with pytest.raises(SystemExit, match="lacks"):
+        bench.read_servo(servo_raw(tmp_path / "servo.raw", values), [8])
+
+
 def test_netlist_without_instances_is_refused(tmp_path):
     empty = tmp_path / "empty.spice"
     empty.write_text(".subckt lna_core a b\n.ends\n")

@@ -216,9 +216,9 @@ The procedure refuses a sweep that is short, garbled, or whose amplitudes lie mo
 
 ## Model against the transistors
 
-`listen_pair/model.py` predicts the noise figure against trim code and gain imbalance from the nodal noise equations of the two input stages (Deng et al., "A 22.9-38.2-GHz Dual-Path Noise-Canceling LNA With 2.65-4.62-dB NF in 28-nm CMOS", Section II.A, equations (1) to (16), with resistive loads in place of that paper's inductive ones). Zs is the choke in parallel with the source, and Zf is Rf with its parasitic capacitance, in series with Cf. Where the paper holds M1's gate at AC ground, here it is the node vbcg, held by its 2 pF decap and the bias block's feed. The model refers to the output, through the signed path gains, the channel noise of M1 and M2, the noise current of vbcg's feed, the thermal noise of R1, R2, Rf and Rbg, the noise of A1 and A2 with their loads and the mixer load, the bias feeds Rb1 and Rb2, and the choke.
+`listen_pair/model.py` predicts the noise figure against trim code and gain imbalance from the nodal noise equations of the two input stages (Deng et al., "A 22.9-38.2-GHz Dual-Path Noise-Canceling LNA With 2.65-4.62-dB NF in 28-nm CMOS", Section II.A, equations (1) to (16), with resistive loads in place of that paper's inductive ones). Zs is the 50 ohm port seen at rfin through the bond wire, the pad and the ESD pair, in parallel with the choke, and Zf is Rf with its parasitic capacitance, in series with Cf. Where the paper holds M1's gate at AC ground, here it is the node vbcg, held by its 2 pF decap and the bias block's feed. The model refers to the output, through the signed path gains, the channel noise of M1 and M2, the noise current of vbcg's feed, the thermal noise of R1, R2, Rf and Rbg, the noise of A1 and A2 with their loads and the mixer load, the bias feeds Rb1 and Rb2, the choke, and the pad network (the bond wire's loss and the ESD pair).
 
-Its parameters come from block simulations run by the `model` bench at the same corner: the extracted amplifier's node voltages (vbcg's among them) and path gains at each code, one unit finger of M1 to M4 at those node voltages (gm, gmb, gds, Cgd and drain noise), lone rppd resistors of each resistor's geometry, the cap_cmim units of each capacitor and of the vbcg decap, and the amplifier's netlist without its core, for the admittance and noise current of vbcg's feed. The finger counts are the design's. The model is never fitted to the amplifier's `.noise`. The same bench runs `.noise` on the transistors at 0.7, 1.5 and 2.5 GHz at all 16 codes. The largest difference at 1.5 GHz is the model_nf figure in the table above, and the largest of the three is the project's own row model_nf_band (at most 0.3 dB). The table above and the plot below come from `make signoff` at commit e870209. Before vbcg was a node of the model, it read up to 0.36 dB low at 0.7 GHz (`doc/failures/model-gate-impedance.md`).
+Its parameters come from block simulations run by the `model` bench at the same corner: the extracted amplifier's node voltages (vbcg's among them) and path gains at each code, one unit finger of M1 to M4 with its drain and source at those node voltages (gm, gmb, gds, Cgd and drain noise), lone rppd resistors of each resistor's geometry, the cap_cmim units of each capacitor and of the vbcg decap, the amplifier's netlist without its core, for the admittance and noise current of vbcg's feed, and the bench's pad network, for its admittance seen from rfin, the source's short-circuit current into rfin and the pad's noise current. Each unit finger's gate is set by an op with a servo so that the finger draws its device's current in the amplifier over the finger count. That current is the drop over the device's load (R1 to R4), read through a lone copy of the load held at the same drop. The fingers and lone parts run without mismatch, also in a mismatch sample, because they would otherwise draw a mismatch of their own rather than the amplifier's. The finger counts are the design's. The model is never fitted to the amplifier's `.noise`. The same bench runs `.noise` on the transistors at 0.7, 1.5 and 2.5 GHz at all 16 codes. The largest difference at 1.5 GHz is the model_nf figure in the table above, and the largest of the three is the project's own row model_nf_band (at most 0.3 dB). The table above and the plot below come from `make signoff` at commit e870209. Before vbcg was a node of the model, it read up to 0.36 dB low at 0.7 GHz (`doc/failures/model-gate-impedance.md`).
 
 ![NF at 1.5 GHz against code, model and transistors](model_nf.png)
 
