@@ -32,7 +32,7 @@ DEVICE_FIGURES = ["gm", "gmb", "gds", "cgd", "cgdol"]
 
 # Load from vdd to each device's drain, whose drop gives the device's current in the amplifier
 LOADS = {"m1": "XR1", "m2": "XR2", "m3": "XR3", "m4": "XR4"}
-SERVO = 1e5                     # V/A on a unit finger's gate, a loop gain near 100
+SERVO = 1e7                     # V/A on a unit finger's gate, a loop gain near 10^4
 SERVO_RANGE = 0.25              # V either side of the amplifier's gate voltage
 SERVO_TOLERANCE = 1e-3          # of the target current
 

@@ -370,7 +370,7 @@ def test_servo_holds_each_finger_at_its_share_of_the_load_current():
     assert "XLm1_8 tm1_8 lm1_8 0 rppd w=4u l=4.4u b=0" in deck
     assert "VTm1_8 tm1_8 0 1.200000" in deck and "VLm1_8 lm1_8 0 0.590000" in deck
     assert "VSm1_8 sm1_8 0 0.011000" in deck and "VSm2_8 sm2_8 0 0.000000" in deck
-    assert "BGm2_8 gm2_8 0 V = 0.600000 + 0.25 * tanh(400000 * (i(VLm2_8) / 80 - i(VMm2_8)))" in deck
+    assert "BGm2_8 gm2_8 0 V = 0.600000 + 0.25 * tanh(4e+07 * (i(VLm2_8) / 80 - i(VMm2_8)))" in deck
     assert not any(line.startswith("VG") or " ac " in line for line in deck)
 
 

@@ -13,6 +13,7 @@ The bench runs every deck through the sample's header, so the unit fingers of M1
 - The model bench writes a copy of the header with the `_mismatch` suffix dropped from its `.lib` sections, and runs the unit fingers and the lone parts through it. The amplifier run keeps the sample's header.
 - Each unit finger is set to its device's current in the amplifier over the finger count. The current is the drop over the device's load (R1 from vdd to d1, R2 to d2, R3 to outn, R4 to outp), read through a lone rppd copy of the load held at the same drop. An op with a servo on each finger's gate finds the gate voltage, with drain and source held at the amplifier's node voltages, and the noise deck then runs at those gate voltages. The servo's swing is bounded to 0.25 V, because without a bound the op settles with the gate some 20 V under the source, where the gate's tunnel current makes up the drain current.
 - The same method runs at the corners. There the servo moves no gate by more than 0.01 mV, so the corner figures are unchanged.
+- The fault that slips M1's finger count to ten (`tests/faults/cg_finger_count.patch`) now gives each of the model's twenty fingers half the real finger current. It read 0.13 to 0.31 dB at 1.5 GHz over the four corners, inside model_nf, and 0.27 to 0.46 dB across the band, so its entry now names model_nf_band, which it misses at tt, ss_hot and ss_cold.
 
 Two own rows hold the result over the ten samples of the trim rows: model_band_mismatch (model.nf_band_error_db, at most 0.25 dB) and model_pick_mismatch (model.pick_penalty_db, the transistors' NF at 1.5 GHz at the model's least-noise code less their least NF over the 16 codes, at most 0.1 dB).
 
