@@ -46,7 +46,7 @@ def test_complete_run(capsys):
     assert rows["tone gain"] == ["23.45", "dB", "at", "least", "14", "yes"]
     assert rows["model error"] == ["0.06", "dB", "at", "least", "0,", "at", "most", "0.5", "yes"]
     assert rows["LG step, least"] == ["9.44", "dB", "at", "least", "8", "yes"]
-    assert rows["BP NF"] == ["8.25", "dB", "at", "least", "0,", "at", "most", "10", "yes"]
+    assert rows["BP NF"] == ["8.25", "dB", "at", "most", "10", "yes"]
     assert out[-1] == "Netlists: lna_core extracted from the layout; lna_bias, lna_dac, sg13g2_buf_1 on the schematic"
 
 
