@@ -23,6 +23,7 @@ GROUPS = [
     ("a1_a2", ("xcore.xm3.", "xcore.xm4.", "xcore.xr3.", "xcore.xr4.")),
     ("mixer", ("xmix.",)),
     ("choke", ("xchoke.",)),
+    ("pad", ("xpad.",)),
     ("vbcg_feed", ("xbias.xmlegcg.", "xbias.xmrepcg.", "xbias.xrrepcg.", "xbias.xmoffcg.")),
     ("bias", ("xcore.xrb1.", "xcore.xrb2.", "xbias.", "xdac.")),
 ]
