@@ -184,6 +184,12 @@ Findings
      - In LG the register drives the DAC with the written code plus ``LG_OFFSET``, held at 15. The offset is one constant in ``rtl/lna_ctrl.sv``, read by the trim bench and, through ``make cosim``, by the lgstep deck. It is set at 5 from the table below.
      - lg_step_min, lg_step_max, lg_step_code8_min, lg_step_code8_max, lg_trim_penalty and lg_trim_mismatch at every corner and sample; the register's bench checks the map at every code.
      - Met: least LG step 8.42 dB (ss_hot), LG trim penalty at most 0.096 dB at the corners and 0.117 dB over the samples. Both trim rows have left the pending list.
+   * - Model note
+     - Over three mismatch samples at tt the model erred 0.12 to 0.25 dB across the band and put the least-noise code at 5 to 12, where the transistors put it at 13 to 15. Its unit-finger runs drew mismatch of their own, never the amplifier's.
+     - noted
+     - The model bench runs the unit fingers and the lone parts with mismatch off, each finger set by a servo on its gate to its device's current in the amplifier (from its load's drop) over the finger count. gm, Rf and the path gains still come from the sample's own amplifier run.
+     - model_band_mismatch and model_pick_mismatch over the ten samples; model_nf and model_nf_band at every corner.
+     - Met: across the band 0.113 to 0.119 dB over the samples, and the model's least-noise code equals the transistors' in every sample (``signoff sim signoff/listen_pair.toml model --corner tt --samples 10`` at 3a396fe, ``doc/failures/model-mismatch-samples.md``).
 
 M1's current over the corners (R7)
 ----------------------------------
