@@ -88,7 +88,7 @@ def main(crossings):
     for line, _ in rows:
         print(line)
     print()
-    print("MODES (LG at the HG code: step from HG and NF over the band, trim penalty, least mu over the codes; power at code 15)")
+    print("MODES (LG at its own code: step from HG at the picked code and NF over the band, trim penalty, least mu over the codes; power at code 15)")
     print(f"{'crossing':<14s} {'step':>6s} {'to':>6s}  {'LG NF':>6s}  {'LG RL':>6s}  {'penalty':>7s}  {'LG mu':>6s}  "
           f"{'BP gain':>6s}  {'BP NF':>6s}  {'BP RL':>6s}  {'LG mW':>6s}  {'BP mW':>6s}")
     for crossing, (_, values) in zip(crossings, rows):
