@@ -9,7 +9,57 @@ The four locked corners pair process, supply, temperature and the passives in th
 - the op bench for M1's current and the supply power in each mode,
 - the block benches of ``lna_bias`` (``bench/bias_op.sp``) and ``lna_dac`` (``bench/dac_sweep.sp``), each fed the header that signoff wrote for the same crossing.
 
-Every figure below comes from ``make crossings`` at commit 18b5247 (its circuit and layout those of d6ae6f9), with ``lna_core`` (its modes included) extracted from its drawn layout in the same run, ``lna_bias`` and ``lna_dac`` on the schematic with the estimated wire loads of ``lna``, the 18 nH choke, no mismatch sample and seed 1. ``make crossings`` builds the layout first.
+The first run's figures, in the sections after the next one, come from ``make crossings`` at commit 18b5247 (its circuit and layout those of d6ae6f9), with ``lna_core`` (its modes included) extracted from its drawn layout in the same run, ``lna_bias`` and ``lna_dac`` on the schematic with the estimated wire loads of ``lna``, the 18 nH choke, no mismatch sample and seed 1. ``make crossings`` builds the layout first.
+
+With the pad in place
+---------------------
+
+``make crossings`` at commit b4ba435 ran every bench of the crossings with the input as the chip sees it: the 1 nH bond wire, the 40 fF pad and the kit's ESD pair in front of rfin, LG at its own code (the picked code plus 5), and all three blocks extracted from their drawn layouts, with the wiring between them set from the drawn macro. Return loss and NF are at the package pin. Every row of the specification and every row of the project's own holds at every crossing. Only the stretch NF at typical, which binds at tt alone, reads over 3.5 dB at the two hot fast crossings (3.66 dB at xff_hot_low, 3.51 dB at xff_hot). The table is ``build/crossings/summary.txt`` from that run, as ``bench/crossings_table.py`` prints it (the LG heading as the script now prints it):
+
+.. code-block:: text
+
+   AMPLIFIER (gain, NF and return loss are the band's worst at the picked code; mu over codes 0 to 15 and en low)
+   crossing       code best  gain dB @ GHz  NF dB @ GHz    RL dB @ GHz    penalty  mu @ GHz, case        startup ns       tone  M1 mA, error    power
+   xss_cold_rbcs     6   15   21.36 @ 2.50    2.40 @ 0.70   11.62 @ 2.50    0.040  1.260 @ 10.00 en low      569 outp    24.42   1.898  -9.6%   17.06
+   xff_hot_low       8   15   19.98 @ 2.50    3.66 @ 0.70   12.37 @ 2.50    0.047  1.223 @ 10.00 en low      570 outp    22.96   1.874  -1.3%   16.78
+   xff_hot           8   15   21.38 @ 2.50    3.51 @ 0.70   12.08 @ 2.50    0.042  1.224 @ 10.00 en low      578 outp    24.40   2.115 +11.3%   23.10
+   xff_cold_rbcs     8   15   23.38 @ 2.50    2.35 @ 0.70   10.76 @ 2.50    0.016  1.279 @ 10.00 en low      483 outp    26.01   2.285  +8.8%   25.15
+   xtt_rbcs_cbcs     8   15   21.15 @ 2.50    3.08 @ 0.70   12.11 @ 2.50    0.044  1.276 @ 10.00 en low      459 outp    23.76   2.037  +1.8%   20.38
+   xtt_rwcs_cwcs     7   15   21.91 @ 2.50    2.77 @ 0.70   11.48 @ 2.50    0.034  1.213 @ 10.00 en low      717 outp    25.22   1.983  -0.9%   19.64
+   xtt_rbcs_cwcs     7   15   21.04 @ 2.50    2.98 @ 0.70   11.80 @ 2.50    0.045  1.260 @ 10.00 en low      549 outp    23.92   2.037  +1.8%   20.38
+   xtt_rwcs_cbcs     8   15   22.05 @ 2.50    2.88 @ 0.70   11.78 @ 2.50    0.034  1.226 @ 10.00 en low      598 outp    25.09   1.983  -0.9%   19.64
+
+   MODES (LG at its own code: step from HG at the picked code and NF over the band, trim penalty, least mu over the codes; power at code 15)
+   crossing         step     to   LG NF   LG RL  penalty   LG mu  BP gain   BP NF   BP RL   LG mW   BP mW
+   xss_cold_rbcs    8.60  10.58    4.79   12.45    0.061   1.490   -2.85    7.21   11.03   18.68   0.057
+   xff_hot_low      9.15  10.78    7.04   12.38    0.031   1.417   -2.79    9.04    9.42   19.31   0.055
+   xff_hot          9.89  11.55    6.97   12.36    0.035   1.413   -2.43    8.44    9.77   26.43   0.068
+   xff_cold_rbcs    9.67  11.58    5.10   11.72    0.027   1.502   -2.37    6.77   11.72   27.89   0.069
+   xtt_rbcs_cbcs    8.82  10.78    6.11   12.33    0.037   1.499   -2.70    8.16   11.29   22.62   0.060
+   xtt_rwcs_cwcs    9.77  11.53    5.59   12.46    0.045   1.412   -2.24    7.08    9.99   22.28   0.060
+   xtt_rbcs_cwcs    9.38  11.44    6.02   12.38    0.058   1.496   -2.59    7.75   11.37   22.62   0.060
+   xtt_rwcs_cbcs    9.14  10.84    5.68   12.40    0.028   1.415   -2.34    7.42    9.89   22.28   0.060
+
+   BLOCKS (replicas and saturation margins at the crossing's supply; DAC figures are gm4 against code 8)
+   crossing       replica uA M1 M2 M3      margin mV cg cs a1 mirror    cg 1.08 V   settle  ratio 0, 15    step % max, min  src margin    switch
+   xss_cold_rbcs     99.9   400.2   100.1     191    203    203    169        191     45.3   0.746  1.167     4.93    1.87         147      54.7
+   xff_hot_low       95.4   381.8    95.4     308    322    322    184        308     54.8   0.761  1.154     4.49    1.68         268      50.7
+   xff_hot           98.8   395.4    98.9     542    557    557    421        308     54.5   0.766  1.158     4.32    1.78         500      64.5
+   xff_cold_rbcs    109.7   439.1   109.8     521    534    534    507        288     45.4   0.747  1.171     4.84    1.94         483      63.1
+   xtt_rbcs_cbcs    100.3   401.6   100.4     361    374    374    291        245     46.9   0.747  1.172     4.81    1.93         317      60.4
+   xtt_rwcs_cwcs    100.3   401.6   100.4     359    374    374    291        243     52.0   0.751  1.165     4.74    1.83         317      60.4
+   xtt_rbcs_cwcs    100.3   401.6   100.4     361    374    374    291        245     46.9   0.747  1.172     4.81    1.93         317      60.4
+   xtt_rwcs_cbcs    100.3   401.6   100.4     359    374    374    291        243     52.0   0.751  1.165     4.74    1.83         317      60.4
+
+The crossings come closest to the limits here:
+
+- HG return loss 10.76 dB at xff_cold_rbcs (rows return_loss at 8 dB and hg_return_loss_floor at 10 dB), and HG gain 19.98 dB at xff_hot_low (hg_gain_floor at 18 dB).
+- HG NF 3.66 dB at xff_hot_low, LG NF 7.04 dB and bypass NF 9.04 dB there (rows at 5, 8 and 10 dB).
+- LG step 8.60 dB at xss_cold_rbcs (8 dB), and LG trim penalty 0.061 dB there (0.3 dB).
+- Start-up 717 ns at xtt_rwcs_cwcs (1000 ns), and mu 1.213 there.
+- M1's current 11.3% over 40 times iref at xff_hot, the aim of R7 that stays on the pending list.
+
+The sections below keep the first run of the crossings, at commit 18b5247, with rfin fed straight from the 50 ohm port.
 
 Crossings
 ---------
