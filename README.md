@@ -1,8 +1,10 @@
 # listen-pair
 
-listen-pair is a wideband noise-cancelling low-noise amplifier for 0.7 to 2.5 GHz on IHP SG13G2, built from sg13_lv MOS at 1.2 V, rppd resistors and cap_cmim. A common-gate stage and a resistive-feedback common-source stage share the 50 ohm input, each drives an amplitude-adjusting amplifier, and the two paths recombine differentially. When the path gains balance, the channel noise of the common-gate device cancels. A 4-bit current DAC sets the gain of the common-source path's amplifier, and a production trim picks the code that balances the outputs at 1 GHz. For strong blockers it has a low-gain mode, about 10 dB under high gain, and a bypass mode, a passive path from the input to the output with the amplifier off, both written through the same register. The core, the bias block and the DAC are drawn in Magic from the kit's device generators and assembled into one hard macro, delivered with that trim and its procedure.
+listen-pair is a wideband noise-cancelling low-noise amplifier for 0.7 to 2.5 GHz on IHP SG13G2, built from sg13_lv MOS at 1.2 V, rppd resistors and cap_cmim. A common-gate stage and a resistive-feedback common-source stage share the 50 ohm input, each drives an amplitude-adjusting amplifier, and the two paths recombine differentially. When the path gains balance, the channel noise of the common-gate device cancels. A 4-bit current DAC sets the gain of the common-source path's amplifier, and a production trim picks the code that balances the outputs at 1 GHz. For strong blockers it has a low-gain mode, about 10 dB under high gain, and a bypass mode, a passive path from the input to the output with the amplifier off, both written through the same register. The core, the bias block and the DAC are drawn in Magic from the kit's device generators and assembled into one hard macro, delivered with that trim and its procedure. Every figure is taken with the input as the chip sees it: the 50 ohm port is the package pin, and a 1 nH bond wire, the RF pad and the kit's ESD pair lie between it and rfin.
 
 ```
+ package pin ext --1 nH bond wire-- pad (40 fF, diodevdd_2kv, diodevss_2kv) -- rfin     (bench side)
+
                   vdd             vdd                         vdd
                    |               |                           |
                   R1 300          R3 170                      R4 170
@@ -116,7 +118,17 @@ Each of these is the estimate that `netlist/lna.spice` puts on the net for the r
 | vss | strap | TopMetal2 | x 136 to 376, y 0 to 4.8 |
 | vdd | strap | TopMetal2 | x 136 to 215.7, y 146.95 to 151.75 |
 
-`make layout` writes the GDS of each block and of the macro under `build/layout`, with `build/layout/lna.spice`, the four netlists in one file without the estimates, for the macro's LVS. `make picture` redraws the pictures here from them with `layout/picture.py`.
+The macro is delivered as these views, each built from the sources here by `make layout` (nothing under `build/` is committed):
+
+| View | File | Written by |
+|---|---|---|
+| Layout | `build/layout/lna.gds` | `layout/lna.tcl` in Magic, from the blocks' GDS |
+| LEF abstract | `build/layout/lna.lef` | `layout/lna.tcl` in Magic (`lef write -hide`) |
+| Schematic for LVS | `build/layout/lna.spice` | `make layout`, the four netlists in one file without the estimates |
+| Netlists | `netlist/lna.spice` and the blocks' | by hand |
+| Register | `rtl/lna_ctrl.sv` | by hand |
+
+The LEF is a CLASS BLOCK of 376 by 224.25 um. The control inputs are on Metal3 and Metal4 at the left, top and bottom edges, outp and outn on TopMetal2 at the top edge, vdd and vss on their TopMetal2 straps (USE POWER and GROUND), and rfin is a TopMetal1 pin inside the core. Everything else lies under one obstruction a layer, rfin's surroundings included, so the line from the RF pad to rfin is drawn by hand on TopMetal1 from the bottom edge over Cdc's plates, as an RF input is, and not routed. `signoff run signoff/lna.toml` checks the LEF against the GDS (its size, each pin on its own net's metal, every piece of metal under a PIN or an obstruction). `make picture` redraws the pictures here from the GDS with `layout/picture.py`.
 
 ### Core
 
@@ -169,6 +181,7 @@ Each block is signed off alone as well, by `signoff/lna_bias.toml` and `signoff/
 | `make noise` | Noise contributors at code 8 at 0.7, 1.5 and 2.5 GHz, at tt and ss_hot, on the schematic |
 | `make branches` | Power and RF branch currents at every corner |
 | `make modes` | The tone decks through the mode changes at the four corners, outside CI (most of an hour a corner), from `bench/modes.toml` |
+| `make package` | The trim bench with the bond wire at 0.5, 1 and 1.5 nH at the four corners, outside CI, and the table of return loss and NF in each mode |
 | `make compression` | Input 1 dB compression and IIP3 in each mode at every corner, with the core extracted, over a wider level sweep than CI's, outside CI, with the figures gathered in `build/compression/figures.txt` |
 | `make crossings` | The short benches of the amplifier (its modes included) and of its blocks at the crossings of the ranges, outside CI, with the table from `bench/crossings_table.py` |
 | `make plots` | The datasheet's curves and model plot from the last `signoff run` (needs matplotlib, which CI does not install) |
@@ -183,7 +196,7 @@ Each block is signed off alone as well, by `signoff/lna_bias.toml` and `signoff/
 | `rtl/`, `tb/` | the mode and trim register `lna_ctrl` in SystemVerilog, its self-checking testbench and reset test |
 | `flow/` | the stock OpenROAD flow on `lna_ctrl`, with its constraints and the STA script |
 | `layout/` | the Magic scripts of the core, the bias block, the DAC and the macro, their shared drawing procedures, the EXTBlock step for the rppd resistors, the wiring table and the picture script |
-| `bench/` | ngspice decks and command benches, the bench-side choke and mixer load |
+| `bench/` | ngspice decks and command benches, the bench-side pad with its bond wire and ESD pair, choke and mixer load |
 | `listen_pair/` | the trim procedure (`python3 -m listen_pair.trim`), the noise model, the measurements the benches use and the `make run` table |
 | `signoff/` | the configurations (the amplifier's rows, the macro, and each drawn block alone), the locked corners and limits, the pending list |
 | `tests/` | Python tests, their input cases and the planted faults |
@@ -195,4 +208,4 @@ The tester applies a 1 GHz tone at 27 C and 1.2 V with 50 uA into ibias. For eac
 
     python3 -m listen_pair.trim SWEEP --tone VOLTS --expected-gain-db DB
 
-prints the code with the least imbalance, which the tester writes with mode = 00 and en = 1 and keeps. Low gain and bypass are written later with the same code. It refuses a sweep that is short, garbled, or whose amplitudes lie more than 20 dB under the expected gain, as an amplifier that is off would give.
+prints the code with the least imbalance, which the tester writes with mode = 00 and en = 1 and keeps. Low gain and bypass are written later with the same code, and in low gain the register runs the DAC five codes above it, held at 15. It refuses a sweep that is short, garbled, or whose amplitudes lie more than 20 dB under the expected gain, as an amplifier that is off would give.
