@@ -32,57 +32,60 @@ Every amplifying RF device is built from one 4 um by 0.13 um finger, and the mod
 
 ## Results
 
-From `.ci/run` on a clean clone at commit 41ff36a, which runs `signoff run` on every configuration. In `listen_pair.toml` the core, the bias block and the DAC are each extracted from their drawn layouts in the same run, with the wiring between them as estimates set from the drawn macro. The run covers the corners tt, ss_hot, ss_cold and ff_cold and ten mismatch samples at tt, with the 18 nH choke. The code is picked at the tester's condition (27 C, 1.2 V, 50 uA) in high gain and held at each corner and in each mode. Every row of the specification is met. The project's rows are met but for the LG trim penalty, at its corners and over the samples, which stands in `signoff/pending`, so `listen_pair.toml` ends SIGNOFF OPEN. Its faults step caught all five of its faults. `lna.toml` (the whole macro), `lna_core.toml`, `lna_bias.toml` and `lna_dac.toml` each ended SIGNOFF PASS, and each of the last three caught its layout fault. The datasheet, `doc/datasheet.md`, gives every figure at each corner, the curves, the trim procedure, the modes and the model.
+From `.ci/run` on a clean clone at commit 01363ae, which runs `signoff run` on every configuration. In `listen_pair.toml` the core, the bias block and the DAC are each extracted from their drawn layouts in the same run, with the wiring between them as estimates set from the drawn macro. Every bench feeds rfin through the 1 nH bond wire, the 40 fF pad and the kit's ESD pair, with the 18 nH choke on rfin. The run covers the corners tt, ss_hot, ss_cold and ff_cold and ten mismatch samples at tt. The code is picked at the tester's condition (27 C, 1.2 V, 50 uA) in high gain and held at each corner, and low gain runs at that code plus 5. Gain is from v(rfin), the macro's pin, and return loss and NF are at the package pin. Every row of the specification and every row of the project's own is met, and all five configurations (`listen_pair.toml`, `lna.toml` for the whole macro, `lna_core.toml`, `lna_bias.toml` and `lna_dac.toml`) ended SIGNOFF PASS. The faults step of `listen_pair.toml` caught all five of its faults, and each drawn block's configuration caught its layout fault. The datasheet, `doc/datasheet.md`, gives every figure at each corner, the curves, the trim procedure, the modes and the model.
 
 | Figure | Limit | Worst (blocks extracted) | Where |
 |---|---|---|---|
 | Differential gain, 0.7 to 2.5 GHz | at least 14 dB | 18.25 dB | ss_hot, 2.5 GHz |
-| Noise figure after trim, 0.7 to 2.5 GHz | at most 5.0 dB | 3.86 dB | ss_hot, 2.5 GHz |
-| Input return loss, 0.7 to 2.5 GHz | at least 8 dB | 9.26 dB | ff_cold, 2.5 GHz |
+| Noise figure after trim, 0.7 to 2.5 GHz | at most 5.0 dB | 3.96 dB | ss_hot, 0.7 GHz |
+| Input return loss, 0.7 to 2.5 GHz | at least 8 dB | 10.52 dB | ff_cold, 2.5 GHz |
 | Stability factor mu, 0.1 to 10 GHz, all codes and en low | above 1 | 1.213 | ss_cold |
-| Trim penalty against the best code | at most 0.3 dB | 0.109 dB | ss_hot |
-| Model against transistors, NF at 1.5 GHz (model beside extracted core) | within 0.5 dB | 0.093 dB | ss_hot |
+| Trim penalty against the best code | at most 0.3 dB | 0.104 dB | ss_hot |
+| Model against transistors, NF at 1.5 GHz (model beside extracted core) | within 0.5 dB | 0.106 dB | ss_hot |
 | Supply power at code 15, written through the register | at most 24 mW | 20.01 mW | tt |
-| Tone gain, -40 dBm at 1.5 GHz, code 8 written through the register | at least 14 dB | 21.27 dB (24.59 dB at tt) | ss_hot |
+| Tone gain, -40 dBm at 1.5 GHz, code 8 written through the register | at least 14 dB | 21.27 dB (24.58 dB at tt) | ss_hot |
 | Tone gain with the whole macro extracted as one (function_macro) | at least 14 dB | 21.27 dB (24.58 dB at tt) | ss_hot |
 | Start-up after en, to 1% | at most 1000 ns | 745 ns | ss_cold |
-| Noise figure, mismatch | at most 5.0 dB | 2.87 dB | tt, sample 10 |
-| Trim penalty, mismatch | at most 0.3 dB | 0.074 dB | tt, sample 6 |
+| Noise figure, mismatch | at most 5.0 dB | 2.97 dB | tt, sample 10 |
+| Trim penalty, mismatch | at most 0.3 dB | 0.075 dB | tt, sample 6 |
 | Gain, mismatch | at least 14 dB | 21.03 dB | tt, sample 6 |
-| Register bench failures and unknown outputs in the reset test | none | none | Icarus |
-| Register slack at slow and fast corners, 5% derate | at least 0 ns | 0.24 ns (hold) | stock flow, fast corner |
+| Register bench failures and unknown outputs in the reset test | none | none (325 checks, 190 samples) | Icarus |
+| Register slack at slow and fast corners, 5% derate | at least 0 ns | 0.25 ns (hold) | stock flow, fast corner |
 | Routing and design rule violations of the register | none | none | stock flow |
-| Noise figure at typical (stretch) | at most 3.5 dB | 2.81 dB | tt |
-| IIP3, two tones at 1.50 and 1.52 GHz (stretch) | at least -8 dBm | -5.40 dBm | tt |
+| Noise figure at typical (stretch) | at most 3.5 dB | 2.91 dB | tt |
+| IIP3, two tones at 1.50 and 1.52 GHz (stretch) | at least -8 dBm | -5.42 dBm | tt |
 
-The project's own rows, of the model across the band, of high gain with the mode switches and of the two modes:
+The project's own rows, of the model, of high gain with the mode switches and the pad, and of the two modes:
 
 | Figure | Limit | Worst (blocks extracted) | Where |
 |---|---|---|---|
-| Model against transistors, NF at 0.7, 1.5 and 2.5 GHz | within 0.3 dB | 0.121 dB | ss_hot |
+| Model against transistors, NF at 0.7, 1.5 and 2.5 GHz | within 0.3 dB | 0.139 dB | ss_hot |
+| The same over the mismatch samples (model_band_mismatch) | within 0.25 dB | 0.119 dB | tt, sample 1 |
+| Transistors' NF at the model's least-noise code against their least (model_pick_mismatch) | at most 0.1 dB | 0 dB in every sample | tt |
 | HG gain with the mode switches (hg_gain_floor) | at least 18 dB | 18.25 dB | ss_hot, 2.5 GHz |
-| LG step from HG, least and most, 0.7 to 2.5 GHz | 8 to 14 dB | 8.87 dB, 11.98 dB | ss_hot, ff_cold |
-| LG step at code 8 (lgstep bench), least and most | 8 to 14 dB | 8.86 dB, 11.98 dB | ss_hot, ff_cold |
-| LG noise figure | at most 8 dB | 7.48 dB | ss_hot |
-| LG return loss | at least 8 dB | 11.83 dB | ff_cold |
-| LG noise figure at the HG code less LG's best | at most 0.3 dB | 0.362 dB, missed | ss_hot |
-| LG step over the mismatch samples | 8 to 14 dB | 9.56 dB, 11.81 dB | tt |
-| LG trim penalty over the mismatch samples | at most 0.3 dB | 0.383 dB, missed | tt, sample 6 |
+| HG return loss at the package pin (hg_return_loss_floor) | at least 10 dB | 10.52 dB | ff_cold, 2.5 GHz |
+| LG step from HG, least and most, 0.7 to 2.5 GHz | 8 to 14 dB | 8.42 dB, 11.55 dB | ss_hot, ff_cold |
+| LG step at the written code 8 (lgstep bench), least and most | 8 to 14 dB | 8.46 dB, 11.55 dB | ss_hot, ff_cold |
+| LG noise figure | at most 8 dB | 7.18 dB | ss_hot |
+| LG return loss | at least 8 dB | 11.79 dB | ff_cold |
+| LG noise figure at its own code less LG's best | at most 0.3 dB | 0.096 dB | ss_hot |
+| LG step over the mismatch samples | 8 to 14 dB | 9.15 dB, 11.24 dB | tt |
+| LG trim penalty over the mismatch samples | at most 0.3 dB | 0.117 dB | tt, sample 6 |
 | LG mu, all 16 codes | above 1 | 1.407 | ss_cold |
-| LG IIP3, LG input 1 dB compression | at least -2, -14 dBm | -1.17, -8.89 dBm | tt |
+| LG IIP3, LG input 1 dB compression | at least -2, -14 dBm | -0.99, -8.89 dBm | tt |
 | LG supply power at code 15 | at most 24 mW | 22.45 mW | tt |
 | BP gain from v(rfin) | at least -6 dB | -3.34 dB | ss_hot |
-| BP noise figure | at most 10 dB | 9.64 dB | ss_hot |
-| BP return loss | at least 8 dB | 8.24 dB | ff_cold |
-| BP IIP3, BP input 1 dB compression | at least 10, -3 dBm | 18.80, 5.24 dBm | tt |
+| BP noise figure | at most 10 dB | 9.72 dB | ss_hot |
+| BP return loss | at least 8 dB | 9.74 dB | ss_cold |
+| BP IIP3, BP input 1 dB compression, with the ESD pair in place | at least 10, -3 dBm | 18.70, 5.21 dBm | tt |
 | BP supply power, the 50 uA reference included | at most 0.2 mW | 0.060 mW | tt |
-| Settling of every node after a mode change, to 1% (HG to LG, LG to HG, HG to BP, BP to HG) | at most 1000 ns | 838 ns, BP to HG | ss_cold |
+| Settling of every node after a mode change, to 1% (HG to LG, LG to HG, HG to BP, BP to HG) | at most 1000 ns | 517, 566, 280 and 838 ns, slowest BP to HG | ss_cold, the slowest corner for every change |
 | Bias block start-up alone, loaded by copies of the core devices (bias_startup) | at most 1000 ns | 139 ns | ss_hot |
 | DAC's largest step against code 8, and code 0 against code 8 (dac_step, dac_code0_ratio) | at most 5%, 0.74 to 0.76 | 3.65%, 0.749 to 0.752 | ss_cold |
 
-The trim picked codes 6 to 8 at the four corners and 4 to 8 over the mismatch samples. The mode switches still take 2.1 to 2.3 dB of HG gain at 2.5 GHz against the core without them, an aim of the design review that is missed (`doc/design_review.rst`, R22), and the least HG gain is held at 18 dB by its own row. Drawing the bias block and the DAC moved no high-gain figure by more than 0.02 dB. The crossings of the ranges are in `doc/crossings.rst`, and the figures before and after extraction and before and after the switches in `doc/design_review.rst`. Rows and aims that are not met are listed, with their reasons, in `signoff/pending`, which `make test` prints.
+The trim picked codes 6 to 8 at the four corners and 4 to 8 over the mismatch samples, and LG ran at 9 to 13. The pad and its ESD pair cost HG 0.08 to 0.10 dB of NF, and the bond wire raised every corner's least HG return loss, by 1.26 dB at ff_cold. The mode switches still take 2.1 to 2.3 dB of HG gain at 2.5 GHz against the core without them, an aim of the design review that is missed (`doc/design_review.rst`, R22), and the least HG gain is held at 18 dB by its own row. The crossings of the ranges, rerun with the pad in place, are in `doc/crossings.rst`, where every row holds. The figures before and after the pad, the bond wire at 0.5 and 1.5 nH, LG's offset, extraction and the switches are in `doc/design_review.rst`. Aims that are not met are listed, with their reasons, in `signoff/pending`, which `make test` prints.
 
-`.ci/run` on a clean clone of 41ff36a, with an empty HOME, took 23 min 35 s of wall time on the 8 cores (144 min of processor time). `make signoff` runs `listen_pair.toml` on 8 processes and, beside it, the other four configurations one after another on 4. In that run `listen_pair.toml` ended SIGNOFF OPEN, its spec step passing 41 of its 43 items in 1208 s (the two open ones are the pending rows lg_trim_penalty and lg_trim_mismatch) and its faults step catching all five faults in 188 s. `lna.toml`, `lna_core.toml`, `lna_bias.toml` and `lna_dac.toml` ended SIGNOFF PASS, with DRC, LVS, extraction, their spec items and, for the three blocks, their layout faults all passed. A second clean-clone run, of 07c409d (docs changed only), ended with the same verdicts in 27 min 55 s (165 min of processor time), so the run time on this machine varies by several minutes from run to run and lies close to the 30 minute aim.
+`.ci/run` on a clean clone of 01363ae, with an empty HOME, took 12 min 14 s of wall time on the 8 cores. `make signoff` runs `listen_pair.toml` on 8 processes and, beside it, the other four configurations one after another on 4. In that run `listen_pair.toml` passed its 46 spec items in 615 s and its faults step caught all five faults in 104 s.
 
 ## Layout
 

@@ -99,38 +99,43 @@ With the bond wire at either end of a real package's range, the least HG return 
 
 ## Results at each corner
 
-From `make signoff` (`signoff run signoff/listen_pair.toml`) on this machine at commit e870209, with `lna_core` extracted from its drawn layout in the same run, `lna_bias` and `lna_dac` on the schematic. The code is picked at the tester's condition (27 C, 1.2 V, 50 uA) with the corner's process and passives, then held while every figure is taken at the corner's own condition. Gain, NF and return loss are the worst from 0.7 to 2.5 GHz. These are high gain's figures; the modes follow below.
-
-The bias block and the DAC have since been drawn. `.ci/run` on a clean clone at commit 41ff36a, with all three blocks extracted, read every corner figure here within 0.02 dB and the start-up within 3 ns, with the same picks. Its mismatch samples draw the drawn bias and DAC devices, so the sample figures in this section and under the modes are from the earlier run, and the README's results table gives the new ones. `doc/design_review.rst` sets the two runs side by side.
+From `.ci/run` on a clean clone at commit 01363ae (`signoff run signoff/listen_pair.toml`), with `lna_core`, `lna_bias` and `lna_dac` each extracted from its drawn layout in the same run and the input fed through the bond wire, the pad and the ESD pair (Operating conditions). The code is picked at the tester's condition (27 C, 1.2 V, 50 uA) with the corner's process and passives, then held while every figure is taken at the corner's own condition. Gain is the least and NF the most from 0.7 to 2.5 GHz, and return loss the least. These are high gain's figures, and the modes follow below.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | Corner (process, vdd, temp) | | tt, 1.2 V, 27 C | ss, 1.08 V, 105 C | ss, 1.08 V, -40 C | ff, 1.32 V, -40 C |
 | Picked code | | 7 | 6 | 6 | 8 |
-| Differential gain | at least 14 dB | 21.55 dB | 18.24 dB | 22.24 dB | 24.23 dB |
-| Gain at 0.7 GHz | | 26.54 dB | 22.95 dB | 27.99 dB | 29.49 dB |
-| Noise figure | at most 5.0 dB | 2.82 dB | 3.86 dB | 2.15 dB | 2.11 dB |
-| Input return loss | at least 8 dB | 9.92 dB | 10.44 dB | 9.71 dB | 9.26 dB |
-| Trim penalty against the best code | at most 0.3 dB | 0.044 dB | 0.105 dB | 0.029 dB | 0.012 dB |
-| Stability factor mu, 0.1 to 10 GHz, codes 0 to 15 and en low | above 1 | 1.241 | 1.255 | 1.213 | 1.228 |
-| Tone gain, -40 dBm at 1.5 GHz, written through the register | at least 14 dB | 24.58 dB | 21.26 dB | 25.72 dB | 27.27 dB |
-| Start-up after en, to 1% | at most 1000 ns | 577 ns | 522 ns | 743 ns | 633 ns |
-| Model against transistors, NF at 1.5 GHz | within 0.5 dB | 0.076 dB | 0.093 dB | 0.058 dB | 0.061 dB |
-| Model against transistors, NF at 0.7, 1.5 and 2.5 GHz | within 0.3 dB | 0.097 dB | 0.120 dB | 0.066 dB | 0.078 dB |
-| Input R and C at 0.7 GHz, net of the choke | | 55.6 ohm, 1.49 pF | 62.3 ohm, 1.28 pF | 54.5 ohm, 1.59 pF | 50.8 ohm, 1.70 pF |
+| Differential gain, from v(rfin) | at least 14 dB | 21.56 dB | 18.25 dB | 22.25 dB | 24.24 dB |
+| Gain at 0.7 GHz | | 26.55 dB | 22.96 dB | 28.00 dB | 29.50 dB |
+| Noise figure, at the package pin | at most 5.0 dB | 2.91 dB | 3.96 dB | 2.23 dB | 2.19 dB |
+| Input return loss, at the package pin | at least 8 dB | 11.76 dB | 12.98 dB | 11.33 dB | 10.52 dB |
+| Trim penalty against the best code | at most 0.3 dB | 0.043 dB | 0.104 dB | 0.028 dB | 0.012 dB |
+| Stability factor mu, 0.1 to 10 GHz, codes 0 to 15 and en low | above 1 | 1.241 | 1.256 | 1.213 | 1.228 |
+| Reverse isolation, least of -20 log abs(S12) from 0.7 to 2.5 GHz, code 8 | | 51.5 dB | 52.1 dB | 51.5 dB | 51.1 dB |
+| Output balance at code 8, 0.7 to 2.5 GHz: outp against outn in amplitude | | -0.18 to 1.53 dB | -0.07 to 1.44 dB | 0.02 to 1.82 dB | -0.30 to 1.60 dB |
+| The same in phase, away from 180 degrees | | 11.5 to 12.8 deg | 9.8 to 11.3 deg | 11.9 to 12.9 deg | 13.2 to 14.3 deg |
+| Tone gain, -40 dBm at 1.5 GHz, written through the register | at least 14 dB | 24.58 dB | 21.27 dB | 25.73 dB | 27.28 dB |
+| Start-up after en, to 1% | at most 1000 ns | 579 ns | 525 ns | 745 ns | 634 ns |
+| Model against transistors, NF at 1.5 GHz | within 0.5 dB | 0.090 dB | 0.106 dB | 0.070 dB | 0.075 dB |
+| Model against transistors, NF at 0.7, 1.5 and 2.5 GHz | within 0.3 dB | 0.118 dB | 0.139 dB | 0.084 dB | 0.099 dB |
+| Input R and C of the amplifier at 0.7 GHz, net of the choke and the pad | | 55.5 ohm, 1.49 pF | 62.2 ohm, 1.29 pF | 54.4 ohm, 1.59 pF | 50.7 ohm, 1.70 pF |
 
-The worst gain and return loss lie at 2.5 GHz, and the worst NF at 0.7 GHz except at ss_hot, where it lies at 2.5 GHz. The mode switches cost high gain 2.1 to 2.3 dB at 2.5 GHz and under 0.6 dB at 0.7 GHz (`doc/design_review.rst`, R22), and the project's row hg_gain_floor holds the least gain at 18 dB. At typical only, from the same run:
+The worst gain lies at 2.5 GHz and the worst NF at 0.7 GHz at every corner. The least return loss lies at 2.5 GHz but at ss_hot, where it lies at 0.7 GHz. The mode switches cost high gain 2.1 to 2.3 dB at 2.5 GHz and under 0.6 dB at 0.7 GHz (`doc/design_review.rst`, R22), and the project's row hg_gain_floor holds the least gain at 18 dB. The pad and its ESD pair cost 0.08 to 0.10 dB of NF against rfin fed straight from the port (R25), and hg_return_loss_floor holds HG's least return loss at 10 dB.
+
+The reverse isolation and the output balance come from the stability bench's two-port at code 8, port 1 at the package pin and port 2 across outp and outn with the mixer load in place, each on 50 ohm. The least isolation lies at 2.24 GHz at every corner. The trim balances the two outputs' amplitudes at 1 GHz. Across the band the two paths roll off differently, so the amplitude of outp against outn moves by up to 1.8 dB and their phase by up to 14 degrees from opposition, which leaves a common-mode part at the mixer's input for it to reject.
+
+At typical only, from the same run:
 
 | Figure | Limit | Value |
 |---|---|---|
 | Supply power at code 15, written through the register | at most 24 mW | 20.01 mW |
 | Branch currents at code 15 (M1, M2, M3, M4) | | 2.01, 8.07, 2.21, 3.55 mA |
-| Noise figure (stretch) | at most 3.5 dB | 2.82 dB |
-| IIP3, two tones at 1.50 and 1.52 GHz (stretch) | at least -8 dBm | -5.39 dBm |
+| Noise figure (stretch) | at most 3.5 dB | 2.91 dB |
+| IIP3, two tones at 1.50 and 1.52 GHz (stretch) | at least -8 dBm | -5.42 dBm |
 
-Over ten mismatch samples at tt the trim picked codes 4 to 11, the worst NF was 2.88 dB, the worst penalty 0.081 dB and the least gain 20.66 dB.
+Over ten mismatch samples at tt the trim picked codes 4 to 8, the worst NF was 2.97 dB, the worst penalty 0.075 dB and the least gain 21.03 dB. The model's least-noise code at 1.5 GHz was the transistors' own in every sample, and the model erred 0.113 to 0.119 dB across the band.
 
-The IIP3 is taken at -30 and at -25 dBm a tone, in one transient on 10 ps steps, each level read over two windows of one spacing period. The third-order product rises 2.97 dB for each dB of input between the two levels and the fundamental 0.97 dB, so both levels lie in the 3 : 1 region. The intercept reads -5.40 dBm from the lower level and -5.39 dBm from the upper, which is the figure given.
+The IIP3 is taken at -30 and at -25 dBm a tone, in one transient on 10 ps steps, each level read over two windows of one spacing period. The third-order product rises 2.97 dB for each dB of input between the two levels and the fundamental 0.97 dB, so both levels lie in the 3 : 1 region. The intercept reads -5.42 dBm from either level, and the figure given is the upper level's. At the upper level the product below the tones gives -5.42 dBm and the one above them -5.28 dBm.
 
 ![NF, gain and return loss against frequency](curves.png)
 
@@ -142,40 +147,41 @@ From the same run as above, worst from 0.7 to 2.5 GHz:
 
 | Low gain | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Step from HG at the same code, least | at least 8 dB | 9.70 dB | 8.87 dB | 9.44 dB | 10.24 dB |
-| Step from HG at the same code, most | at most 14 dB | 11.66 dB | 10.86 dB | 11.18 dB | 11.98 dB |
-| Gain | | 10.02 dB | 7.62 dB | 11.43 dB | 12.36 dB |
-| Noise figure | at most 8 dB | 5.93 dB | 7.48 dB | 4.54 dB | 4.69 dB |
-| Input return loss | at least 8 dB | 12.60 dB | 12.67 dB | 12.01 dB | 11.85 dB |
-| NF at the HG code less LG's best code (15) | at most 0.3 dB | 0.237 dB | 0.362 dB (missed) | 0.215 dB | 0.091 dB |
+| LG's code (the picked code plus 5) | | 12 | 11 | 11 | 13 |
+| Step from HG at the picked code, least | at least 8 dB | 9.30 dB | 8.42 dB | 9.03 dB | 9.90 dB |
+| Step from HG at the picked code, most | at most 14 dB | 11.18 dB | 10.36 dB | 10.70 dB | 11.55 dB |
+| Gain | | 10.52 dB | 8.13 dB | 11.93 dB | 12.81 dB |
+| Noise figure | at most 8 dB | 5.84 dB | 7.18 dB | 4.45 dB | 4.70 dB |
+| Input return loss | at least 8 dB | 12.40 dB | 12.30 dB | 12.54 dB | 11.79 dB |
+| NF at LG's code less LG's best code (15) | at most 0.3 dB | 0.051 dB | 0.096 dB | 0.046 dB | 0.019 dB |
 | Stability factor mu, all 16 codes | above 1 | 1.451 | 1.487 | 1.407 | 1.418 |
 
-Over the ten mismatch samples the step ran from 9.53 to 11.88 dB, and LG's trim penalty from 0.081 to 0.438 dB (sample 5, picked code 4), which misses 0.3 dB in three samples. LG's noise figure falls by about 0.047 dB a code up to code 15 at every corner, so a low pick costs it, as `doc/failures/low-gain-trim-penalty.md` explains.
+Over the ten mismatch samples LG ran at codes 9 to 13, its least step was 9.15 dB and its most 11.24 dB, and its trim penalty was 0.036 to 0.117 dB (sample 6, picked code 4). LG's noise figure falls by about 0.047 dB a code up to code 15 at every corner, which is why LG runs five codes above the trimmed one. Each code of that offset costs LG's step about 0.08 dB, and `doc/design_review.rst` (R28) gives the step and the penalty for every offset from 0 to 7.
 
-The `lgstep` bench takes the step at code 8 alone, on the trim bench's 19 points, with the control lines set from sources at lna's pins. It is the short bench that the LG shunt fault names, and its rows, lg_step_code8_min and lg_step_code8_max, hold it to 8 to 14 dB at every corner. From the same run:
+The `lgstep` bench takes the step at the written code 8 alone (HG at DAC code 8, LG at DAC code 13), on the trim bench's 19 points, with the control lines set from sources at lna's pins. It is the short bench that the LG shunt fault names, and its rows, lg_step_code8_min and lg_step_code8_max, hold it to 8 to 14 dB at every corner. From the same run:
 
-| Step at code 8 | Limit | tt | ss_hot | ss_cold | ff_cold |
+| Step at the written code 8 | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Least | at least 8 dB | 9.69 dB | 8.86 dB | 9.42 dB | 10.24 dB |
-| Most | at most 14 dB | 11.65 dB | 10.84 dB | 11.16 dB | 11.98 dB |
+| Least | at least 8 dB | 9.32 dB | 8.46 dB | 9.07 dB | 9.90 dB |
+| Most | at most 14 dB | 11.20 dB | 10.39 dB | 10.73 dB | 11.55 dB |
 
 | Bypass | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | Gain from v(rfin) | at least -6 dB | -2.45 dB | -3.34 dB | -2.49 dB | -2.05 dB |
-| Noise figure | at most 10 dB | 7.49 dB | 9.64 dB | 6.50 dB | 6.03 dB |
-| Input return loss | at least 8 dB | 8.78 dB | 9.42 dB | 8.33 dB | 8.24 dB |
+| Noise figure | at most 10 dB | 7.55 dB | 9.72 dB | 6.57 dB | 6.08 dB |
+| Input return loss | at least 8 dB | 10.59 dB | 10.51 dB | 9.74 dB | 10.22 dB |
 
 Bypass has no stability row, since with the amplifier off both ports see a passive network. Its noise figure and its return loss trade against each other through the termination (`doc/failures/bypass-noise-against-match.md`).
 
-At tt, through the register, from the linearity benches (`signoff sim signoff/listen_pair.toml linearity_hg linearity_lg linearity_bp iip3 --corner tt` at commit e870209, the core extracted; IIP3 from two tones at 1.50 and 1.55 GHz at two levels, each read over two windows of one spacing period; compression from a 1.5 GHz tone at a reference level at least 10 dB under the point, then stepped by 1 dB through the levels near it). Power is from the op bench at code 15 at commit d6ae6f9.
+At tt, through the register, from the linearity benches of the same run (the blocks extracted and the ESD pair in place; IIP3 from two tones at 1.50 and 1.55 GHz at two levels, each read over two windows of one spacing period; compression from a 1.5 GHz tone at a reference level at least 10 dB under the point, then stepped by 1 dB through the levels near it). Power is from the op bench at code 15 in the same run.
 
 | Mode | IIP3 | Limit | IM3 slope | Input 1 dB compression | Limit | Tone levels | Supply power | Limit |
 |---|---|---|---|---|---|---|---|---|
-| High gain | -5.43 dBm | at least -8 dBm (stretch) | 2.96 | -14.71 dBm | printed | -30 and -25 dBm | 20.01 mW | at most 24 mW |
-| Low gain | -1.17 dBm | at least -2 dBm | 2.97 | -8.89 dBm | at least -14 dBm | -27 and -22 dBm | 22.45 mW | at most 24 mW |
-| Bypass | 18.81 dBm | at least 10 dBm | 3.55 | 5.25 dBm | at least -3 dBm | -12 and -7 dBm | 0.060 mW | at most 0.2 mW |
+| High gain | -5.46 dBm | at least -8 dBm (stretch) | 2.96 | -14.73 dBm | printed | -30 and -25 dBm | 20.01 mW | at most 24 mW |
+| Low gain | -0.99 dBm | at least -2 dBm | 2.97 | -8.89 dBm | at least -14 dBm | -27 and -22 dBm | 22.45 mW | at most 24 mW |
+| Bypass | 18.70 dBm | at least 10 dBm | 3.57 | 5.21 dBm | at least -3 dBm | -12 and -7 dBm | 0.060 mW | at most 0.2 mW |
 
-The locked IIP3 stretch row keeps its own deck, two tones at 1.50 and 1.52 GHz at -30 and -25 dBm: -5.39 dBm, with an IM3 slope of 2.97 and a fundamental slope of 0.97 in the same run. Bypass's IM3 slope lies over 3 because its products at -12 dBm are small against the simulator's floor. The compression steps dwell 6 ns a level, and in LG the gain still recovers for about 100 ns after each step, so this sweep reads LG's compression about 2.7 dB lower than a level held for 100 ns would (about 0.3 dB lower in HG, in scratch runs on the schematic). The figures are conservative for that reason.
+The locked IIP3 stretch row keeps its own deck, two tones at 1.50 and 1.52 GHz at -30 and -25 dBm: -5.42 dBm, with an IM3 slope of 2.97 and a fundamental slope of 0.97 in the same run. The bypass's figures are read with the ESD pair on rfin, and against rfin fed straight from the port they moved by -0.10 dB in IIP3 and -0.03 dB in compression (R25), so the diodes stay off at the bypass's compression level. Bypass's IM3 slope lies over 3 because its products at -12 dBm are small against the simulator's floor. The compression steps dwell 6 ns a level, and in LG the gain still recovers for about 100 ns after each step, so this sweep reads LG's compression about 2.7 dB lower than a level held for 100 ns would (about 0.3 dB lower in HG, in scratch runs on the schematic). The figures are conservative for that reason.
 
 `make compression` runs a wider sweep (12 levels of 1 dB) in each mode at every corner, outside CI. At commit e870209, with the core extracted, it gave:
 
@@ -194,14 +200,16 @@ Low gain draws 2.4 mW more than high gain, because the shunts raise d1 and d2 an
 
 ### Settling after a mode change
 
-Every node of the signal path and the bias must settle within 1 us of a write that changes the mode. The nodes are d1, d2, g2, g3, g4, outp, outn, bpc, bpcn, vbcg, vbcs, vba1 and vba2, and each must lie within 1% of its final value, or within 12 mV where that final value lies within 12 mV of 0. The `settle` bench resets the register and writes HG at code 8, then LG, HG, BP and HG, 1.5 us apart, with no tone and steps of at most 1 ns. Each change is timed from its write's clock edge, against the last value before the next write. From `signoff sim signoff/listen_pair.toml settle` at the four corners at commit d6ae6f9, with the core extracted:
+Every node of the signal path and the bias must settle within 1 us of a write that changes the mode. The nodes are d1, d2, g2, g3, g4, outp, outn, bpc, bpcn, vbcg, vbcs, vba1 and vba2, and each must lie within 1% of its final value, or within 12 mV where that final value lies within 12 mV of 0. The `settle` bench resets the register and writes HG at code 8, then LG, HG, BP and HG, 1.5 us apart, with no tone and steps of at most 1 ns. Each change is timed from its write's clock edge, against the last value before the next write. A node that never settles, or a record that cannot be read, fails the bench and so the row. From the same clean-clone run at commit 01363ae, with the blocks extracted and the pad in place:
 
 | Write | Limit | tt | ss_hot | ss_cold | ff_cold | Slowest node |
 |---|---|---|---|---|---|---|
-| HG to LG | at most 1000 ns | 428 ns | 400 ns | 533 ns | 447 ns | bpc |
-| LG to HG | at most 1000 ns | 456 ns | 409 ns | 577 ns | 498 ns | bpc |
+| HG to LG | at most 1000 ns | 416 ns | 382 ns | 517 ns | 437 ns | bpc |
+| LG to HG | at most 1000 ns | 446 ns | 390 ns | 566 ns | 492 ns | bpc |
 | HG to BP | at most 1000 ns | 226 ns | 242 ns | 280 ns | 217 ns | g2 |
-| BP to HG | at most 1000 ns | 667 ns | 644 ns | 835 ns | 689 ns | bpc |
+| BP to HG | at most 1000 ns | 669 ns | 646 ns | 838 ns | 691 ns | bpc |
+
+ss_cold is the slowest corner after every write. The settling rows carry a maximum alone, so the sign-off table gives the slowest corner as the worst (a negative figure would still fail).
 
 A write into LG pulls the outputs far below their DC levels. lg3 and lg4 fall from vdd as their NMOS close, and the step reaches outp and outn through the 0.88 pF shunt capacitors, so on the schematic at tt (commit 5f8722a) outp fell from 0.70 V to about 0.08 V within 2 ns and was back within 1% after 283 ns. bpc follows outp through Cbp and returns through its 15 kohm hold, so it is the slowest node after every write but the one into BP. In that run bpc reached 1.65 V after the write from LG to HG and -0.33 V after the write into BP. Into BP, g2 is the slowest node, since it follows vbcs to 0 through Rbg.
 
@@ -214,7 +222,7 @@ The same writes under a -40 dBm tone at 0.7 GHz, with the output amplitude taken
 | HG to BP | tone amplitude | at most 1000 ns | 73 ns | 73 ns | 73 ns | 76 ns |
 | BP to HG | tone amplitude | at most 1000 ns | 486 ns | 454 ns | 594 ns | 500 ns |
 
-The amplitude settles within 594 ns at the worst (BP to HG at ss_cold), ahead of the slowest node in the settle bench there (bpc, 835 ns).
+The amplitude settles within 594 ns at the worst (BP to HG at ss_cold), ahead of the slowest node in the settle bench there (bpc, 838 ns in the clean-clone run above).
 
 ## Trim procedure
 
@@ -223,7 +231,7 @@ The part is trimmed once, on the tester, at 27 C and 1.2 V with 50 uA into ibias
 1. Apply a 1 GHz tone to rfin through 50 ohm.
 2. For each code from 0 to 15, write {mode = 00, en = 1, code} to the register and read the amplitudes of outp and outn. Every write must carry high gain and en = 1, since a write with en low turns the amplifier off and another mode changes its gain.
 3. Write the 16 readings one line a code (`code a_outp a_outn`) and run `python3 -m listen_pair.trim SWEEP --tone VOLTS --expected-gain-db DB`. It prints the code with the least imbalance between the two amplitudes.
-4. Write {mode = 00, en = 1, picked code} and keep it.
+4. Write {mode = 00, en = 1, picked code} and keep it. Later writes of low gain or bypass carry the same code, and in low gain the register runs the DAC five codes above it.
 
 The procedure refuses a sweep that is short, garbled, or whose amplitudes lie more than 20 dB under the expected gain, as an amplifier left off would give.
 
@@ -231,11 +239,13 @@ The procedure refuses a sweep that is short, garbled, or whose amplitudes lie mo
 
 `listen_pair/model.py` predicts the noise figure against trim code and gain imbalance from the nodal noise equations of the two input stages (Deng et al., "A 22.9-38.2-GHz Dual-Path Noise-Canceling LNA With 2.65-4.62-dB NF in 28-nm CMOS", Section II.A, equations (1) to (16), with resistive loads in place of that paper's inductive ones). Zs is the 50 ohm port seen at rfin through the bond wire, the pad and the ESD pair, in parallel with the choke, and Zf is Rf with its parasitic capacitance, in series with Cf. Where the paper holds M1's gate at AC ground, here it is the node vbcg, held by its 2 pF decap and the bias block's feed. The model refers to the output, through the signed path gains, the channel noise of M1 and M2, the noise current of vbcg's feed, the thermal noise of R1, R2, Rf and Rbg, the noise of A1 and A2 with their loads and the mixer load, the bias feeds Rb1 and Rb2, the choke, and the pad network (the bond wire's loss and the ESD pair).
 
-Its parameters come from block simulations run by the `model` bench at the same corner: the extracted amplifier's node voltages (vbcg's among them) and path gains at each code, one unit finger of M1 to M4 with its drain and source at those node voltages (gm, gmb, gds, Cgd and drain noise), lone rppd resistors of each resistor's geometry, the cap_cmim units of each capacitor and of the vbcg decap, the amplifier's netlist without its core, for the admittance and noise current of vbcg's feed, and the bench's pad network, for its admittance seen from rfin, the source's short-circuit current into rfin and the pad's noise current. Each unit finger's gate is set by an op with a servo so that the finger draws its device's current in the amplifier over the finger count. That current is the drop over the device's load (R1 to R4), read through a lone copy of the load held at the same drop. The fingers and lone parts run without mismatch, also in a mismatch sample, because they would otherwise draw a mismatch of their own rather than the amplifier's. The finger counts are the design's. The model is never fitted to the amplifier's `.noise`. The same bench runs `.noise` on the transistors at 0.7, 1.5 and 2.5 GHz at all 16 codes. The largest difference at 1.5 GHz is the model_nf figure in the table above, and the largest of the three is the project's own row model_nf_band (at most 0.3 dB). The table above and the plot below come from `make signoff` at commit e870209. Before vbcg was a node of the model, it read up to 0.36 dB low at 0.7 GHz (`doc/failures/model-gate-impedance.md`).
+Its parameters come from block simulations run by the `model` bench at the same corner: the extracted amplifier's node voltages (vbcg's among them) and path gains at each code, one unit finger of M1 to M4 with its drain and source at those node voltages (gm, gmb, gds, Cgd and drain noise), lone rppd resistors of each resistor's geometry, the cap_cmim units of each capacitor and of the vbcg decap, the amplifier's netlist without its core, for the admittance and noise current of vbcg's feed, and the bench's pad network, for its admittance seen from rfin, the source's short-circuit current into rfin and the pad's noise current. Each unit finger's gate is set by an op with a servo so that the finger draws its device's current in the amplifier over the finger count. That current is the drop over the device's load (R1 to R4), read through a lone copy of the load held at the same drop. The fingers and lone parts run without mismatch, also in a mismatch sample, because they would otherwise draw a mismatch of their own rather than the amplifier's. The finger counts are the design's. The model is never fitted to the amplifier's `.noise`. The same bench runs `.noise` on the transistors at 0.7, 1.5 and 2.5 GHz at all 16 codes. The largest difference at 1.5 GHz is the model_nf figure in the table above, and the largest of the three is the project's own row model_nf_band (at most 0.3 dB). The table above and the plot below come from the clean-clone run at commit 01363ae. Before vbcg was a node of the model, it read up to 0.36 dB low at 0.7 GHz (`doc/failures/model-gate-impedance.md`).
+
+The unit fingers and the lone parts run with mismatch off, and each finger is set by a servo on its gate to its device's current in the amplifier over its finger count, read from the drop over the device's load. A mismatch sample thus reaches the model through the amplifier's own node voltages, currents and path gains, and never through a draw of the unit finger's own. Over the ten samples at tt the model erred 0.113 to 0.119 dB across the band (own row model_band_mismatch, at most 0.25 dB), and its least-noise code at 1.5 GHz was the transistors' own in every sample (model_pick_mismatch, at most 0.1 dB of the transistors' NF). Before the change three samples read 0.17 to 0.25 dB and put the least-noise code at 5 to 12 (`doc/failures/model-mismatch-samples.md`).
 
 ![NF at 1.5 GHz against code, model and transistors](model_nf.png)
 
-In `signoff sim signoff/listen_pair.toml model --corner tt --samples 0` with the present model, on the core before its modes (commit 4218931), at code 8 and 1.5 GHz, the model splits F - 1 of 0.75 into R1 0.21, M2 0.20, A1 0.10, A2 0.11, R2 0.04, Rf 0.03, the choke 0.03, M1 0.016, Rbg 0.01, Rb1 and Rb2 0.01, and vbcg's feed 0.004. The transistors read 2.36 dB against the model's 2.44 dB. Above the balanced code the noise figure at 1.5 GHz still falls slowly, by 0.02 dB from code 8 to code 15. The model shows why. A larger A2 gives the CS path more weight, so from code 8 to code 15 the share of R1 falls from 0.21 to 0.19 and that of A1 and A2 from 0.21 to 0.19, while that of M2, which the CS path carries, rises from 0.20 to 0.23. M1's share also keeps falling past the balance, from 0.038 at code 0 and 0.016 at code 8 to 0.013 at code 15, since vbcg swings with rfin and d1 and moves the code at which M1's noise cancels. At 0.7 GHz M1 and vbcg's feed take 0.16 of F - 1 at code 8. Over the codes and the four corners that core's model read 0.05 to 0.16 dB above the transistors, most at 2.5 GHz. On the core with its present switches, in `make signoff` at commit e870209, the largest difference over the codes and the three frequencies is 0.066 to 0.120 dB. `make model` prints the table of codes at tt and the three frequencies.
+In `signoff sim signoff/listen_pair.toml model --corner tt --samples 0` with the present model, on the core before its modes (commit 4218931), at code 8 and 1.5 GHz, the model splits F - 1 of 0.75 into R1 0.21, M2 0.20, A1 0.10, A2 0.11, R2 0.04, Rf 0.03, the choke 0.03, M1 0.016, Rbg 0.01, Rb1 and Rb2 0.01, and vbcg's feed 0.004. The transistors read 2.36 dB against the model's 2.44 dB. Above the balanced code the noise figure at 1.5 GHz still falls slowly, by 0.02 dB from code 8 to code 15. The model shows why. A larger A2 gives the CS path more weight, so from code 8 to code 15 the share of R1 falls from 0.21 to 0.19 and that of A1 and A2 from 0.21 to 0.19, while that of M2, which the CS path carries, rises from 0.20 to 0.23. M1's share also keeps falling past the balance, from 0.038 at code 0 and 0.016 at code 8 to 0.013 at code 15, since vbcg swings with rfin and d1 and moves the code at which M1's noise cancels. At 0.7 GHz M1 and vbcg's feed take 0.16 of F - 1 at code 8. Over the codes and the four corners that core's model read 0.05 to 0.16 dB above the transistors, most at 2.5 GHz. On the present macro with the pad in place, in the clean-clone run at commit 01363ae, the largest difference over the codes and the three frequencies is 0.084 to 0.139 dB at the corners, the model reading high at every code. `make model` prints the table of codes at tt and the three frequencies.
 
 ## Mode and trim register and its flow
 
@@ -243,16 +253,16 @@ In `signoff sim signoff/listen_pair.toml model --corner tt --samples 0` with the
 
 The stock OpenROAD flow takes the register to a routed block of 141 um by 147 um with a 10 MHz clock, timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a 5% derate. The deck's density rules are not run on this block, because its density is set by the fill of the chip that places it.
 
-We ran both benches with `make logic` (`signoff sim signoff/listen_pair.toml ctrl flow --corner tt`) on the register of commit 81419a6, with its lg output. The figures below come from that run.
+The testbench also checks the DAC code against LG's map after every write, and writes every code in LG and then in HG. The figures below come from the clean-clone run at commit 01363ae (the ctrl and flow benches of `signoff run signoff/listen_pair.toml`, the cell counts from its flow's logs).
 
 | Figure | Value |
 |---|---|
-| Testbench checks, failures | 293, 0 |
+| Testbench checks, failures | 325, 0 |
 | Reset test samples, unknown outputs | 190, 0 |
-| Cells from synthesis | 26 (591 um2, 7 of them flip-flops) |
-| Cells after the flow, fill excluded | 57 (862 um2, of which 32 are timing repair buffers) |
-| Setup slack, slow and fast corners | 78.64 ns, 79.32 ns |
-| Hold slack, slow and fast corners | 0.85 ns, 0.24 ns |
+| Cells from synthesis | 43 (700 um2, 7 of them flip-flops) |
+| Cells after the flow, fill excluded | 78 (1031 um2, of which 33 are timing repair buffers) |
+| Setup slack, slow and fast corners | 77.84 ns, 78.98 ns |
+| Hold slack, slow and fast corners | 0.87 ns, 0.25 ns |
 | Routing DRC, antenna and electrical violations | 0, 0, 0 |
 | Errors from the kit's KLayout DRC | 0 |
 
@@ -312,13 +322,12 @@ We tried unit counts written wrong in the netlist on the schematic at the four c
 
 ## Open items
 
-The rows and aims that are not met, with their reasons, stand in `signoff/pending`, which `make test` prints. Every row of the specification is met.
+Every row of the specification and every row of the project's own is met. The aims of the design review that are not met stand in `signoff/pending`, with their reasons, and `make test` prints it.
 
-| Row or aim | Figure |
+| Aim | Figure |
 |---|---|
-| LG noise figure at the HG code within 0.3 dB of LG's best (own row, and over the samples) | 0.362 dB at ss_hot, 0.383 dB at sample 6 (clean-clone run at 41ff36a) |
 | The switches cost HG at most 0.5 dB of gain | 2.1 to 2.3 dB of gain at 2.5 GHz (NF within 0.02 dB, met) |
 | The switches add at most 40 fF at rfin | 67 to 73 fF at 0.7 GHz |
 | M1's current within 10% of 40 times iref | 11.5% low at ss_cold, 11.3% high at the crossing xff_hot (ff, 1.32 V, 105 C) |
-| Input capacitance at most 1.0 pF after extraction | 1.28 to 1.70 pF at 0.7 GHz, 1.03 to 1.22 pF at 2.5 GHz |
+| Input capacitance at most 1.0 pF after extraction | 1.29 to 1.70 pF at 0.7 GHz, 1.03 to 1.22 pF at 2.5 GHz |
 | Extraction costs at most 1 dB of gain (core before its modes) | 1.12 to 1.32 dB at 2.5 GHz |
