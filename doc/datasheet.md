@@ -278,7 +278,7 @@ The macro `lna` is 376 um by 224.25 um. The core takes the right-hand 240 um, an
 |---|---|---|---|---|
 | Tone gain, macro extracted | 24.58 dB | 21.27 dB | 25.73 dB | 27.28 dB |
 
-These figures are from `signoff run signoff/lna.toml` at commit 41ff36a (the clean-clone CI run). The README's Layout section gives the wiring between the blocks against the estimates. The macro's pins, in um from its lower left corner:
+These figures are from `signoff run signoff/lna.toml` at commit 01363ae (the clean-clone CI run, the same figures as at 41ff36a). The README's Layout section gives the wiring between the blocks against the estimates. The macro's pins, in um from its lower left corner:
 
 | Pin | Edge | Layer | Position |
 |---|---|---|---|
@@ -290,6 +290,10 @@ These figures are from `signoff run signoff/lna.toml` at commit 41ff36a (the cle
 | rfin | inside | TopMetal1 | x 253 to 259, y 66 to 68 |
 | vss | strap | TopMetal2 | x 136 to 376, y 0 to 4.8 |
 | vdd | strap | TopMetal2 | x 136 to 215.7, y 146.95 to 151.75 |
+
+### Views
+
+`make layout` builds the macro's views from the sources: its GDS (`build/layout/lna.gds`) and its LEF abstract (`build/layout/lna.lef`), both written by Magic from `layout/lna.tcl`, and its LVS schematic (`build/layout/lna.spice`), the four netlists in one file. The LEF is a CLASS BLOCK of 376 by 224.25 um with the pins above, each with its direction, vdd and vss as USE POWER and GROUND, and the rest of the macro under one obstruction a layer. rfin's pin lies inside that obstruction, so its line from the pad is drawn by hand on TopMetal1 from the bottom edge, over Cdc's plates, and not routed. `signoff run signoff/lna.toml` checks the LEF against the GDS.
 
 ### Core
 
@@ -305,11 +309,11 @@ The bias block is 73.96 um by 54.2 um and signed off alone by `signoff/lna_bias.
 |---|---|---|---|---|
 | Start-up to 1% (at most 1000 ns) | 127.0 ns | 139.0 ns | 137.3 ns | 117.0 ns |
 
-vba1 is the last to settle at every corner. These figures are from `signoff run signoff/lna_bias.toml` at commit 41ff36a (the clean-clone CI run), with the block extracted.
+vba1 is the last to settle at every corner. These figures are from `signoff run signoff/lna_bias.toml` at commit 01363ae (the clean-clone CI run, the same figures as at 41ff36a), with the block extracted.
 
 ### DAC
 
-The DAC is drawn as a block of its own, 102 um by 36 um, and signed off alone by `signoff/lna_dac.toml`. Its 26 unit cells stand in two rows, one the other's image turned about the array's centre, and each binary leg takes pairs of units placed symmetrically through the centre, the 8-unit leg innermost. The 1-unit leg and one fixed unit share the centre column. The select gates sit on the left, XMoff and the replica finger XMrep in one substrate ring right of the array, and the 1 pF decap on the right. Its row takes A2's transconductance at all 16 codes from `bench/dac_step.sp`. M4, Rb2 and R4 are copied from the core, M4's gate is driven behind Rb2 and its drain current is read through a source, with the drain held still at 1 MHz. vbdac comes from a lone copy of the bias block's PMOS diode and NMOS mirror fed with the corner's iref. Every step is taken against code 8's transconductance, and the largest must stay at or under 5%. From `signoff run signoff/lna_dac.toml` at commit 41ff36a (the clean-clone CI run), with the DAC extracted:
+The DAC is drawn as a block of its own, 102 um by 36 um, and signed off alone by `signoff/lna_dac.toml`. Its 26 unit cells stand in two rows, one the other's image turned about the array's centre, and each binary leg takes pairs of units placed symmetrically through the centre, the 8-unit leg innermost. The 1-unit leg and one fixed unit share the centre column. The select gates sit on the left, XMoff and the replica finger XMrep in one substrate ring right of the array, and the 1 pF decap on the right. Its row takes A2's transconductance at all 16 codes from `bench/dac_step.sp`. M4, Rb2 and R4 are copied from the core, M4's gate is driven behind Rb2 and its drain current is read through a source, with the drain held still at 1 MHz. vbdac comes from a lone copy of the bias block's PMOS diode and NMOS mirror fed with the corner's iref. Every step is taken against code 8's transconductance, and the largest must stay at or under 5%. From `signoff run signoff/lna_dac.toml` at commit 01363ae (the clean-clone CI run, the same figures as at 41ff36a), with the DAC extracted:
 
 | Corner | Largest step | Least step | Code 0 against code 8 | Code 15 against code 8 | gm4 at code 8 | DAC current at code 8 |
 |---|---|---|---|---|---|---|
