@@ -183,18 +183,18 @@ At tt, through the register, from the linearity benches of the same run (the blo
 
 The locked IIP3 stretch row keeps its own deck, two tones at 1.50 and 1.52 GHz at -30 and -25 dBm: -5.42 dBm, with an IM3 slope of 2.97 and a fundamental slope of 0.97 in the same run. The bypass's figures are read with the ESD pair on rfin, and against rfin fed straight from the port they moved by -0.10 dB in IIP3 and -0.03 dB in compression (R25), so the diodes stay off at the bypass's compression level. Bypass's IM3 slope lies over 3 because its products at -12 dBm are small against the simulator's floor. The compression steps dwell 6 ns a level, and in LG the gain still recovers for about 100 ns after each step, so this sweep reads LG's compression about 2.7 dB lower than a level held for 100 ns would (about 0.3 dB lower in HG, in scratch runs on the schematic). The figures are conservative for that reason.
 
-`make compression` runs a wider sweep (12 levels of 1 dB) in each mode at every corner, outside CI. At commit e870209, with the core extracted, it gave:
+`make compression` runs a wider sweep (12 levels of 1 dB) in each mode at every corner, outside CI. At commit 5b43651 (the circuit and benches of 01363ae), with the blocks extracted and the pad in place, it took 8 min 18 s on 6 processes and gave:
 
 | Mode | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| High gain | IIP3 | -5.43 dBm | -4.58 dBm | -7.33 dBm | -6.32 dBm |
-| High gain | Input 1 dB compression | -14.73 dBm | -13.46 dBm | -16.84 dBm | -15.92 dBm |
-| Low gain | IIP3 | -1.17 dBm | -1.15 dBm | -2.93 dBm | -1.02 dBm |
-| Low gain | Input 1 dB compression | -8.85 dBm | -8.78 dBm | -11.05 dBm | -8.89 dBm |
-| Bypass | IIP3 | 18.81 dBm | 15.94 dBm | 15.47 dBm | 20.44 dBm |
-| Bypass | Input 1 dB compression | 5.22 dBm | 4.26 dBm | 4.19 dBm | 5.49 dBm |
+| High gain | IIP3 | -5.46 dBm | -4.61 dBm | -7.37 dBm | -6.35 dBm |
+| High gain | Input 1 dB compression | -14.75 dBm | -13.48 dBm | -16.86 dBm | -15.93 dBm |
+| Low gain | IIP3 | -0.99 dBm | -0.96 dBm | -2.78 dBm | -0.83 dBm |
+| Low gain | Input 1 dB compression | -8.86 dBm | -8.72 dBm | -11.13 dBm | -8.96 dBm |
+| Bypass | IIP3 | 18.70 dBm | 15.87 dBm | 15.37 dBm | 20.27 dBm |
+| Bypass | Input 1 dB compression | 5.18 dBm | 4.22 dBm | 4.13 dBm | 5.45 dBm |
 
-The linearity rows bind at tt alone. At ss_cold LG's IIP3 reads -2.93 dBm, under the -2 dBm that the row sets at tt.
+The linearity rows bind at tt alone. At ss_cold LG's IIP3 reads -2.78 dBm, under the -2 dBm that the row sets at tt.
 
 Low gain draws 2.4 mW more than high gain, because the shunts raise d1 and d2 and M2's output conductance then passes more current. The bypass power is the bench's 50 uA reference, which the bias block clamps to vss while it is off.
 
