@@ -3,13 +3,13 @@
 listen-pair is a wideband noise-cancelling low-noise amplifier for 0.7 to 2.5 GHz on IHP SG13G2, built from sg13_lv MOS at 1.2 V, rppd resistors and cap_cmim. A common-gate stage and a resistive-feedback common-source stage share the 50 ohm input, each drives an amplitude-adjusting amplifier, and the two paths recombine differentially. When the path gains balance, the channel noise of the common-gate device cancels. A 4-bit current DAC sets the gain of the common-source path's amplifier, and a production trim picks the code that balances the outputs at 1 GHz. For strong blockers it has a low-gain mode, about 10 dB under high gain, and a bypass mode, a passive path from the input to the output with the amplifier off, both written through the same register. The core, the bias block and the DAC are drawn in Magic from the kit's device generators and assembled into one hard macro, delivered with that trim and its procedure. Every figure is taken with the input as the chip sees it: the 50 ohm port is the package pin, and a 1 nH bond wire, the RF pad and the kit's ESD pair lie between it and rfin.
 
 ```
- package pin ext --1 nH bond wire-- pad (40 fF, diodevdd_2kv, diodevss_2kv) -- rfin     (bench side)
+ 50 ohm port at the package pin --1 nH bond wire-- pad (40 fF, diodevdd_2kv, diodevss_2kv)   (bench side)
 
                   vdd             vdd                         vdd
                    |               |                           |
                   R1 300          R3 170                      R4 170
- 50 ohm   rfin     |---d1--Cc1----| M3 (A1, 20 fingers) --- outn ---+
- port --+--X-------M1 (CG, 20 fingers)  gate: Rb1 from vba1          |   mixer load
+ from     rfin     |---d1--Cc1----| M3 (A1, 20 fingers) --- outn ---+
+ pad ---+--X-------M1 (CG, 20 fingers)  gate: Rb1 from vba1          |   mixer load
         |  |        gate: vbcg, 2 pF decap                           |   (bench)
   choke |  |                   R2 70                                 |
  (bench)   +--Cdc 6 pF--g2--M2 (CS, 80 fingers)--d2--Cc2--| M4 (A2, 28 fingers) --- outp
@@ -25,7 +25,8 @@ listen-pair is a wideband noise-cancelling low-noise amplifier for 0.7 to 2.5 GH
  ibias (50 uA) --> lna_bias --> vbcg vbcs vba1 (replicas of M1, M2, M3), vbdac
  code0..3, en  --> lna_dac  --> vba2 (replica of M4, fed by 11 + 1-2-4-8 units of 5 uA)
  clk rst_n we wdata[6:0] --> lna_ctrl (mode and trim register)
-                         --> amp_en, lg_n, lg, bp, code0..3 (lna_top, through buffers)
+                         --> amp_en, lg_n, lg, bp, code0..3 (lna_top, through buffers;
+                             in LG the code is the written one plus 5, held at 15)
 ```
 
 Every amplifying RF device is built from one 4 um by 0.13 um finger, and the mode switches from 8 um fingers (4 um for XMBN on rfin and the two hold PMOS). M1 and M2 run at one current density, set by replicas in `lna_bias`, so their gains track over process, supply and temperature and the trim only takes up what is left.
