@@ -31,7 +31,7 @@ The amplifier with its register (`lna_top`):
 
 | Port | Dir | Meaning |
 |---|---|---|
-| rfin | in | RF input, 50 ohm; the choke to ground sits outside the macro |
+| rfin | in | RF input from the pad, matched to 50 ohm at the package pin through the bond wire; the choke to ground sits outside the macro |
 | outp, outn | out | differential output to the mixer |
 | ibias | in | reference current, 50 uA into the pin |
 | clk | in | register clock, 10 MHz on the tester |
