@@ -213,16 +213,16 @@ ss_cold is the slowest corner after every write. The settling rows carry a maxim
 
 A write into LG pulls the outputs far below their DC levels. lg3 and lg4 fall from vdd as their NMOS close, and the step reaches outp and outn through the 0.88 pF shunt capacitors, so on the schematic at tt (commit 5f8722a) outp fell from 0.70 V to about 0.08 V within 2 ns and was back within 1% after 283 ns. bpc follows outp through Cbp and returns through its 15 kohm hold, so it is the slowest node after every write but the one into BP. In that run bpc reached 1.65 V after the write from LG to HG and -0.33 V after the write into BP. Into BP, g2 is the slowest node, since it follows vbcs to 0 through Rbg.
 
-The same writes under a -40 dBm tone at 0.7 GHz, with the output amplitude taken over each period and settled to 1%, are run by `make modes` at the four corners (`bench/modes.toml`, decks `bench/modes_lg.sp` and `bench/modes_bp.sp`). They step at 71 ps, so CI does not run them. `make modes MODES_JOBS=4` at commit ee9813d (its circuit and layout those of d6ae6f9, the core extracted) took 44 minutes and gave:
+The same writes under a -40 dBm tone at 0.7 GHz, with the output amplitude taken over each period and settled to 1%, are run by `make modes` at the four corners (`bench/modes.toml`, decks `bench/modes_lg.sp` and `bench/modes_bp.sp`). They step at 71 ps, so CI does not run them. `make modes MODES_JOBS=8` at commit 38149aa (the circuit and benches of 01363ae, the blocks extracted, the pad in place and LG at its own code) took 18 min 37 s and gave:
 
 | Write | Settling to 1% of | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| HG to LG | tone amplitude | at most 1000 ns | 252 ns | 252 ns | 303 ns | 253 ns |
-| LG to HG | tone amplitude | at most 1000 ns | 299 ns | 260 ns | 364 ns | 329 ns |
-| HG to BP | tone amplitude | at most 1000 ns | 73 ns | 73 ns | 73 ns | 76 ns |
-| BP to HG | tone amplitude | at most 1000 ns | 486 ns | 454 ns | 594 ns | 500 ns |
+| HG to LG | tone amplitude | at most 1000 ns | 231 ns | 214 ns | 302 ns | 252 ns |
+| LG to HG | tone amplitude | at most 1000 ns | 300 ns | 261 ns | 363 ns | 328 ns |
+| HG to BP | tone amplitude | at most 1000 ns | 74 ns | 73 ns | 73 ns | 77 ns |
+| BP to HG | tone amplitude | at most 1000 ns | 488 ns | 457 ns | 596 ns | 503 ns |
 
-The amplitude settles within 594 ns at the worst (BP to HG at ss_cold), ahead of the slowest node in the settle bench there (bpc, 838 ns in the clean-clone run above).
+The amplitude settles within 596 ns at the worst (BP to HG at ss_cold), ahead of the slowest node in the settle bench there (bpc, 838 ns in the clean-clone run above).
 
 ## Trim procedure
 
