@@ -21,7 +21,8 @@ XMIX outp outn 0 mixer_load
 
 * BRANCH CURRENTS
 * The extracted core has no device names to probe. M1's current leaves rfin through the choke
-* and, through the bond wire, the port, and each of the others is its load's drop over a lone copy of that load at 1 V.
+* and, through the pad, the port. Each of the others is its load's drop over a lone copy of that
+* load at 1 V.
 * make cosim writes the copies from the core's netlist.
 VR2COPY r2copy 0 1
 VR3COPY r3copy 0 1

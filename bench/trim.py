@@ -105,12 +105,12 @@ def main():
     simulate(folder, "corner", circuit(header_path, netlist, TONE_HZ, bondwire) + corner_control())
     curves = {name: code_curves(folder, name) for _, _, name in RUNS}
 
-    def most_nf(name):
+    def band_worst(name, figure, lowest):
         freqs, values = curves[name]
-        return measure.worst(freqs, values["nf"], lowest=False, band=BAND)[0]
+        return measure.worst(freqs, values[figure], lowest=lowest, band=BAND)[0]
 
-    worst_nf = [most_nf(str(code)) for code in CODES]
-    worst_nf_lg = [most_nf(f"lg_{code}") for code in CODES]
+    worst_nf = [band_worst(str(code), "nf", False) for code in CODES]
+    worst_nf_lg = [band_worst(f"lg_{code}", "nf", False) for code in CODES]
 
     # FIGURES
     freqs, values = curves[str(picked.code)]
@@ -167,12 +167,8 @@ def main():
         print(f"lg_penalty_offset{other}_db = {penalty_other:.4f}")
 
     # Return loss at every code, for the bond wire's choice
-    def least_rl(name):
-        freqs_run, values_run = curves[name]
-        return measure.worst(freqs_run, values_run["return_loss"], band=BAND)[0]
-
-    print(f"rl_all_codes_db = {min(least_rl(str(code)) for code in CODES):.4f}")
-    print(f"lg_rl_all_codes_db = {min(least_rl(f'lg_{code}') for code in CODES):.4f}")
+    print(f"rl_all_codes_db = {min(band_worst(str(code), 'return_loss', True) for code in CODES):.4f}")
+    print(f"lg_rl_all_codes_db = {min(band_worst(f'lg_{code}', 'return_loss', True) for code in CODES):.4f}")
 
     # BYPASS
     freqs_bp, bypass = curves["bp"]
