@@ -14,7 +14,7 @@ The first run's figures, in the sections after the next one, come from ``make cr
 With the pad in place
 ---------------------
 
-``make crossings`` at commit b4ba435 ran every bench of the crossings with the input as the chip sees it: the 1 nH bond wire, the 40 fF pad and the kit's ESD pair in front of rfin, LG at its own code (the picked code plus 5), and all three blocks extracted from their drawn layouts, with the wiring between them set from the drawn macro. Return loss and NF are at the package pin. Every row of the specification and every row of the project's own holds at every crossing. Only the stretch NF at typical, which binds at tt alone, reads over 3.5 dB at the two hot fast crossings (3.66 dB at xff_hot_low, 3.51 dB at xff_hot). The table is ``build/crossings/summary.txt`` from that run, as ``bench/crossings_table.py`` prints it (the LG heading as the script now prints it):
+``make crossings`` at commit b4ba435 ran every bench of the crossings with the input as the chip sees it: the 1 nH bond wire, the 40 fF pad and the kit's ESD pair in front of rfin, LG at its own code (the picked code plus 5), and all three blocks extracted from their drawn layouts, with the wiring between them set from the drawn macro. Return loss and NF are at the package pin. Every row of the specification and every row of the project's own holds at the crossings that were run. The LG step from HG (lg_step_min) and the bypass noise figure (bp_nf) fail their rows at ss, 1.08 V, 105 C with res and cap at bcs (ss_hot with cap at bcs), a crossing that ``bench/crossings.toml`` does not hold; the case is listed in ``signoff/pending``. Both rows follow the MIM corner: the 0.88 pF output shunts set LG's step, and Cbp sets the bypass loss at 0.7 GHz. Only the stretch NF at typical, which binds at tt alone, reads over 3.5 dB at the two hot fast crossings (3.66 dB at xff_hot_low, 3.51 dB at xff_hot). The table is ``build/crossings/summary.txt`` from that run, as ``bench/crossings_table.py`` prints it (the LG heading as the script now prints it):
 
 .. code-block:: text
 
@@ -251,7 +251,7 @@ As in every trim run, the code is picked at the tester's condition and held at t
      - 25.08
      - 1.983 (-0.8%)
 
-Every row of the specification holds at every crossing. The start-up bench now finishes at xtt_rbcs_cbcs and xtt_rbcs_cwcs (457 and 547 ns), since every node behind an off switch has a DC path (``doc/failures/output-shunt-floating-node.md``). The crossings come closest to the limits with these figures:
+Every row of the specification holds at every crossing of this run. The start-up bench now finishes at xtt_rbcs_cbcs and xtt_rbcs_cwcs (457 and 547 ns), since every node behind an off switch has a DC path (``doc/failures/output-shunt-floating-node.md``). The crossings come closest to the limits with these figures:
 
 - gain 19.97 dB and NF 3.56 dB at xff_hot_low, the gain at 2.5 GHz and the NF at 0.7 GHz,
 - return loss 9.51 dB at xff_cold_rbcs (2.5 GHz),
@@ -376,7 +376,7 @@ The same runs give the low-gain and bypass figures, since the trim bench measure
      - 8.34
      - 19.64, 22.28, 0.060
 
-Every mode row holds at every crossing, the LG trim penalty too (0.270 dB at most, xtt_rbcs_cwcs), though it misses at ss_hot and over the mismatch samples (``doc/failures/low-gain-trim-penalty.md``). The step stays between 9.05 dB (xss_cold_rbcs) and 12.05 dB (xff_cold_rbcs), and LG's NF reaches 7.16 dB at xff_hot_low. The bypass noise figure reaches 8.96 dB at xff_hot_low, and the bypass return loss comes closest at xtt_rwcs_cwcs (8.24 dB). LG power reaches 27.89 mW at xff_cold_rbcs, which, like HG's 25.15 mW there, only informs.
+Every mode row holds at every crossing of this run, the LG trim penalty too (0.270 dB at most, xtt_rbcs_cwcs), though it misses at ss_hot and over the mismatch samples (``doc/failures/low-gain-trim-penalty.md``). The step stays between 9.05 dB (xss_cold_rbcs) and 12.05 dB (xff_cold_rbcs), and LG's NF reaches 7.16 dB at xff_hot_low. The bypass noise figure reaches 8.96 dB at xff_hot_low, and the bypass return loss comes closest at xtt_rwcs_cwcs (8.24 dB). LG power reaches 27.89 mW at xff_cold_rbcs, which, like HG's 25.15 mW there, only informs.
 
 Bias and DAC
 ------------

@@ -97,6 +97,8 @@ Every figure here is taken with the input as the chip sees it. The 50 ohm port i
 
 With the bond wire at either end of a real package's range, the least HG return loss at the picked code falls to 9.94 dB at 0.5 nH and 10.23 dB at 1.5 nH, both at ff_cold, against 10.52 dB at 1 nH (the trim bench of `bench/package.toml` at commit 29f7d31, which `make package` runs; `doc/design_review.rst`, R25, has every mode at every corner). Every row of the specification holds over that range.
 
+Largest input: the modes' input 1 dB compression points (Modes for strong blockers) are not safe input levels. At fast process and 1.32 V, inputs below each mode's compression point already put more than the kit's 1.6 V rating across some devices, the rating that the sg13_lv models set on every pair of terminals (VGS_MAX, VGD_MAX, VGB_MAX, VDS_MAX, VDB_MAX and VSB_MAX). We give no largest input that keeps every device within its rating, since no bench of ours reads device voltages.
+
 ## Results at each corner
 
 From `.ci/run` on a clean clone at commit 01363ae (`signoff run signoff/listen_pair.toml`), with `lna_core`, `lna_bias` and `lna_dac` each extracted from its drawn layout in the same run and the input fed through the bond wire, the pad and the ESD pair (Operating conditions). The code is picked at the tester's condition (27 C, 1.2 V, 50 uA) with the corner's process and passives, then held while every figure is taken at the corner's own condition. Gain is the least and NF the most from 0.7 to 2.5 GHz, and return loss the least. These are high gain's figures, and the modes follow below.
@@ -193,6 +195,8 @@ The locked IIP3 stretch row keeps its own deck, two tones at 1.50 and 1.52 GHz a
 | Low gain | Input 1 dB compression | -8.86 dBm | -8.72 dBm | -11.13 dBm | -8.96 dBm |
 | Bypass | IIP3 | 18.70 dBm | 15.87 dBm | 15.37 dBm | 20.27 dBm |
 | Bypass | Input 1 dB compression | 5.18 dBm | 4.22 dBm | 4.13 dBm | 5.45 dBm |
+
+These compression points are not safe input levels. At fast process and 1.32 V, a tone below each mode's compression point already puts more than the kit's 1.6 V rating across some devices. In HG and LG these are the off NMOS on lg3, lg4, bpc and bpcn: those nodes are held at vdd and follow the outputs through their capacitors, so each switch sees vdd plus the output's swing. In bypass the most lies gate to drain on M3 and M4: M1, its gate at 0 V, conducts on rfin's negative peaks, pulls d1 down and through Cc1 pulls M3's gate below ground, while the outputs stay near vdd. We give no largest input that keeps every device within its rating (Operating conditions).
 
 The linearity rows bind at tt alone. At ss_cold LG's IIP3 reads -2.78 dBm, under the -2 dBm that the row sets at tt.
 
@@ -326,7 +330,7 @@ We tried unit counts written wrong in the netlist on the schematic at the four c
 
 ## Open items
 
-Every row of the specification and every row of the project's own is met. The aims of the design review that are not met stand in `signoff/pending`, with their reasons, and `make test` prints it.
+Every row of the specification and every row of the project's own is met at the four corners and over the ten mismatch samples, and at the crossings of `make crossings` (`doc/crossings.rst`). Two rows of the project's own fail at a crossing that `make crossings` does not run: the LG step from HG (lg_step_min, at least 8 dB) and the bypass noise figure (bp_nf, at most 10 dB), at ss, 1.08 V, 105 C with res and cap at bcs. That case and the aims of the design review that are not met stand in `signoff/pending`, with their reasons, and `make test` prints it.
 
 | Aim | Figure |
 |---|---|
