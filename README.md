@@ -86,7 +86,7 @@ The project's own rows, of the model, of high gain with the mode switches and th
 
 The trim picked codes 6 to 8 at the four corners and 4 to 8 over the mismatch samples, and LG ran at 9 to 13. The pad and its ESD pair cost HG 0.08 to 0.10 dB of NF, and the bond wire raised every corner's least HG return loss, by 1.26 dB at ff_cold. The mode switches still take 2.1 to 2.3 dB of HG gain at 2.5 GHz against the core without them, an aim of the design review that is missed (`doc/design_review.rst`, R22), and the least HG gain is held at 18 dB by its own row. The crossings of the ranges, rerun with the pad in place, are in `doc/crossings.rst`, where every row holds at the crossings that were run. The LG step from HG (lg_step_min) and the bypass noise figure (bp_nf) fail their rows at ss, 1.08 V, 105 C with res and cap at bcs, a crossing that `make crossings` does not run (listed in `signoff/pending`). The figures before and after the pad, the bond wire at 0.5 and 1.5 nH, LG's offset, extraction and the switches are in `doc/design_review.rst`. Aims that are not met are listed, with their reasons, in `signoff/pending`, which `make test` prints.
 
-`.ci/run` on a clean clone of 01363ae, with an empty HOME, took 12 min 14 s of wall time on the 8 cores. `make signoff` runs `listen_pair.toml` on 8 processes and, beside it, the other four configurations one after another on 4. In that run `listen_pair.toml` passed its 46 spec items in 615 s and its faults step caught all five faults in 104 s. A second clean-clone run, at 0e3960c (docs, plots and two rows' printed bounds changed since), took 11 min 46 s, ended with the same five SIGNOFF PASS verdicts and printed the same figure for every row at every corner and sample. A third, at e8fd78a (one helper in the trim bench in place of two, a comment), took 12 min 15 s with the same verdicts and figures.
+`.ci/run` on a clean clone of 01363ae, with an empty HOME, took 12 min 14 s of wall time on the 8 cores. `make signoff` runs `listen_pair.toml` on 8 processes and, beside it, the other four configurations one after another on 4. In that run `listen_pair.toml` passed its 46 spec items in 615 s and its faults step caught all five faults in 104 s. A second clean-clone run, at 0e3960c (docs, plots and two rows' printed bounds changed since), took 11 min 46 s, ended with the same five SIGNOFF PASS verdicts and printed the same figure for every row at every corner and sample. A third, at e8fd78a (one helper in the trim bench in place of two, a comment), took 12 min 15 s with the same verdicts and figures. A fourth, at cc2f4a1 (documents and `signoff/pending` only), took 14 min 57 s and ended with the same five SIGNOFF PASS verdicts (46 of 46 spec items, 5 of 5 faults caught); its figures were not compared with the earlier runs'.
 
 ## Layout
 
